@@ -1,0 +1,43 @@
+# ILCM build and tests
+
+IVERILOG ?= iverilog
+VVP ?= vvp
+PYTHON ?= python3
+
+RTL := rtl/ilcm_ctrl.sv
+BUILD := build/rtl
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: rtl test reset-bench check clean
+
+# d_cosim image for Icarus
+rtl: $(BUILD)/ilcm_ctrl_cosim.vvp
+
+$(BUILD)/ilcm_ctrl_cosim.vvp: rtl/ilcm_ctrl_cosim.sv $(RTL)
+	mkdir -p $(BUILD)
+	$(IVERILOG) -g2012 -o $@ rtl/ilcm_ctrl_cosim.sv $(RTL)
+
+# reset bench
+$(BUILD)/reset_tb.vvp: tests/ilcm_ctrl_reset_tb.sv $(RTL)
+	mkdir -p $(BUILD)
+	$(IVERILOG) -g2012 -o $@ tests/ilcm_ctrl_reset_tb.sv $(RTL)
+
+reset-bench: $(BUILD)/reset_tb.vvp
+	$(VVP) -n $(BUILD)/reset_tb.vvp | tee $(BUILD)/reset_tb.log
+	grep -qx 'reset_unknowns 0' $(BUILD)/reset_tb.log
+	grep -qx 'failures 0' $(BUILD)/reset_tb.log
+
+test: rtl reset-bench
+	$(PYTHON) -m pytest -q tests
+
+# sign-off, tests and the open items, as CI runs them
+check: rtl
+	status=0; \
+	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	$(MAKE) --no-print-directory test || status=1; \
+	echo "Open items (signoff/pending):"; cat signoff/pending; \
+	exit $$status
+
+clean:
+	rm -rf build

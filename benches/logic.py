@@ -1,0 +1,30 @@
+#!/usr/bin/env python3
+"""Controller RTL against the search model, and its reset bench, in Icarus"""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from ilcm import rtl  # noqa: E402
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "build/logic"))
+    folder.mkdir(parents=True, exist_ok=True)
+
+    # Run the reset bench, then every search case against the model
+    unknowns, failures = rtl.reset_bench(folder)
+    vvp = rtl.compile_bench(rtl.SEARCH_BENCH, folder / "search_tb.vvp")
+    for case in rtl.CASES:
+        found = rtl.mismatches(vvp, case, folder)
+        print(f"  case N = {case[0]}, win {case[1]}: {'; '.join(found) or 'as the model'}", flush=True)
+        failures += bool(found)
+
+    print(f"reset_unknowns = {unknowns}")
+    print(f"failures = {failures}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,38 @@
+#!/usr/bin/env python3
+"""Locked time-interval error under 10 MHz supply ripple"""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from ilcm import measure, runs  # noqa: E402
+
+RIPPLE_START_NS = 302
+RIPPLE_PERIODS = 3
+
+
+def main():
+    mult = round(float(os.environ["SIGNOFF_MULT"]))
+    vdd = float(os.environ["SIGNOFF_VDD"])
+
+    # The search code here comes from search.py on short transistor runs, until the model exists
+    chosen = runs.process_trim(mult)
+    code = runs.search_code(mult, chosen)
+
+    # Lock from the start, then put 10 mV peak-to-peak at 10 MHz on VDD for three periods
+    supply = f"sin({{vdd}} 5m 10meg {RIPPLE_START_NS}n)"
+    stop = RIPPLE_START_NS + 100 * RIPPLE_PERIODS + 4
+    data, _ = runs.ip_run("tie", stop, mult, chosen, code=code, inj_in=1, supply=supply)
+    time, (ref_wave, out_wave) = measure.read_wrdata(data, 2)
+    ref = measure.rising_edges(time, ref_wave, vdd / 2)
+    clkout = measure.rising_edges(time, out_wave, vdd / 2)
+    start = int((ref < RIPPLE_START_NS * 1e-9).sum())
+    end = start + 10 * RIPPLE_PERIODS
+    tie = measure.tie_peak_to_peak(ref[:end + 1], clkout, mult, start)
+    print(f"tie_pp_ps = {tie * 1e12:.3f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,17 @@
+* DCO core
+
+.subckt dco_core vdd vss vbp vbc enb cb0 cb1 cb2 cb3 cb4 cb5 cb6 cb7 inj injd vring n0 n1 n2 n3 n4
+
+xdac vdd vbp vbc enb cb0 cb1 cb2 cb3 cb4 cb5 cb6 cb7 vring dco_dac
+xring vring vss enb n0 n1 n2 n3 n4 dco_ring
+
+* injection switch
+xninj n0 inj vss vss sg13_lv_nmos w=6u l=0.13u ; beats stage 0's PMOS, node 0 low in about a tenth of the pulse
+
+* dummy injection load for the search
+* The PMOS copies stage 0's and follows node 4 like it, so over the random phases of the search it draws about the charge that stage 0 draws against the switch in lock.
+xpdum dummy n4 vring vring sg13_lv_pmos w=3u l=0.13u ; copy of a ring stage PMOS
+xndum dummy injd vss vss sg13_lv_nmos w=6u l=0.13u ; copy of the injection switch
+xwdum dummy vss cparasitic c=2f
+
+.ends dco_core

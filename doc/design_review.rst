@@ -1,0 +1,155 @@
+Design review
+=============
+
+The plan was reviewed before design work by working concrete cases through it. Each finding below is kept with
+its severity, the fix that the design carries or the reason for none, and the bench or test that covers it. A
+second set of cases, found later by reading the plan, follows the first. Findings met during design are at the
+end.
+
+Severity is *high* where a locked row fails, *medium* where a row fails at some corners or in some samples, and
+*low* where only a margin or a budget is hit.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 32 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Injection dead zone: N = 8, ff, -40 C, an 80 ps pulse and a search landing 0.1% fast. A pull-down pulse
+       inside node 0's low half does nothing, so capture needs up to 54 periods.
+     - high
+     - The pulse delay is made of replica ring stages on vring, so its width tracks 0.55 to 0.7 of the DCO period
+       and acts at any phase.
+     - ``lock`` bench at every corner, N = 8 and 16
+   * - 2
+     - The bias is too slow for the start-up row: the DAC gates load vbp with 14 to 29 pF, slewing it in 166 to
+       660 ns.
+     - high
+     - The bias runs whenever IBIAS flows. EN gates only the DAC switches, the ring, the dividers and the
+       controller.
+     - ``startup`` bench at every corner; ``chain`` bench
+   * - 3
+     - A lock run of 40 cycles with injection at cycle 10 passes a design that settles in 25 cycles without
+       judging it.
+     - medium
+     - 50 cycles, INJ_IN at cycle 10, the last ten judged.
+     - ``lock`` bench
+   * - 4
+     - At W = 16 the search ends up to 3.1% fast at N = 8, outside a narrow pulse's hold range, and W = 64 costs
+       hours of CPU.
+     - medium
+     - With the tracking pulse the hold range is about -0.4/(N-1) to +0.6/N, so the chain runs at W = 16.
+     - ``chain`` bench, N = 8 and 16
+   * - 5, 7, 11
+     - DAC mismatch at TRIM 0 and with m = 2^k: the kit draws width and length errors once an instance, so bit 7
+       as m = 128 moves as one, and about 97% of 30-sample runs fail.
+     - high
+     - Unit sigma at most 1.5% at TRIM 0 and -40 C. The sources of every group above 16 units are parallel
+       instances of m = 16.
+     - ``dac`` bench under mismatch at every corner
+   * - 6
+     - Dead zone worked at N = 8 and 16: about two thirds of start phases fail for a fast ring.
+     - high
+     - As finding 1.
+     - ``lock`` bench
+   * - 8
+     - Start-up after EN at TRIM 0: vbp takes about 185 ns, and the first window counts about 1% short.
+     - high
+     - As finding 2.
+     - ``startup`` and ``chain`` benches
+   * - 9
+     - A 13-bit saturating counter's carry takes 2.05 to 2.3 ns at the slow corner against 2.0 ns.
+     - medium
+     - No saturation, since the count cannot pass 5120, and the carry is pipelined after the low bits.
+     - ``flow`` slack at the slow corner (not built yet, listed as open)
+   * - 10, 13
+     - CPU time: the chain at 15 s a cycle takes 62 minutes at W = 16, and the benches add to 332 CPU-minutes.
+     - low
+     - Trim points from a few shared transistor runs and lock runs at a 10 ps maximum step. The minutes of each
+       bench are recorded in the README.
+     - CPU minutes in the README
+   * - 12
+     - A pull-down pulse holds a fast ring back by at most its width.
+     - medium
+     - As findings 1 and 4.
+     - ``chain`` bench
+   * - 14
+     - No headroom margin at ss, -40 C: 1.08 V less 0.30 V leaves 0.78 V exactly, and vring dips with ripple.
+     - high
+     - vring at most 0.77 V up to code 239 with VDD at 1.075 V. This budget is not met (see the findings met in
+       design).
+     - ``dac`` bench with the output held at the corner's highest vring
+   * - 15
+     - TIE residual and pushing: up to 0.48% of residual error, and a dead zone lets the phase integrate the
+       ripple to 64 ps.
+     - high
+     - Every injection resets the phase. The residual is budgeted at 0.5% and pushing at 0.03% per mV.
+     - ``tie`` bench at every corner
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 32 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Injection loads vring in lock but not in the search. Stage 0's PMOS fights the injection switch for 0.15
+       to 0.3 of a period in each reference period, so the locked ring runs 0.7 to 1.3% slow.
+     - high
+     - The pulse fires on every REF edge. During the search it drives a dummy load on vring made like the
+       injection switch and stage 0, and it moves to node 0 when inj_en is set.
+     - ``lock`` bench (row ``lock_residual``) and ``tie`` bench
+   * - R2
+     - The first decision is made before the bias settles after a TRIM change: 64 cycles are 0.64 us against a
+       0.25 us time constant, so the search ends about 0.7% slow.
+     - high
+     - The controller waits 256 cycles after RST_N release, and the bias carries sixteen times its first current,
+       so vbp settles with a time constant near 0.15 us. The first cut's bias took about 3 us.
+     - ``bias`` bench (row ``bias_settle``); RTL tests of the cycle count
+   * - R3
+     - Switching 64 DAC units disturbs vbp by about 5% of overdrive, and counting starts 40 ns later, so a search
+       can end 0.5% slow.
+     - high
+     - The controller waits 44 cycles before counting for bits 6, 5 and 4, and the stronger bias recovers in
+       about 0.15 us. The search takes 2,489 cycles at W = 256.
+     - ``bias`` bench (row ``bias_switch``); RTL tests of the cycle count
+   * - R4
+     - A 127-to-128 step sigma of 0.45 LSB lets about 2% of chips break the step rows, and a passing seed would
+       hide it.
+     - high
+     - The DAC unit is sized for a 127-to-128 step sigma of 0.30 LSB or less, with the width and length errors
+       of the m = 16 instances.
+     - ``dac`` bench under mismatch (row ``dac_step_sigma``)
+
+Findings met in design
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 32 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - N = 16 at ss, 1.08 V: the loaded ring needs vring of 0.95 to 0.99 V for 1.6 GHz, which leaves the DAC
+       0.09 to 0.13 V, so its current saturates and the DCO tops out near 1.44 GHz at -40 C.
+     - high
+     - None in the first cut. The stage delay at a given vring does not change with width, and the kit has no
+       low-threshold device. The rows at N = 16 at the ss corners stay open.
+     - ``lock``, ``trim`` and ``dac`` benches at ss_hot and ss_cold

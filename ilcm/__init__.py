@@ -1,0 +1,1 @@
+"""ILCM model, search, production trim and measurements."""

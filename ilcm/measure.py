@@ -1,0 +1,271 @@
+"""Edge times, counts and time-interval error from ngspice output."""
+
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    """Raised when the simulator output cannot give the figure asked for."""
+
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+VALUE_LINE = re.compile(rf"^\s*([A-Za-z_][\w.#()]*)\s*=\s*({NUMBER})(?:\s|$)")
+NAME_LINE = re.compile(r"^\s*([A-Za-z_][\w.#()]*)\s*=")
+
+
+def read_values(path, names):
+    return parse_values(Path(path).read_text(), names)
+
+
+def parse_values(text, names):
+    """Values of the named 'name = value' lines (ngspice meas or print output).
+
+    Every name must appear with a number. A name that appears with text
+    instead (a failed meas) or twice with different values raises.
+    """
+    found = {}
+    wanted = {name.lower() for name in names}
+    for line in text.splitlines():
+        name_match = NAME_LINE.match(line)
+        if not name_match or name_match[1].lower() not in wanted:
+            continue
+        key = name_match[1].lower()
+        value_match = VALUE_LINE.match(line)
+        if not value_match:
+            raise MeasureError(f"no number for {key}: {line.strip()!r}")
+        value = float(value_match[2])
+        if not math.isfinite(value):
+            raise MeasureError(f"{key} is {value}")
+        if key in found and found[key] != value:
+            raise MeasureError(f"{key} is given twice, {found[key]} and {value}")
+        found[key] = value
+
+    missing = [name for name in names if name.lower() not in found]
+    if missing:
+        raise MeasureError(f"missing values: {', '.join(missing)}")
+    return {name: found[name.lower()] for name in names}
+
+
+def read_wrdata(path, count):
+    return parse_wrdata(Path(path).read_text(), count)
+
+
+def parse_wrdata(text, count):
+    """Time and count voltage arrays from ngspice wrdata output.
+
+    Both layouts are read: a time column before each vector (the default)
+    and one shared time column (wr_singlescale). A header line of names
+    (wr_vecnames) is skipped.
+    """
+    rows = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            if number == 1 and not any(re.fullmatch(NUMBER, field) for field in fields):
+                continue
+            raise MeasureError(f"line {number} is not numeric: {line.strip()!r}") from None
+
+    if len(rows) < 2:
+        raise MeasureError("fewer than two data rows")
+    widths = {len(row) for row in rows}
+    if len(widths) != 1:
+        raise MeasureError(f"rows have different widths {sorted(widths)}")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError("data holds a non-finite value")
+
+    width = data.shape[1]
+    if width == 2 * count and all(np.array_equal(data[:, 0], data[:, 2 * index]) for index in range(count)):
+        time = data[:, 0]
+        values = [data[:, 2 * index + 1] for index in range(count)]
+    elif width == count + 1:
+        time = data[:, 0]
+        values = [data[:, index + 1] for index in range(count)]
+    else:
+        raise MeasureError(f"{width} columns do not hold {count} vectors")
+
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time does not increase")
+    return time, values
+
+
+def _waveform(time, value):
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape:
+        raise MeasureError("time and value differ in shape")
+    if time.size < 2:
+        raise MeasureError("fewer than two samples")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasureError("waveform holds a non-finite value")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time does not increase")
+    return time, value
+
+
+def rising_edges(time, value, threshold, hysteresis=0.0):
+    """Times at which value rises through threshold, linearly interpolated.
+
+    With hysteresis, value must fall below threshold - hysteresis before the
+    next rising edge counts.
+    """
+    time, value = _waveform(time, value)
+    if hysteresis < 0:
+        raise MeasureError("negative hysteresis")
+
+    edges = []
+    armed = value[0] < threshold
+    for index in range(1, time.size):
+        before, after = value[index - 1], value[index]
+        if armed and before < threshold <= after:
+            fraction = (threshold - before) / (after - before)
+            edges.append(time[index - 1] + fraction * (time[index] - time[index - 1]))
+            armed = False
+        if after < threshold - hysteresis:
+            armed = True
+    return np.array(edges)
+
+
+def periods(edges):
+    edges = _edges(edges, 2, "edges")
+    return np.diff(edges)
+
+
+def _edges(edges, least, label):
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size < least:
+        raise MeasureError(f"fewer than {least} {label}")
+    if not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise MeasureError(f"{label} are not finite and increasing")
+    return edges
+
+
+def counts_per_period(ref_edges, out_edges, mult, end_time):
+    """Output rising edges in each reference period.
+
+    Window i runs from half an output period (the reference period over
+    2 mult) after reference edge i to the same point after edge i + 1, so an
+    output edge aligned with the reference never sits on a boundary. Windows
+    that end after end_time, the end of the trace, are left out.
+    """
+    ref_edges = _edges(ref_edges, 2, "reference edges")
+    out_edges = np.asarray(out_edges, dtype=float)
+    if out_edges.size:
+        out_edges = _edges(out_edges, 1, "output edges")
+    if mult < 1:
+        raise MeasureError(f"multiplier {mult} is below 1")
+
+    offset = np.median(np.diff(ref_edges)) / mult / 2
+    starts = ref_edges[:-1] + offset
+    stops = ref_edges[1:] + offset
+    complete = stops <= end_time
+    if not np.any(complete):
+        raise MeasureError("no whole reference period before the end of the trace")
+    starts, stops = starts[complete], stops[complete]
+    return np.searchsorted(out_edges, stops, side="left") - np.searchsorted(out_edges, starts, side="left")
+
+
+def periods_off(counts, mult, last):
+    """Number of reference periods among the last `last` that hold other than mult cycles."""
+    counts = np.asarray(counts)
+    if last < 1 or counts.size < last:
+        raise MeasureError(f"{counts.size} periods, {last} asked for")
+    return int(np.count_nonzero(counts[-last:] != mult))
+
+
+def settle_cycle(counts, mult):
+    """First reference period from which every period holds exactly mult cycles."""
+    counts = np.asarray(counts)
+    if counts.size == 0:
+        raise MeasureError("no periods")
+    wrong = np.flatnonzero(counts != mult)
+    if wrong.size == 0:
+        return 0
+    if wrong[-1] == counts.size - 1:
+        raise MeasureError(f"the last period holds {counts[-1]} cycles, not {mult}")
+    return int(wrong[-1] + 1)
+
+
+def first_edge_delays(ref_edges, out_edges, start=0):
+    """Delay of the first output edge after each reference edge from index start.
+
+    The last reference edge is not used, because its period may be cut off.
+    Every used reference period must hold an output edge.
+    """
+    ref_edges = _edges(ref_edges, 2, "reference edges")
+    out_edges = _edges(out_edges, 1, "output edges")
+    if not 0 <= start < ref_edges.size - 1:
+        raise MeasureError(f"start {start} leaves no reference period")
+    refs = ref_edges[start:-1]
+    index = np.searchsorted(out_edges, refs, side="left")
+    if np.any(index >= out_edges.size):
+        raise MeasureError("no output edge after a reference edge")
+    delays = out_edges[index] - refs
+    if np.any(out_edges[index] >= ref_edges[start + 1:]):
+        raise MeasureError("a reference period holds no output edge")
+    return delays
+
+
+def edge_spread(ref_edges, out_edges, start=0):
+    """Peak-to-peak spread of the first output edge after each reference edge."""
+    delays = first_edge_delays(ref_edges, out_edges, start)
+    return float(np.max(delays) - np.min(delays))
+
+
+def time_interval_error(ref_edges, out_edges, mult, start=0):
+    """Each output edge against an ideal grid at mult times the reference.
+
+    The grid starts at reference edge start, with the mean reference period
+    from there to the last reference edge. Output edges in that span are
+    numbered in order, so a missing or extra edge shows as a whole output
+    period. The common offset is removed (mean zero).
+    """
+    ref_edges = _edges(ref_edges, 2, "reference edges")
+    if not 0 <= start < ref_edges.size - 1:
+        raise MeasureError(f"start {start} leaves no reference period")
+    if mult < 1:
+        raise MeasureError(f"multiplier {mult} is below 1")
+    first, last = ref_edges[start], ref_edges[-1]
+    out_edges = np.asarray(out_edges, dtype=float)
+    span = out_edges[(out_edges >= first) & (out_edges < last)]
+    span = _edges(span, 2, "output edges in the span")
+
+    step = (last - first) / (ref_edges.size - 1 - start) / mult
+    error = span - (first + step * np.arange(span.size))
+    return error - np.mean(error)
+
+
+def tie_peak_to_peak(ref_edges, out_edges, mult, start=0):
+    error = time_interval_error(ref_edges, out_edges, mult, start)
+    return float(np.max(error) - np.min(error))
+
+
+def locked_residual(ref_edges, out_edges, mult, start=0):
+    """Free-running error of the locked ring, positive when it runs slow.
+
+    The output periods that begin after the first one and a half output
+    periods of each reference period, from index start, are the ring's own,
+    so mult times their mean against the reference period is its error.
+    """
+    ref_edges = _edges(ref_edges, 2, "reference edges")
+    out_edges = _edges(out_edges, 2, "output edges")
+    if not 0 <= start < ref_edges.size - 1:
+        raise MeasureError(f"start {start} leaves no reference period")
+    if mult < 2:
+        raise MeasureError(f"multiplier {mult} leaves no free period")
+
+    reference = float(np.median(np.diff(ref_edges)))
+    own = []
+    for begin, end in zip(ref_edges[start:-1], ref_edges[start + 1:]):
+        inside = out_edges[(out_edges >= begin + 1.5 * reference / mult) & (out_edges < end)]
+        own.extend(np.diff(inside))
+    if not own:
+        raise MeasureError("no output period away from the injections")
+    return float(mult * np.mean(own) / reference - 1)

@@ -1,0 +1,160 @@
+"""Transistor runs shared by the command benches"""
+
+import os
+
+from . import spice, trim
+
+START_NS = 20
+WINDOW_REFS = 3
+
+# Pins of the analog top level, driven as the controller and the bench drive them
+ANALOG = """
+.param trim=15 code=128 tstop={tstop}n
+vsupply vdd 0 {{vdd}}
+iibias vdd ibias 20u
+rref refsrc ref 50
+vref refsrc 0 pulse(0 {{vdd}} 2n 70p 70p 4.93n 10n)
+ren ensrc en 1k
+ven ensrc 0 {{vdd}}
+{trim_sources}
+{code_sources}
+vinj inj_en 0 0
+vdiv div_en 0 {{vdd}}
+xip vdd 0 ibias ref en trim0 trim1 trim2 trim3 code0 code1 code2 code3 code4 code5 code6 code7 inj_en div_en
++ clkout cnt_clk vring n0 n1 n2 n3 n4 ilcm_analog
+xload clkout 0 cap_cmim w=5.77u l=5.77u
+"""
+
+
+def bit_sources(name, count, param):
+    lines = []
+    for bit in range(count):
+        level = f"{{vdd*(floor({param}/{2 ** bit})-2*floor({param}/{2 ** (bit + 1)}))}}"
+        lines.append(f"r{name}{bit} {name}{bit}src {name}{bit} 1k")
+        lines.append(f"v{name}{bit} {name}{bit}src 0 {level}")
+    return "\n".join(lines)
+
+
+def conditions(vdd=None, temp=None):
+    """Lines that move a run off the corner's own supply and temperature."""
+    lines = []
+    if vdd is not None:
+        lines.append(f".param vdd={vdd}")
+    if temp is not None:
+        lines.append(f".temp {temp}")
+    return "\n".join(lines)
+
+
+def dco_frequencies(name, points, vdd=None, temp=None):
+    """Free-running DCO frequency, in the search's state, at each (trim, code) point."""
+    header, netlist, folder = spice.context()
+    start = START_NS + 2
+    stop = start + 10 * WINDOW_REFS
+    body = [conditions(vdd, temp),
+            ANALOG.format(tstop=stop + 4, trim_sources=bit_sources("trim", 4, "trim"),
+                          code_sources=bit_sources("code", 8, "code")),
+            ".tran 10p {tstop}",
+            ".control",
+            "set wr_singlescale"]
+    for number, (trim_value, code_value) in enumerate(points):
+        body += [f"alterparam trim={trim_value}", f"alterparam code={code_value}", "reset", "run",
+                 f"meas tran ta{number} when v(clkout)='vdd/2' rise=1 td={start}n",
+                 f"meas tran tc{number} when v(clkout)='vdd/2' rise=11 td={start}n",
+                 f"meas tran tb{number} when v(clkout)='vdd/2' rise=1 td={stop}n"]
+    body += [".endc"]
+    wants = [f"{kind}{number}" for number in range(len(points)) for kind in ("ta", "tb", "tc")]
+    found = spice.run(name, "\n".join(body), folder / name, header, netlist,
+                      includes=["cells/ilcm_analog.spice"], wants=wants)
+    result = {}
+    for number, point in enumerate(points):
+        first, last, tenth = (found[f"{kind}{number}"] for kind in ("ta", "tb", "tc"))
+        estimate = 10 / (tenth - first)
+        cycles = round((last - first) * estimate)
+        result[point] = cycles / (last - first)
+        print(f"  trim {point[0]} code {point[1]}: {result[point] / 1e9:.4f} GHz", flush=True)
+    return result
+
+
+def trim_curve(name, vdd=None, temp=None):
+    """Frequency against DAC units over the whole trim range, from a few runs."""
+    points = [(0, 16), (5, 128), (10, 128), (15, 239)]
+    found = dco_frequencies(name, points, vdd, temp)
+    return trim.Curve((trim.units(*point), frequency) for point, frequency in found.items())
+
+
+def process_trim(mult):
+    """The production trim for mult: chosen at 27 C and 1.2 V on this corner's process."""
+    curve = trim_curve("trim_27c", vdd=1.2, temp=27)
+    chosen = trim.choose_trim(curve, mult)
+    print(f"  trim for N = {mult}: {chosen}", flush=True)
+    return chosen
+
+
+def corner():
+    return {"vdd": float(os.environ["SIGNOFF_VDD"]), "temp": float(os.environ["SIGNOFF_TEMP"])}
+
+
+# The whole IP with its controller, its pins driven through real impedances
+IP = """
+vsupply vdd 0 {supply}
+iibias vdd ibias 20u
+rref refsrc ref 50
+vref refsrc 0 pulse(0 {{vdd}} 2n 70p 70p 4.93n 10n)
+{pins}
+xip vdd 0 ibias ref en rst_n mult0 mult1 mult2 mult3 mult4 win0 win1 manual
++ code_in0 code_in1 code_in2 code_in3 code_in4 code_in5 code_in6 code_in7 inj_in trim0 trim1 trim2 trim3
++ clkout locked err code0 code1 code2 code3 code4 code5 code6 code7 ilcm
+xload clkout 0 cap_cmim w=5.77u l=5.77u
+"""
+
+
+def pin(name, level):
+    """A pin held at level (a number or a source's text) through 1 kOhm."""
+    text = level if isinstance(level, str) else f"{{{level}*vdd}}"
+    return f"r{name} {name}src {name} 1k\nv{name} {name}src 0 {text}"
+
+
+def bus(name, width, value):
+    return [pin(f"{name}{bit}", (value >> bit) & 1) for bit in range(width)]
+
+
+def ip_run(name, stop_ns, mult, trim_value, win=2, manual=1, code=0, inj_in=1, rst_n=1, supply="{vdd}",
+           saves=("v(ref)", "v(clkout)"), extra="", control=""):
+    """Run the whole IP for stop_ns and return the wrdata file of saves with the printed values."""
+    header, netlist, folder = spice.context()
+    place = folder / name
+    place.mkdir(parents=True, exist_ok=True)
+    image = spice.ROOT / "build/rtl/ilcm_ctrl_cosim.vvp"
+    if not image.is_file():
+        raise spice.SimulationError(f"{image} is missing: run make rtl")
+    link = place / "ctrl.vvp"
+    link.unlink(missing_ok=True)
+    link.symlink_to(image)
+    # ngspice lowers the case of sim_args, so the image is reached through a link beside the deck
+    top = (spice.ROOT / "cells/ilcm.spice").read_text()
+    top = top.replace("$ROOT/build/rtl/ilcm_ctrl_cosim.vvp", "./ctrl.vvp")
+    top = top.replace(".include ilcm_analog.spice", f".include {spice.ROOT / 'cells/ilcm_analog.spice'}")
+    (place / "ilcm_top.spice").write_text(top)
+
+    pins = [pin("en", 1), pin("rst_n", rst_n), pin("manual", manual), pin("inj_in", inj_in)]
+    pins += bus("mult", 5, mult) + bus("win", 2, win) + bus("code_in", 8, code) + bus("trim", 4, trim_value)
+    body = "\n".join([f".include {place / 'ilcm_top.spice'}",
+                      IP.format(supply=supply, pins="\n".join(pins)), extra,
+                      f".tran 10p {stop_ns}n", ".control", "set wr_singlescale", "run",
+                      f"wrdata {name}.dat {' '.join(saves)}", control, ".endc"])
+    found = spice.run(name, body, place, header, netlist)
+    return place / f"{name}.dat", found
+
+
+def search_code(mult, trim_value, win=2):
+    """The search's final code, from search.py on short runs of the DCO at this corner."""
+    from . import search
+
+    codes = [16, 90, 165, 239]
+    found = dco_frequencies("search_points", [(trim_value, code) for code in codes])
+    curve = trim.Curve((trim.units(trim_value, code), found[(trim_value, code)]) for code in codes)
+    result = search.search(lambda code: curve.frequency(trim.units(trim_value, code)), mult, win)
+    if result.err:
+        raise spice.SimulationError(f"the search for N = {mult} ended on code {result.code} with ERR")
+    print(f"  search code for N = {mult} at trim {trim_value}: {result.code}", flush=True)
+    return result.code

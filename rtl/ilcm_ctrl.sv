@@ -1,0 +1,204 @@
+// ILCM controller
+
+// The reference port keeps its name as an escaped identifier, because ref is a
+// SystemVerilog keyword.
+module ilcm_ctrl (
+  input  logic       \ref ,
+  input  logic       cnt_clk,
+  input  logic       rst_n,
+  input  logic       en,
+  input  logic [4:0] mult,
+  input  logic [1:0] win,
+  input  logic       manual,
+  input  logic [7:0] code_in,
+  input  logic       inj_in,
+  output logic [7:0] code,
+  output logic       inj_en,
+  output logic       div_en,
+  output logic       locked,
+  output logic       err
+);
+
+  // The bias needs about 1 us after a TRIM change, and 64 cycles were too short.
+  localparam int SETTLE_CYCLES = 256;
+  localparam int SHORT_WAIT = 4;
+  localparam int LONG_WAIT = 44;
+  localparam int HOLD_CYCLES = 4;
+
+  typedef enum logic [2:0] {
+    START,
+    WAIT,
+    GATE,
+    HOLD,
+    LOCK,
+    FAULT
+  } state_t;
+
+  // synchronize reset release to ref
+  logic arst_n;
+  logic [1:0] reset_pipe;
+  logic reset_n;
+
+  assign arst_n = rst_n & en;
+
+  always_ff @(posedge \ref  or negedge arst_n)
+    if (!arst_n) reset_pipe <= 2'b00;
+    else reset_pipe <= {reset_pipe[0], 1'b1};
+
+  assign reset_n = reset_pipe[1];
+
+  // search sequencer
+  state_t state;
+  logic [10:0] timer;
+  logic [7:0] code_reg;
+  logic [7:0] trial;
+  logic [4:0] mult_reg;
+  logic [1:0] win_reg;
+  logic gate;
+  logic run;
+  logic [12:0] count;
+
+  logic [12:0] target;
+  logic [10:0] window_last;
+  logic too_fast;
+  logic [7:0] decided;
+  logic [10:0] next_wait;
+
+  assign target = 13'(mult_reg) << (2 * win_reg + 2);
+  assign window_last = 11'((16 << (2 * win_reg)) - 1);
+  assign too_fast = count > target;
+  assign decided = too_fast ? code_reg & ~trial : code_reg;
+
+  // Bits 6, 5 and 4 wait longer, because switching 64 or more DAC units
+  // disturbs the bias for a few hundred ns.
+  assign next_wait = (trial[7] | trial[6] | trial[5]) ? 11'(LONG_WAIT - 1) : 11'(SHORT_WAIT - 1);
+
+  always_ff @(posedge \ref  or negedge reset_n)
+    if (!reset_n) begin
+      state <= START;
+      timer <= '0;
+      code_reg <= '0;
+      trial <= '0;
+      mult_reg <= '0;
+      win_reg <= '0;
+      gate <= 1'b0;
+      run <= 1'b0;
+    end else begin
+      case (state)
+        START:
+          if (!manual) begin
+            mult_reg <= mult;
+            win_reg <= win;
+            if (mult < 5'd8 || mult > 5'd16) begin
+              state <= FAULT;
+            end else begin
+              state <= WAIT;
+              timer <= 11'(SETTLE_CYCLES + SHORT_WAIT - 1);
+              code_reg <= 8'h80;
+              trial <= 8'h80;
+              run <= 1'b1;
+            end
+          end
+
+        WAIT:
+          if (timer == 0) begin
+            state <= GATE;
+            timer <= window_last;
+            gate <= 1'b1;
+          end else begin
+            timer <= timer - 1'b1;
+          end
+
+        GATE:
+          if (timer == 0) begin
+            state <= HOLD;
+            timer <= 11'(HOLD_CYCLES - 1);
+            gate <= 1'b0;
+          end else begin
+            timer <= timer - 1'b1;
+          end
+
+        // The count comes from the cnt_clk domain and stops within four
+        // cnt_clk cycles of the gate closing, inside the hold for a DCO above
+        // 400 MHz, so its read is a timing exception (false path from the
+        // counter to ref).
+        HOLD:
+          if (timer != 0) begin
+            timer <= timer - 1'b1;
+          end else if (trial[0]) begin
+            code_reg <= decided;
+            if (decided == 8'h00 || decided == 8'hff) begin
+              state <= FAULT;
+              run <= 1'b0;
+            end else begin
+              state <= LOCK;
+            end
+          end else begin
+            state <= WAIT;
+            timer <= next_wait;
+            code_reg <= decided | (trial >> 1);
+            trial <= trial >> 1;
+          end
+
+        default: ;
+      endcase
+    end
+
+  // Raise inj_en on a falling edge of ref, so the pulse generator never emits a runt.
+  logic inject;
+
+  always_ff @(negedge \ref  or negedge reset_n)
+    if (!reset_n) inject <= 1'b0;
+    else inject <= state == LOCK;
+
+  // count cnt_clk over the window
+  logic gate_meta, gate_sync;
+  logic [3:0] count_low;
+  logic [3:0] count_mid;
+  logic [4:0] count_high;
+  logic carry_low, carry_mid;
+
+  // The gate enters through two flops (a false path from ref), which carry both
+  // of its edges, and its synchronized rising edge clears the counter, so one
+  // count covers the W ref cycles of the window.
+  // Reset release needs no synchronizer here, because cnt_clk is stopped
+  // while div_en is low and the counter holds its state while the gate is low.
+  always_ff @(posedge cnt_clk or negedge reset_n)
+    if (!reset_n) begin
+      gate_meta <= 1'b0;
+      gate_sync <= 1'b0;
+      count_low <= '0;
+      count_mid <= '0;
+      count_high <= '0;
+      carry_low <= 1'b0;
+      carry_mid <= 1'b0;
+    end else begin
+      gate_meta <= gate;
+      gate_sync <= gate_meta;
+      if (gate_meta && !gate_sync) begin
+        count_low <= '0;
+        count_mid <= '0;
+        count_high <= '0;
+        carry_low <= 1'b0;
+        carry_mid <= 1'b0;
+      end else begin
+        // Register the carries between the three segments, so that no
+        // incrementer is longer than five bits at 2.0 ns on the slow corner.
+        if (gate_sync) count_low <= count_low + 1'b1;
+        carry_low <= gate_sync & (&count_low);
+        count_mid <= count_mid + 4'(carry_low);
+        carry_mid <= carry_low & (&count_mid);
+        count_high <= count_high + 5'(carry_mid);
+      end
+    end
+
+  assign count = {count_high, count_mid, count_low};
+
+  // drive outputs
+  assign code = !en ? 8'h00 : manual ? code_in : code_reg;
+  assign inj_en = en & (manual ? inj_in : inject);
+  assign div_en = en & (manual ? !inj_in : run & !inject);
+  assign locked = en & !manual & inject;
+  assign err = en & !manual & (state == FAULT);
+
+endmodule

@@ -1,0 +1,148 @@
+// ILCM controller reset bench
+
+`timescale 1ps / 1ps
+
+module ilcm_ctrl_reset_tb;
+
+  localparam int REF_PERIOD = 10000;
+
+  logic ref_clock = 1'b0;
+  logic cnt_clk = 1'b0;
+  logic rst_n;
+  logic en = 1'b1;
+  logic [4:0] mult = 5'd10;
+  logic [1:0] win = 2'd0;
+  logic manual = 1'b0;
+  logic [7:0] code_in = 8'h5a;
+  logic inj_in = 1'b0;
+  logic [7:0] code;
+  logic inj_en, div_en, locked, err;
+
+  int unknowns = 0;
+  int failures = 0;
+  bit watching = 0;
+
+  ilcm_ctrl dut (
+    .\ref    (ref_clock),
+    .cnt_clk (cnt_clk),
+    .rst_n   (rst_n),
+    .en      (en),
+    .mult    (mult),
+    .win     (win),
+    .manual  (manual),
+    .code_in (code_in),
+    .inj_in  (inj_in),
+    .code    (code),
+    .inj_en  (inj_en),
+    .div_en  (div_en),
+    .locked  (locked),
+    .err     (err)
+  );
+
+  always #(REF_PERIOD / 2) ref_clock = ~ref_clock;
+  // stand-in DCO, faster with a larger code
+  always #((^code === 1'bx) ? 2000 : 2600 - 4 * code) cnt_clk = ~cnt_clk;
+
+  // count unknown outputs on every clock edge once reset has been applied
+  always @(ref_clock or cnt_clk)
+    if (watching) check_known();
+
+  task automatic check_known();
+    if ((^{code, inj_en, div_en, locked, err}) === 1'bx) begin
+      unknowns++;
+      if (unknowns <= 10)
+        $display("unknown output at %0t ps: code=%b inj_en=%b div_en=%b locked=%b err=%b",
+                 $time, code, inj_en, div_en, locked, err);
+    end
+  endtask
+
+  task automatic expect_outputs(string label, logic [7:0] want_code, logic want_inj,
+                                logic want_div, logic want_locked, logic want_err);
+    check_known();
+    if ({code, inj_en, div_en, locked, err} !== {want_code, want_inj, want_div, want_locked, want_err}) begin
+      failures++;
+      $display("FAIL %s: code=%0d inj_en=%b div_en=%b locked=%b err=%b, expected %0d %b %b %b %b",
+               label, code, inj_en, div_en, locked, err,
+               want_code, want_inj, want_div, want_locked, want_err);
+    end else begin
+      $display("ok   %s", label);
+    end
+  endtask
+
+  task automatic wait_outcome(int limit);
+    repeat (limit) begin
+      @(posedge ref_clock);
+      if (locked || err) break;
+    end
+    repeat (3) @(posedge ref_clock);
+  endtask
+
+  initial begin
+    // hold reset from time zero
+    rst_n = 1'b0;
+    #1 watching = 1;
+    #(3 * REF_PERIOD + 1234);
+    expect_outputs("reset held", 8'h00, 0, 0, 0, 0);
+
+    // search from release
+    rst_n = 1'b1;
+    #(5 * REF_PERIOD);
+    expect_outputs("settling", 8'h80, 0, 1, 0, 0);
+    wait_outcome(1000);
+    if (!locked && !err) begin
+      failures++;
+      $display("FAIL search did not finish");
+    end
+    $display("search ended on code %0d, locked=%b err=%b", code, locked, err);
+
+    // enable low between edges
+    #(1234) en = 1'b0;
+    #1 expect_outputs("enable low", 8'h00, 0, 0, 0, 0);
+    manual = 1'b1;
+    inj_in = 1'b1;
+    #1 expect_outputs("enable low in manual", 8'h00, 0, 0, 0, 0);
+    manual = 1'b0;
+    inj_in = 1'b0;
+    #(3 * REF_PERIOD);
+    en = 1'b1;
+    #(5 * REF_PERIOD);
+    expect_outputs("restart after enable", 8'h80, 0, 1, 0, 0);
+    wait_outcome(1000);
+
+    // reset low while locked
+    #(2345) rst_n = 1'b0;
+    #1 expect_outputs("reset low", 8'h00, 0, 0, 0, 0);
+
+    // multiplier out of range
+    mult = 5'd17;
+    #(3 * REF_PERIOD) rst_n = 1'b1;
+    #(5 * REF_PERIOD);
+    expect_outputs("multiplier 17", 8'h00, 0, 0, 0, 1);
+    rst_n = 1'b0;
+    mult = 5'd7;
+    #(3 * REF_PERIOD) rst_n = 1'b1;
+    #(5 * REF_PERIOD);
+    expect_outputs("multiplier 7", 8'h00, 0, 0, 0, 1);
+
+    // manual mode
+    rst_n = 1'b0;
+    mult = 5'd10;
+    manual = 1'b1;
+    #(3 * REF_PERIOD) rst_n = 1'b1;
+    #(5 * REF_PERIOD);
+    expect_outputs("manual, injection off", 8'h5a, 0, 1, 0, 0);
+    inj_in = 1'b1;
+    #1 expect_outputs("manual, injection on", 8'h5a, 1, 0, 0, 0);
+    code_in = 8'hc3;
+    #1 expect_outputs("manual, new code", 8'hc3, 1, 0, 0, 0);
+    #(300 * REF_PERIOD);
+    expect_outputs("manual, no search", 8'hc3, 1, 0, 0, 0);
+
+    watching = 0;
+    $display("reset_unknowns %0d", unknowns);
+    $display("failures %0d", failures);
+    if (unknowns != 0 || failures != 0) $fatal(1, "reset bench failed");
+    $finish;
+  end
+
+endmodule

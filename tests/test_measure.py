@@ -1,0 +1,363 @@
+"""Measurements on synthetic waveforms with known answers."""
+
+import numpy as np
+import pytest
+
+from ilcm import measure
+from ilcm.measure import MeasureError
+
+VDD = 1.2
+REF = 10e-9
+EDGE = 50e-12
+
+
+def clock_samples(rising, falling):
+    """PWL samples of a clock that crosses VDD/2 exactly at the given edge times."""
+    events = sorted([(time, 1) for time in rising] + [(time, 0) for time in falling])
+    time, value = [0.0], [0.0]
+    for when, level in events:
+        start, stop = (0.0, VDD) if level else (VDD, 0.0)
+        time += [when - EDGE / 2, when + EDGE / 2]
+        value += [start, stop]
+    time.append(time[-1] + 1e-9)
+    value.append(value[-1])
+    return np.array(time), np.array(value)
+
+
+def grid(first, period, count):
+    return first + period * np.arange(count)
+
+
+# edge times
+
+def test_rising_edges_interpolate():
+    time = np.array([0.0, 100e-12, 200e-12, 300e-12])
+    value = np.array([0.0, 1.2, 1.2, 0.0])
+    assert measure.rising_edges(time, value, 0.6) == pytest.approx([50e-12], abs=1e-18)
+    assert measure.rising_edges(time, value, 0.3) == pytest.approx([25e-12], abs=1e-18)
+
+
+def test_rising_edges_ignore_falling_edges():
+    rising = [1e-9, 3e-9, 5e-9]
+    falling = [2e-9, 4.5e-9]
+    time, value = clock_samples(rising, falling)
+    assert measure.rising_edges(time, value, VDD / 2) == pytest.approx(rising, abs=1e-18)
+    inverted = measure.rising_edges(time, VDD - value, VDD / 2)
+    assert inverted == pytest.approx(falling, abs=1e-18)
+
+
+def test_rising_edges_hysteresis():
+    time = np.array([0, 1, 2, 3, 4, 5, 6], dtype=float) * 1e-10
+    value = np.array([0.0, 0.7, 0.55, 0.7, 1.2, 0.0, 1.2])
+    assert len(measure.rising_edges(time, value, 0.6)) == 3
+    assert len(measure.rising_edges(time, value, 0.6, hysteresis=0.1)) == 2
+
+
+@pytest.mark.parametrize("time,value", [
+    ([0.0, 1.0, 2.0], [0.0, 1.0]),
+    ([0.0], [0.0]),
+    ([0.0, 2.0, 1.0], [0.0, 1.0, 0.0]),
+    ([0.0, 1.0, 1.0], [0.0, 1.0, 0.0]),
+    ([0.0, 1.0, 2.0], [0.0, float("nan"), 1.0]),
+])
+def test_rising_edges_reject_bad_waveforms(time, value):
+    with pytest.raises(MeasureError):
+        measure.rising_edges(time, value, 0.5)
+
+
+def test_periods_in_order():
+    assert measure.periods([0.0, 1e-9, 2.5e-9]) == pytest.approx([1e-9, 1.5e-9])
+    with pytest.raises(MeasureError):
+        measure.periods([1e-9])
+    with pytest.raises(MeasureError):
+        measure.periods([2e-9, 1e-9])
+
+
+# counts per reference period
+
+def test_counts_with_edges_on_reference_edges():
+    refs = grid(5e-9, REF, 11)
+    outs = grid(5e-9, REF / 8, 90)
+    counts = measure.counts_per_period(refs, outs, 8, end_time=refs[-1] + 1e-9)
+    assert counts.tolist() == [8] * 10
+
+
+def test_counts_find_extra_and_missing_edges():
+    refs = grid(5e-9, REF, 11)
+    outs = list(grid(5e-9, REF / 16, 176))
+    del outs[5 * 16 + 3]
+    outs = sorted(outs + [5e-9 + 3 * REF + 1.4 * REF / 16])
+    counts = measure.counts_per_period(refs, outs, 16, end_time=refs[-1] + 1e-9)
+    expected = [16] * 10
+    expected[3] = 17
+    expected[5] = 15
+    assert counts.tolist() == expected
+
+
+def test_counts_window_starts_half_an_output_period_late():
+    refs = grid(5e-9, REF, 5)
+    period = REF / 16
+    base = list(grid(5e-9, period, 80))
+    early = sorted(base + [refs[2] + 0.4 * period])
+    late = sorted(base + [refs[2] + 0.6 * period])
+    assert measure.counts_per_period(refs, early, 16, end_time=1e-6).tolist() == [16, 17, 16, 16]
+    assert measure.counts_per_period(refs, late, 16, end_time=1e-6).tolist() == [16, 16, 17, 16]
+
+
+def test_counts_drop_cut_windows_and_keep_dead_ones():
+    refs = grid(5e-9, REF, 6)
+    outs = grid(5e-9, REF / 8, 17)
+    counts = measure.counts_per_period(refs, outs, 8, end_time=refs[-1])
+    assert counts.tolist() == [8, 8, 0, 0]
+    counts = measure.counts_per_period(refs, [], 8, end_time=refs[-1] + 1e-9)
+    assert counts.tolist() == [0] * 5
+
+
+def test_counts_reject_bad_input():
+    with pytest.raises(MeasureError):
+        measure.counts_per_period([5e-9], [1e-9], 8, end_time=1e-6)
+    with pytest.raises(MeasureError):
+        measure.counts_per_period(grid(0, REF, 3), [1e-9], 0, end_time=1e-6)
+    with pytest.raises(MeasureError):
+        measure.counts_per_period(grid(0, REF, 3), [2e-9, 1e-9], 8, end_time=1e-6)
+    with pytest.raises(MeasureError):
+        measure.counts_per_period(grid(0, REF, 3), [1e-9], 8, end_time=5e-9)
+
+
+def test_periods_off_counts_only_the_last_periods():
+    counts = [9, 7] + [8] * 3 + [9, 8, 8, 7, 8, 8, 8, 8, 8, 8]
+    assert measure.periods_off(counts, 8, 10) == 2
+    assert measure.periods_off(counts[::-1], 8, 10) == 4
+    assert measure.periods_off([8] * 10, 8, 10) == 0
+    with pytest.raises(MeasureError):
+        measure.periods_off([8] * 9, 8, 10)
+
+
+def test_settle_cycle():
+    assert measure.settle_cycle([6, 9, 8, 7, 8, 8, 8], 8) == 4
+    assert measure.settle_cycle([9, 7, 8, 8], 8) == 2
+    assert measure.settle_cycle([7, 9, 8, 8], 8) == 2
+    assert measure.settle_cycle([8, 8, 8], 8) == 0
+    assert measure.settle_cycle([16, 15, 16], 16) == 2
+    with pytest.raises(MeasureError):
+        measure.settle_cycle([8, 8, 7], 8)
+    with pytest.raises(MeasureError):
+        measure.settle_cycle([], 8)
+
+
+# first edge after each injection
+
+def spread_case(delays):
+    refs = grid(5e-9, REF, len(delays) + 1)
+    outs = []
+    for ref, delay in zip(refs, delays):
+        outs += list(ref + delay + grid(0.0, REF / 8, 8))
+    return refs, np.array(outs)
+
+
+def test_edge_spread():
+    refs, outs = spread_case([300e-12, 120e-12, 100e-12, 130e-12])
+    assert measure.edge_spread(refs, outs, start=1) == pytest.approx(30e-12, abs=1e-18)
+    assert measure.edge_spread(refs, outs) == pytest.approx(200e-12, abs=1e-18)
+    assert measure.first_edge_delays(refs, outs, 1) == pytest.approx([120e-12, 100e-12, 130e-12], abs=1e-18)
+
+    refs, outs = spread_case([300e-12, 130e-12, 100e-12, 120e-12])
+    assert measure.edge_spread(refs, outs, start=1) == pytest.approx(30e-12, abs=1e-18)
+
+
+def test_edge_spread_rejects_empty_periods():
+    refs, outs = spread_case([100e-12, 120e-12, 110e-12])
+    kept = outs[(outs < refs[1]) | (outs >= refs[2])]
+    with pytest.raises(MeasureError):
+        measure.edge_spread(refs, kept)
+    with pytest.raises(MeasureError):
+        measure.edge_spread(refs, outs, start=3)
+    with pytest.raises(MeasureError):
+        measure.edge_spread(refs, [])
+
+
+# time-interval error
+
+def test_tie_of_single_displacements():
+    refs = grid(5e-9, REF, 5)
+    outs = grid(5e-9 + 200e-12, REF / 16, 64)
+    outs[5] += 20e-12
+    outs[40] += 5e-12
+    assert measure.tie_peak_to_peak(refs, outs, 16) == pytest.approx(20e-12, abs=1e-17)
+    outs[40] -= 20e-12
+    assert measure.tie_peak_to_peak(refs, outs, 16) == pytest.approx(35e-12, abs=1e-17)
+    error = measure.time_interval_error(refs, outs, 16)
+    assert error[5] - error[0] == pytest.approx(20e-12, abs=1e-17)
+    assert error[40] - error[0] == pytest.approx(-15e-12, abs=1e-17)
+
+
+def test_tie_of_frequency_error_accumulates():
+    refs = grid(5e-9, REF, 5)
+    outs = grid(5e-9 + 100e-12, REF / 8 * (1 + 1e-3), 32)
+    assert measure.tie_peak_to_peak(refs, outs, 8) == pytest.approx(31 * REF / 8 * 1e-3, rel=1e-6)
+    assert measure.tie_peak_to_peak(refs, outs, 16) > 1e-9
+
+
+def test_tie_shows_missing_edge_as_a_period():
+    refs = grid(5e-9, REF, 5)
+    outs = np.delete(grid(5e-9 + 100e-12, REF / 8, 32), 12)
+    assert measure.tie_peak_to_peak(refs, outs, 8) == pytest.approx(REF / 8, rel=1e-9)
+
+
+def test_tie_starts_at_the_given_reference_edge():
+    refs = grid(5e-9, REF, 5)
+    outs = grid(5e-9 + 100e-12, REF / 8, 32)
+    outs[3] += 50e-12
+    assert measure.tie_peak_to_peak(refs, outs, 8) == pytest.approx(50e-12, abs=1e-17)
+    assert measure.tie_peak_to_peak(refs, outs, 8, start=1) == pytest.approx(0.0, abs=1e-17)
+
+
+def test_tie_rejects_bad_input():
+    refs = grid(5e-9, REF, 3)
+    with pytest.raises(MeasureError):
+        measure.tie_peak_to_peak(refs, [6e-9], 8)
+    with pytest.raises(MeasureError):
+        measure.tie_peak_to_peak(refs, grid(6e-9, 1e-9, 10), 0)
+    with pytest.raises(MeasureError):
+        measure.tie_peak_to_peak(refs, grid(6e-9, 1e-9, 10), 8, start=2)
+
+
+# reading ngspice output
+
+def test_parse_wrdata_layouts():
+    pairs = "0 0.1 0 0.2\n1e-9 0.3 1e-9 0.4\n2e-9 0.5 2e-9 0.6\n"
+    time, (first, second) = measure.parse_wrdata(pairs, 2)
+    assert time.tolist() == [0, 1e-9, 2e-9]
+    assert first.tolist() == [0.1, 0.3, 0.5]
+    assert second.tolist() == [0.2, 0.4, 0.6]
+
+    single = " time v(ref) v(out)\n 0 0.1 0.2\n 1e-9 0.3 0.4\n"
+    time, (first, second) = measure.parse_wrdata(single, 2)
+    assert first.tolist() == [0.1, 0.3]
+    assert second.tolist() == [0.2, 0.4]
+
+
+@pytest.mark.parametrize("text,count", [
+    ("", 1),
+    ("0 0.1\n", 1),
+    ("0 0.1\n1e-9 0.2 3\n", 1),
+    ("0 0.1\n1e-9 abc\n", 1),
+    ("0 0.1\n1e-9 0.2\n", 2),
+    ("0 0.1 0 0.2\n1e-9 0.3 2e-9 0.4\n", 2),
+    ("1e-9 0.1\n0 0.2\n", 1),
+    ("0 0.1\n1e-9 nan\n", 1),
+    ("0 0.1 garbage\n1e-9 0.2 0.3\n2e-9 0.2 0.3\n", 2),
+])
+def test_parse_wrdata_rejects_garbled_output(text, count):
+    with pytest.raises(MeasureError):
+        measure.parse_wrdata(text, count)
+
+
+def test_read_wrdata_missing_file(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        measure.read_wrdata(tmp_path / "absent.txt", 1)
+
+
+NGSPICE_LOG = """
+Circuit: lock bench
+No. of Data Rows : 617768
+t_rst               =  5.002500e-08
+t_inj               =  5.760070e-06 at=  5.760070e-06
+code_final          =  8.300000e+01
+Note: Simulation executed from .control section
+"""
+
+
+def test_parse_values():
+    values = measure.parse_values(NGSPICE_LOG, ["t_inj", "CODE_FINAL"])
+    assert values == {"t_inj": 5.76007e-06, "CODE_FINAL": 83.0}
+
+
+@pytest.mark.parametrize("text", [
+    NGSPICE_LOG.replace("code_final          =  8.300000e+01\n", ""),
+    NGSPICE_LOG.replace("8.300000e+01", "failed"),
+    NGSPICE_LOG + "code_final = 84\n",
+    "",
+])
+def test_parse_values_rejects_missing_or_failed(text):
+    with pytest.raises(MeasureError):
+        measure.parse_values(text, ["t_inj", "code_final"])
+
+
+# from a wrdata file to the lock figures
+
+def test_lock_figures_from_wrdata_file(tmp_path):
+    mult = 8
+    refs = grid(5e-9, REF, 13)
+    delays = [0.0] * 3 + [80e-12, 60e-12, 90e-12, 70e-12, 75e-12, 85e-12, 65e-12, 80e-12, 70e-12, 75e-12]
+    outs = []
+    for index, (ref, delay) in enumerate(zip(refs[:-1], delays)):
+        cycles = [5, 11, 9][index] if index < 3 else mult
+        outs += list(ref + delay + 40e-12 + grid(0.0, REF / cycles, cycles))
+    outs = np.array(outs)
+    period = REF / mult
+
+    ref_time, ref_value = clock_samples(refs, refs + REF / 2)
+    out_time, out_value = clock_samples(outs, outs + np.minimum(np.diff(np.append(outs, outs[-1] + period)) / 2, period / 2))
+    time = np.union1d(ref_time, out_time)
+    time = time[time <= refs[-1] + 1e-9]
+    ref_column = np.interp(time, ref_time, ref_value)
+    out_column = np.interp(time, out_time, out_value)
+    path = tmp_path / "lock.txt"
+    np.savetxt(path, np.column_stack([time, ref_column, time, out_column]), fmt="%.15e")
+
+    time, (ref_wave, out_wave) = measure.read_wrdata(path, 2)
+    ref_edges = measure.rising_edges(time, ref_wave, VDD / 2)
+    out_edges = measure.rising_edges(time, out_wave, VDD / 2)
+    assert ref_edges == pytest.approx(refs, abs=1e-16)
+    assert out_edges == pytest.approx(outs, abs=1e-16)
+
+    counts = measure.counts_per_period(ref_edges, out_edges, mult, end_time=time[-1])
+    assert counts.tolist() == [5, 11, 9] + [8] * 8
+    assert measure.settle_cycle(counts, mult) == 3
+    assert measure.periods_off(counts, mult, 8) == 0
+    assert measure.periods_off(counts, mult, 9) == 1
+    settled = measure.settle_cycle(counts, mult)
+    assert measure.edge_spread(ref_edges, out_edges, settled) == pytest.approx(30e-12, abs=1e-15)
+    assert measure.tie_peak_to_peak(ref_edges, out_edges, mult, settled) == pytest.approx(30e-12, abs=1e-15)
+
+
+def locked_trace(mult, error, delay=50e-12, periods=12):
+    """Reference edges every 10 ns, and an output that restarts at each one and runs error slow."""
+    ref = np.arange(periods + 1) * 10e-9
+    step = 10e-9 / mult * (1 + error)
+    out = np.concatenate([begin + delay + step * np.arange(mult) for begin in ref[:-1]])
+    return ref, out
+
+
+@pytest.mark.parametrize("mult,error", [(16, 0.005), (16, -0.003), (8, 0.012)])
+def test_locked_residual_known_error(mult, error):
+    ref, out = locked_trace(mult, error)
+    print(f"residual at N = {mult}, error {error}")
+    assert measure.locked_residual(ref, out, mult) == pytest.approx(error, abs=1e-9)
+
+
+def test_locked_residual_skips_the_injected_period():
+    ref, out = locked_trace(16, 0.002)
+    # pull each first period early, as injection does; it must not count
+    out = out.copy()
+    out[::16] -= 20e-12
+    assert measure.locked_residual(ref, out, 16) == pytest.approx(0.002, abs=1e-9)
+
+
+def test_locked_residual_start_index():
+    ref, out = locked_trace(16, 0.004, periods=6)
+    late = np.concatenate([out[out < 30e-9], out[out >= 30e-9] + 0.0])
+    assert measure.locked_residual(ref, late, 16, start=3) == pytest.approx(0.004, abs=1e-9)
+
+
+@pytest.mark.parametrize("ref,out,mult", [
+    ([], [1e-9, 2e-9], 16),
+    ([0, 10e-9], [], 16),
+    ([0, 10e-9], [1e-9, np.nan], 16),
+    ([0, 10e-9], [1e-9, 2e-9], 1),
+    ([0, 10e-9], [1e-9], 16),
+])
+def test_locked_residual_bad_input(ref, out, mult):
+    with pytest.raises(measure.MeasureError):
+        measure.locked_residual(ref, out, mult)

@@ -27,11 +27,13 @@ xhigh vdd 0 ibias_high ref en high high high high codeon codeon codeon codeon 0 
 xload_high clk_high 0 cap_cmim w=5.77u l=5.77u
 
 .tran 10p 130n
-.meas tran ten when v(en)='vdd/2' rise=1
-.meas tran tlow when v(clk_low)='0.9*vdd' rise=1 td=20n
-.meas tran thigh when v(clk_high)='0.9*vdd' rise=1 td=20n
 .control
 run
+let half = 0.5 * v(vdd)[0]
+let full = 0.9 * v(vdd)[0]
+meas tran ten when v(en)=$&half rise=1
+meas tran tlow when v(clk_low)=$&full rise=1 td=20n
+meas tran thigh when v(clk_high)=$&full rise=1 td=20n
 let start_ns = (tlow - ten) * 1e9
 print start_ns
 let start_ns = (thigh - ten) * 1e9

@@ -18,7 +18,7 @@ def main():
     for mult in range(8, 17):
         chosen = trim.choose_trim(production, mult)
         code = trim.nearest_code(here, chosen, mult)
-        print(f"  N = {mult}: trim {chosen}, code {code}", flush=True)
+        print(f"  mult {mult}: trim {chosen}, code {code}", flush=True)
         print(f"code = {code}")
 
 

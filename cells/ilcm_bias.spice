@@ -25,21 +25,22 @@ xpr sr vbp vdd vdd sg13_lv_pmos w=2u l=8u m=384 ; 384 units, 0.11 to 0.39 uA a u
 xpsr cr vss sr vdd sg13_lv_pmos w=0.5u l=0.13u m=384
 xpcr vbp vbc cr vdd sg13_lv_pmos w=2u l=0.5u m=384
 
-* vbc branch, same trim as vbp
-xnf1 g0 ibias vss vss sg13_lv_nmos w=0.5u l=2u m=6
-xsf1 vbc vdd g0 vss sg13_lv_nmos w=0.5u l=0.13u m=6
-xnt10 t10 ibias vss vss sg13_lv_nmos w=0.5u l=2u m=1
-xst10 vbc trim0 t10 vss sg13_lv_nmos w=0.5u l=0.13u m=1
-xnt11 t11 ibias vss vss sg13_lv_nmos w=0.5u l=2u m=2
-xst11 vbc trim1 t11 vss sg13_lv_nmos w=0.5u l=0.13u m=2
-xnt12 t12 ibias vss vss sg13_lv_nmos w=0.5u l=2u m=4
-xst12 vbc trim2 t12 vss sg13_lv_nmos w=0.5u l=0.13u m=4
-xnt13 t13 ibias vss vss sg13_lv_nmos w=0.5u l=2u m=8
-xst13 vbc trim3 t13 vss sg13_lv_nmos w=0.5u l=0.13u m=8
+* vbc branch, same trim and current as vbp
+* The cascode gates couple vring onto vbc, so vbc carries the vbp branch's current to recover within a few ns.
+xnf1 g0 ibias vss vss sg13_lv_nmos w=0.5u l=2u m=96
+xsf1 vbc vdd g0 vss sg13_lv_nmos w=0.5u l=0.13u m=96
+xnt10 t10 ibias vss vss sg13_lv_nmos w=0.5u l=2u m=16
+xst10 vbc trim0 t10 vss sg13_lv_nmos w=0.5u l=0.13u m=16
+xnt11 t11 ibias vss vss sg13_lv_nmos w=0.5u l=2u m=32
+xst11 vbc trim1 t11 vss sg13_lv_nmos w=0.5u l=0.13u m=32
+xnt12 t12 ibias vss vss sg13_lv_nmos w=0.5u l=2u m=64
+xst12 vbc trim2 t12 vss sg13_lv_nmos w=0.5u l=0.13u m=64
+xnt13 t13 ibias vss vss sg13_lv_nmos w=0.5u l=2u m=128
+xst13 vbc trim3 t13 vss sg13_lv_nmos w=0.5u l=0.13u m=128
 
 * cascode gate diode
 * Sized so the DAC sources keep about 0.15 V across them at the top trim, which puts the 1% compression point near 0.19 V below VDD at ss and -40 C.
-xpc vbc vbc vdd vdd sg13_lv_pmos w=2u l=1u
+xpc vbc vbc vdd vdd sg13_lv_pmos w=2u l=1u m=16
 
 * gate decoupling to the supply
 xcbp vdd vbp cap_cmim w=36u l=36u ; 2 pF, beside tens of pF of DAC gates

@@ -23,7 +23,14 @@ vdiv div_en 0 {{vdd}}
 xip vdd 0 ibias ref en trim0 trim1 trim2 trim3 code0 code1 code2 code3 code4 code5 code6 code7 inj_en div_en
 + clkout cnt_clk vring n0 n1 n2 n3 n4 ilcm_analog
 xload clkout 0 cap_cmim w=5.77u l=5.77u
+{ring_start}
 """
+
+# Start the ring from a running pattern on a likely vring. From its metastable operating point it starts with a
+# kick that moves vbp by about 8 mV, which the 250 pF of DAC and reference gates take hundreds of ns to recover.
+RING_START = """.param ring_start={{min(0.9, vdd-0.25)}}
+.ic v({prefix}vring)={{ring_start}} v({prefix}n0)=0 v({prefix}n1)={{ring_start}} v({prefix}n2)=0
++ v({prefix}n3)={{ring_start}} v({prefix}n4)={{ring_start/2}}"""
 
 
 def bit_sources(name, count, param):
@@ -52,7 +59,7 @@ def dco_frequencies(name, points, vdd=None, temp=None):
     stop = start + 10 * WINDOW_REFS
     body = [conditions(vdd, temp),
             ANALOG.format(tstop=stop + 4, trim_sources=bit_sources("trim", 4, "trim"),
-                          code_sources=bit_sources("code", 8, "code")),
+                          code_sources=bit_sources("code", 8, "code"), ring_start=RING_START.format(prefix="")),
             ".tran 10p {tstop}",
             ".control",
             "set wr_singlescale"]
@@ -105,6 +112,7 @@ xip vdd 0 ibias ref en rst_n mult0 mult1 mult2 mult3 mult4 win0 win1 manual
 + code_in0 code_in1 code_in2 code_in3 code_in4 code_in5 code_in6 code_in7 inj_in trim0 trim1 trim2 trim3
 + clkout locked err code0 code1 code2 code3 code4 code5 code6 code7 ilcm
 xload clkout 0 cap_cmim w=5.77u l=5.77u
+{ring_start}
 """
 
 
@@ -139,7 +147,7 @@ def ip_run(name, stop_ns, mult, trim_value, win=2, manual=1, code=0, inj_in=1, r
     pins = [pin("en", 1), pin("rst_n", rst_n), pin("manual", manual), pin("inj_in", inj_in)]
     pins += bus("mult", 5, mult) + bus("win", 2, win) + bus("code_in", 8, code) + bus("trim", 4, trim_value)
     body = "\n".join([f".include {place / 'ilcm_top.spice'}",
-                      IP.format(supply=supply, pins="\n".join(pins)), extra,
+                      IP.format(supply=supply, pins="\n".join(pins), ring_start=RING_START.format(prefix="xip.")), extra,
                       f".tran 10p {stop_ns}n", ".control", "set wr_singlescale", "run",
                       f"wrdata {name}.dat {' '.join(saves)}", control, ".endc"])
     found = spice.run(name, body, place, header, netlist)

@@ -68,7 +68,7 @@ def main():
     print(f"  counts per period: {' '.join(map(str, counts))}", flush=True)
     print(f"divider_slips = {divider_slips(ref, clkout, counter)}")
     print(f"settle_cycles = {max(0, settled - first)}")
-    print(f"edge_spread_ps = {measure.edge_spread(ref, clkout, min(max(settled, first), counts.size - JUDGED)) * 1e12:.3f}")
+    print(f"edge_spread_ps = {measure.edge_spread(ref, clkout, min(max(settled, first), counts.size - JUDGED), mult) * 1e12:.3f}")
     print(f"periods_off = {measure.periods_off(counts, mult, JUDGED)}")
     residual = measure.locked_residual(ref, clkout, mult, counts.size - JUDGED)
     print(f"residual_pct = {residual * 100:.4f}")

@@ -9,8 +9,9 @@ xring vring vss enb n0 n1 n2 n3 n4 dco_ring
 xninj n0 inj vss vss sg13_lv_nmos w=6u l=0.13u ; beats stage 0's PMOS, node 0 low in about a tenth of the pulse
 
 * dummy injection load for the search
-* The PMOS copies stage 0's and follows node 4 like it, so over the random phases of the search it draws about the charge that stage 0 draws against the switch in lock.
-xpdum dummy n4 vring vring sg13_lv_pmos w=3u l=0.13u ; copy of a ring stage PMOS
+* In lock the pulse settles at a phase where stage 0 barely fights the switch, so the dummy PMOS follows node 4 like
+* stage 0 but at a sixth of its width. A full-width copy left the locked ring 3.3% fast at N = 8 (lock bench, tt).
+xpdum dummy n4 vring vring sg13_lv_pmos w=0.5u l=0.13u ; a sixth of stage 0's PMOS
 xndum dummy injd vss vss sg13_lv_nmos w=6u l=0.13u ; copy of the injection switch
 xwdum dummy vss cparasitic c=2f
 

@@ -3,7 +3,7 @@
 .subckt ilcm_bias vdd vss ibias trim0 trim1 trim2 trim3 vbp vbc
 
 * input diode
-xnd ibias ibias vss vss sg13_lv_nmos w=0.5u l=2u m=50 ; 50 trim units share the 20 uA, 0.4 uA each
+xnd ibias ibias vss vss sg13_lv_nmos w=0.5u l=2u m=40 ; 40 trim units share the 20 uA, 0.5 uA each
 
 * vbp branch, 6 fixed units plus binary trim, each unit sixteen mirror devices
 * Sixteen times the unit current lets vbp settle from a TRIM change, or from 64 units switching, in about 0.15 us
@@ -21,7 +21,7 @@ xst03 vbp trim3 t03 vss sg13_lv_nmos w=0.5u l=0.13u m=128
 
 * vbp reference, 384 DAC units with switch and cascode
 * The gate is taken from the cascode drain, so the reference source sees the same drain voltage as the DAC sources.
-xpr sr vbp vdd vdd sg13_lv_pmos w=2u l=8u m=384 ; 384 units, 0.11 to 0.39 uA a unit over the trim
+xpr sr vbp vdd vdd sg13_lv_pmos w=2u l=8u m=384 ; 384 units, 0.14 to 0.49 uA a unit over the trim
 xpsr cr vss sr vdd sg13_lv_pmos w=0.5u l=0.13u m=384
 xpcr vbp vbc cr vdd sg13_lv_pmos w=2u l=0.5u m=384
 

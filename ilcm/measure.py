@@ -213,9 +213,20 @@ def first_edge_delays(ref_edges, out_edges, start=0):
     return delays
 
 
-def edge_spread(ref_edges, out_edges, start=0):
-    """Peak-to-peak spread of the first output edge after each reference edge."""
+def edge_spread(ref_edges, out_edges, start=0, mult=None):
+    """Peak-to-peak spread of the first output edge after each reference edge.
+
+    With mult, each delay is taken modulo the output period around the
+    median delay, so an edge that sits near the reference edge and is found
+    one output period late counts at its true place.
+    """
     delays = first_edge_delays(ref_edges, out_edges, start)
+    if mult is not None:
+        if mult < 1:
+            raise MeasureError(f"multiplier {mult} is below 1")
+        period = float(np.median(np.diff(_edges(ref_edges, 2, "reference edges")))) / mult
+        centre = float(np.median(delays))
+        delays = centre + (delays - centre + period / 2) % period - period / 2
     return float(np.max(delays) - np.min(delays))
 
 

@@ -127,7 +127,7 @@ def bus(name, width, value):
 
 
 def ip_run(name, stop_ns, mult, trim_value, win=2, manual=1, code=0, inj_in=1, rst_n=1, supply="{vdd}",
-           saves=("v(ref)", "v(clkout)"), extra="", control=""):
+           saves=("v(ref)", "v(clkout)"), extra="", control="", minutes=30):
     """Run the whole IP for stop_ns and return the wrdata file of saves with the printed values."""
     header, netlist, folder = spice.context()
     place = folder / name
@@ -146,11 +146,18 @@ def ip_run(name, stop_ns, mult, trim_value, win=2, manual=1, code=0, inj_in=1, r
 
     pins = [pin("en", 1), pin("rst_n", rst_n), pin("manual", manual), pin("inj_in", inj_in)]
     pins += bus("mult", 5, mult) + bus("win", 2, win) + bus("code_in", 8, code) + bus("trim", 4, trim_value)
+    # Hold the controller's outputs at their first values through the operating point, because a code that
+    # appears only after it switches DAC units at the start and kicks the bias
+    if manual == 1:
+        first_inj = 0 if isinstance(inj_in, str) else inj_in
+        levels = [(f"code{bit}", (code >> bit) & 1) for bit in range(8)]
+        levels += [("xip.inj_en", first_inj), ("xip.div_en", 1 - first_inj)]
+        extra += "\n.ic " + " ".join(f"v({node})={{{level}*vdd}}" for node, level in levels)
     body = "\n".join([f".include {place / 'ilcm_top.spice'}",
                       IP.format(supply=supply, pins="\n".join(pins), ring_start=RING_START.format(prefix="xip.")), extra,
                       f".tran 10p {stop_ns}n", ".control", "set wr_singlescale", "run",
                       f"wrdata {name}.dat {' '.join(saves)}", control, ".endc"])
-    found = spice.run(name, body, place, header, netlist)
+    found = spice.run(name, body, place, header, netlist, minutes=minutes)
     return place / f"{name}.dat", found
 
 

@@ -361,3 +361,22 @@ def test_locked_residual_start_index():
 def test_locked_residual_bad_input(ref, out, mult):
     with pytest.raises(measure.MeasureError):
         measure.locked_residual(ref, out, mult)
+
+
+def test_edge_spread_wraps_an_edge_found_a_period_late():
+    # locked edges 5 ps before and after the reference edge, N = 8 at 100 MHz
+    refs = np.arange(6) * 10e-9
+    early = [ref - 5e-12 + 1.25e-9 * k for ref in refs[:-1] for k in range(1, 9)]
+    late = [ref + 5e-12 + 1.25e-9 * k for ref in refs[:-1] for k in range(8)]
+    outs = np.sort(np.concatenate([early[:16], late[16:]]))
+    print("edges on both sides of the reference edge")
+    assert measure.edge_spread(refs, outs) > 1e-9
+    assert measure.edge_spread(refs, outs, mult=8) == pytest.approx(10e-12, abs=1e-15)
+
+
+def test_edge_spread_wrap_keeps_a_real_spread():
+    refs = np.arange(5) * 10e-9
+    outs = np.sort(np.concatenate([ref + delay + 1.25e-9 * np.arange(8)
+                                   for ref, delay in zip(refs[:-1], (300e-12, 340e-12, 310e-12, 330e-12))]))
+    assert measure.edge_spread(refs, outs, mult=8) == pytest.approx(40e-12, abs=1e-15)
+    assert measure.edge_spread(refs, outs, mult=8) == measure.edge_spread(refs, outs)

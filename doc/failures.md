@@ -34,3 +34,12 @@ The first DAC had a source, two switches and a cascode for every group of 16 uni
 ran at about 2.4 s of CPU a nanosecond. The base, which takes no part in any step, now shares one instance, and
 each bit has one switch pair and one cascode, while every group of 16 sources stays an instance of its own for
 mismatch. The DAC has 46 devices.
+
+## Lock runs that started on a moving bias
+
+The first lock runs at tt missed every lock row. The ring started from its metastable operating point, with vring
+near 1.07 V, and the start kicked vbp down by about 8 mV. The 250 pF of DAC and reference gates then took
+hundreds of nanoseconds to recover, so the DCO slowed by more than 4% during the run, and the short runs from
+which the search code was taken had measured it while still fast. At N = 8 the ring held eight cycles a period
+for 20 periods after injection and then fell to seven. The benches now start the ring from a running pattern on a
+likely vring, with the DAC already saturated, and vbp then stays within 0.1 mV of its operating point.

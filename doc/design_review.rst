@@ -110,7 +110,8 @@ Second review
        to 0.3 of a period in each reference period, so the locked ring runs 0.7 to 1.3% slow.
      - high
      - The pulse fires on every REF edge. During the search it drives a dummy load on vring made like the
-       injection switch and stage 0, and it moves to node 0 when inj_en is set.
+       injection switch and stage 0, and it moves to node 0 when inj_en is set. Lock runs showed the locked ring
+       fast rather than slow, so the dummy PMOS is a sixth of stage 0's width. The row still misses (see D2).
      - ``lock`` bench (row ``lock_residual``) and ``tie`` bench
    * - R2
      - The first decision is made before the bias settles after a TRIM change: 64 cycles are 0.64 us against a
@@ -153,3 +154,11 @@ Findings met in design
      - None in the first cut. The stage delay at a given vring does not change with width, and the kit has no
        low-threshold device. The rows at N = 16 at the ss corners stay open.
      - ``lock``, ``trim`` and ``dac`` benches at ss_hot and ss_cold
+   * - D2
+     - Lock at tt: the ring in a lock run runs up to 7% faster than the short runs that gave its code, and the
+       locked edge still moves after 40 periods. Near 1.6 GHz vring reaches 0.97 V, where the DAC cascodes keep
+       only 19 mV and stop shielding the sources from vring.
+     - high
+     - None in the first cut. The benches start the ring from a running pattern, which removed a larger kick from
+       the metastable start. The cause of the rest is not established.
+     - ``lock`` bench (rows ``lock_edge`` and ``lock_residual``)

@@ -21,7 +21,39 @@ set again every reference period. The devices are sg13_lv from 1.08 to 1.32 V, o
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one `make check` run of the design at commit 87ea0af, on the schematic with
+junction areas and estimated wire loads. Nothing is extracted yet, and the model does not exist yet. "Open" rows
+stand in `signoff/pending` with their reasons.
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | State |
+|---|---|---|---|---|---|---|
+| lock_settle (N = 8 / 16) | at most 30 cycles | 0 / 0 | 1 / not reached | no operating point | 0 / 0 | open |
+| lock_edge (N = 8 / 16) | at most 10 ps | 209 / 282 | 242 / not reached | no operating point | 186 / 217 | open |
+| lock_main (N = 8 / 16) | 0 periods | 0 / 0 | 0 / not reached | no operating point | 0 / 0 | open |
+| chain_main (N = 8 / 16) | 0 periods | CHAIN | | | | CHAINSTATE |
+| dac_step, mismatch | at most 0.4% | 0.25, worst of 120 samples 0.29 | | | | met |
+| dac_monotonic, mismatch | at least 0 | 0.16, worst of 120 samples 0.10 | | | | met |
+| trim_code_low / high | 16 to 239 | 76 to 255 | | 43 to 255, none at -40 C | 70 to 197 | open |
+| tie (N = 16) | at most 90 ps | 235 | not reached | no operating point | 264 | open |
+| power (N = 16) | at most 1.2 mW | 0.89 | | | | met |
+| startup | at most 100 ns | 6.3 | 6.8 | no operating point | 7.4 | open |
+| search_cycles, search_error, model_agreement | | model not built | | | | open |
+| logic_bench, logic_reset | 0 | 0, 0 | | | | met |
+| flow rows | | flow not built | | | | open |
+
+The project's own rows, from the cases of the plan's second review:
+
+| Row | Limit | Worst over the corners | State |
+|---|---|---|---|
+| bias_settle | at most 0.1% | 0.0007% | met |
+| bias_switch | at most 0.1% | 0.016% | met |
+| dac_step_sigma | at most 0.30 LSB | about 0.13 | met |
+| lock_residual | within 0.5% | -1.3 to -2.2% | open |
+| tie_n8 | at most 90 ps | 222 at tt | open |
+
+At ss the loaded ring needs vring near 0.95 V for 1.6 GHz, so the DAC's current saturates and N = 15 and 16 are
+out of reach at 1.08 V (design review D1). At ss and -40 C the operating point of several benches does not
+converge.
 
 ## Running it
 
@@ -48,7 +80,24 @@ prints `signoff/pending`.
 
 ## Benches
 
-CPU_TABLE
+Each bench is a plain ngspice deck or a Python command bench under `benches/`, listed in `signoff/ilcm.toml`.
+The command benches simulate the blocks themselves through the header and netlist that `signoff` hands them.
+The lock, tie and power benches take the production trim and the search code from short transistor runs of the
+DCO fed to `ilcm/trim.py` and `ilcm/search.py`, because the model does not exist yet.
+
+CPU minutes of one point of each bench, from the same run on this 8-core machine with all cores busy:
+
+| Bench | Points in CI | CPU minutes a point |
+|---|---|---|
+| lock | 8 | about 12 |
+| chain | 2 | CHAINMIN |
+| dac | 124 | about 0.75 |
+| trim | 12 | about 5.5 |
+| tie | 5 | about 12 |
+| power | 1 | about 9 |
+| startup | 4 | about 3 |
+| bias | 4 | under 0.5 |
+| logic | 1 | under 1 |
 
 ## Files
 

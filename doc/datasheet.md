@@ -42,4 +42,22 @@ from a few transistor runs of the DCO, taking the frequency as a function of the
 
 ## Performance
 
-PERFORMANCE_TABLE
+The figures come from one `make check` run of the design at commit 87ea0af, on the schematic. The README holds
+the full table with every corner.
+
+| Figure | Limit | Typical (tt, 1.2 V, 27 C) |
+|---|---|---|
+| Output frequency | 0.8 to 1.6 GHz | N of 8 and 16 reached, TRIM 1 and 10 |
+| Reference periods with N cycles, last ten of a lock run | all | all, at N = 8 and 16 |
+| Locked edge spread | at most 10 ps | 209 ps at N = 8, 282 ps at N = 16 (not met) |
+| Time-interval error, 10 mV ripple | at most 90 ps | 235 ps at N = 16 (not met) |
+| Largest DAC step, 30 mismatch samples | at most 0.4% | 0.29% worst over the corners |
+| Supply power at 1.6 GHz, locked | at most 1.2 mW | 0.89 mW |
+| Start-up from EN | at most 100 ns | 6.3 ns |
+
+At ss and 1.08 V the DCO tops out near 1.44 GHz (hand runs of the DCO core at ss and -40 C), so N = 15 and 16
+are not reached there.
+
+![DCO frequency against code](plots/dco_curve.png)
+
+The plot is made by `doc/plots/dco_curve.py` from the lock bench's short runs at tt.

@@ -42,4 +42,32 @@ near 1.07 V, and the start kicked vbp down by about 8 mV. The 250 pF of DAC and 
 hundreds of nanoseconds to recover, so the DCO slowed by more than 4% during the run, and the short runs from
 which the search code was taken had measured it while still fast. At N = 8 the ring held eight cycles a period
 for 20 periods after injection and then fell to seven. The benches now start the ring from a running pattern on a
-likely vring, with the DAC already saturated, and vbp then stays within 0.1 mV of its operating point.
+likely vring, with the DAC already saturated. In a run of the analog blocks alone at TRIM 10 and code 134, vbp
+then stayed within 0.1 mV of its operating point (tt). Where the natural vring lies far from the start value, a
+smaller kick remains (see the next note).
+
+## Locked ring faster than the search's ring
+
+With the search code taken from short runs of the analog blocks, the lock runs at tt count 8 and 16 cycles in
+every judged period but do not settle in phase. At N = 16 (TRIM 10, code 130) the ring in the lock run runs free
+at about 1.72 GHz before injection, 7% above what the short runs gave for that code, and the first output edge
+after each injection is still moving by 1 ps a period after 40 periods (edge spread 293 ps, residual -2.0%). At
+N = 8 (TRIM 1, code 128) the residual is -1.5% and the edge spread 219 ps. The dummy injection load explains only
+part of it. At N = 8 and tt, a full-width dummy PMOS gave a residual of -3.3%, a third-width one -1.95%, a
+sixth-width one (the design as it stands) -1.5%, and none at all +0.49% with an edge spread of 378 ps. In every
+lock run the free-running counts fall over the first ten periods (12, 10, 9, 9, 9, 8 at N = 8), so the ring is
+still slowing when injection starts. The next step is a settling time before the fifty judged cycles and a
+dummy sized from settled runs.
+
+The cause is not established. At vring of 0.97 V, where the ring runs near 1.6 GHz at tt, an operating point of
+the bias and DAC at TRIM 10 puts 0.21 V across the base sources but only 19 mV across their cascodes, so the
+cascodes no longer shield the sources from vring, and the short runs and the lock runs start from different vring
+(hand runs, tt). The lock rows are listed with these figures.
+
+## No operating point at ss and -40 C
+
+At ss_cold (1.08 V, -40 C) the operating point of the lock, tie, trim and startup decks does not converge: gmin
+and source stepping fail and the transient operating point stops with a time step too small, at the bias input
+or at a code input (`make check`, schematic). The same decks converge at ss and 27 C and at the other corners.
+The bias has the least headroom there, with the NMOS trim mirror, its switches and the PMOS reference stacked
+under 1.08 V, but no cause is established. The rows that need those runs are listed as not measured.

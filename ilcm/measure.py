@@ -91,9 +91,14 @@ def parse_wrdata(text, count):
     else:
         raise MeasureError(f"{width} columns do not hold {count} vectors")
 
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError("time does not increase")
-    return time, values
+    # ngspice repeats a time point where event-driven devices iterate; the last sample of each stands
+    steps = np.diff(time)
+    if np.any(steps < 0):
+        raise MeasureError("time goes back")
+    kept = np.append(steps > 0, True)
+    if np.count_nonzero(kept) < 2:
+        raise MeasureError("fewer than two distinct time points")
+    return time[kept], [value[kept] for value in values]
 
 
 def _waveform(time, value):

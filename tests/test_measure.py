@@ -247,10 +247,19 @@ def test_parse_wrdata_layouts():
     ("1e-9 0.1\n0 0.2\n", 1),
     ("0 0.1\n1e-9 nan\n", 1),
     ("0 0.1 garbage\n1e-9 0.2 0.3\n2e-9 0.2 0.3\n", 2),
+    ("0 0.1\n2e-9 0.2\n1e-9 0.3\n", 1),
+    ("1e-9 0.1\n1e-9 0.2\n", 1),
 ])
 def test_parse_wrdata_rejects_garbled_output(text, count):
     with pytest.raises(MeasureError):
         measure.parse_wrdata(text, count)
+
+
+def test_parse_wrdata_keeps_the_last_of_a_repeated_time():
+    print("repeated time point, as ngspice writes at an event")
+    time, (value,) = measure.parse_wrdata("0 0.0\n1e-9 0.2\n1e-9 0.9\n2e-9 1.0\n", 1)
+    assert list(time) == [0, 1e-9, 2e-9]
+    assert list(value) == [0.0, 0.9, 1.0]
 
 
 def test_read_wrdata_missing_file(tmp_path):

@@ -69,7 +69,10 @@ foreach trimsel 0 1
   let step_127_lsb = (idac[112]-idac[111])/((icode239-icode16)/223)
   print max_step_pct
   print min_step_pct
-  print step_127_lsb
+  * One value a sample for the sigma row, taken at TRIM 0, where the unit current and its match are lowest
+  if $trimsel = 0
+    print step_127_lsb
+  end
 end
 .endc
 

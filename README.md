@@ -30,7 +30,7 @@ stand in `signoff/pending` with their reasons.
 | lock_settle (N = 8 / 16) | at most 30 cycles | 0 / 0 | 1 / not reached | no operating point | 0 / 0 | open |
 | lock_edge (N = 8 / 16) | at most 10 ps | 209 / 282 | 242 / not reached | no operating point | 186 / 217 | open |
 | lock_main (N = 8 / 16) | 0 periods | 0 / 0 | 0 / not reached | no operating point | 0 / 0 | open |
-| chain_main (N = 8 / 16) | 0 periods | CHAIN | | | | CHAINSTATE |
+| chain_main (N = 8 / 16) | 0 periods | 0 / 0 (see below) | | | | met |
 | dac_step, mismatch | at most 0.4% | 0.25, worst of 120 samples 0.29 | | | | met |
 | dac_monotonic, mismatch | at least 0 | 0.16, worst of 120 samples 0.10 | | | | met |
 | trim_code_low / high | 16 to 239 | 76 to 255 | | 43 to 255, none at -40 C | 70 to 197 | open |
@@ -47,9 +47,15 @@ The project's own rows, from the cases of the plan's second review:
 |---|---|---|---|
 | bias_settle | at most 0.1% | 0.0007% | met |
 | bias_switch | at most 0.1% | 0.016% | met |
-| dac_step_sigma | at most 0.30 LSB | about 0.13 | met |
+| dac_step_sigma | at most 0.30 LSB | 0.15 (ff_cold, TRIM 0) | met |
 | lock_residual | within 0.5% | -1.3 to -2.2% | open |
 | tie_n8 | at most 90 ps | 222 at tt | open |
+
+In that run the chain bench stopped in its own reader, which refused the repeated time points that ngspice writes
+where event-driven devices iterate. The reader now keeps the last of them, and the same waveforms, read again,
+give 0 periods off in the last ten at N = 8 and 16, with LOCKED at 5.73 us and final codes 139 and 121. The
+dac_step_sigma row was not judged in that run, because the bench printed two samples a run; the figure above is
+the sigma of the 127-to-128 step at TRIM 0 over the 30 samples of each corner, taken from the same run's logs.
 
 At ss the loaded ring needs vring near 0.95 V for 1.6 GHz, so the DAC's current saturates and N = 15 and 16 are
 out of reach at 1.08 V (design review D1). At ss and -40 C the operating point of several benches does not

@@ -71,3 +71,18 @@ and source stepping fail and the transient operating point stops with a time ste
 or at a code input (`make check`, schematic). The same decks converge at ss and 27 C and at the other corners.
 The bias has the least headroom there, with the NMOS trim mirror, its switches and the PMOS reference stacked
 under 1.08 V, but no cause is established. The rows that need those runs are listed as not measured.
+
+## Chain reader and sigma row
+
+In the full run the chain bench simulated both points to the end and then stopped in its reader, which refused
+the repeated time points that ngspice writes where event-driven devices iterate. The reader now keeps the last
+sample of each repeated time, and the same waveforms give 0 periods off at N = 8 and 16. The sigma row of the
+127-to-128 step was not judged in that run, because the dac bench printed the step at both trims, and a
+statistic takes one value a sample. The bench now prints it at TRIM 0 only.
+
+## Planted logic fault that the bench could not see
+
+The first planted logic fault moved the long wait from bits 6, 5 and 4 to bits 5, 4 and 3. The number of long
+waits, and so the cycle count, stayed the same, and the logic bench's counter stand-in does not depend on the
+wait, so the fault passed. It is replaced by a target shifted one place short, which the logic bench reports as
+seven failed cases of ten when the patch is applied by hand.

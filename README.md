@@ -31,8 +31,8 @@ stand in `signoff/pending` with their reasons.
 | lock_edge (N = 8 / 16) | at most 10 ps | 209 / 282 | 242 / not reached | no operating point | 186 / 217 | open |
 | lock_main (N = 8 / 16) | 0 periods | 0 / 0 | 0 / not reached | no operating point | 0 / 0 | open |
 | chain_main (N = 8 / 16) | 0 periods | 0 / 0 (see below) | | | | met |
-| dac_step, mismatch | at most 0.4% | 0.25, worst of 120 samples 0.29 | | | | met |
-| dac_monotonic, mismatch | at least 0 | 0.16, worst of 120 samples 0.10 | | | | met |
+| dac_step, mismatch | at most 0.4% | 0.25 nominal, 0.29 worst of 120 samples over the corners | | | | met |
+| dac_monotonic, mismatch | at least 0 | 0.16 nominal, 0.10 worst of 120 samples over the corners | | | | met |
 | trim_code_low / high | 16 to 239 | 76 to 255 | | 43 to 255, none at -40 C | 70 to 197 | open |
 | tie (N = 16) | at most 90 ps | 235 | not reached | no operating point | 264 | open |
 | power (N = 16) | at most 1.2 mW | 0.89 | | | | met |

@@ -31,10 +31,8 @@ def main():
     code = sum(1 << bit for bit in range(8) if found[f"final{bit}"] > vdd / 2)
     print(f"  final code {code}, LOCKED at {found['locked_at'] * 1e9:.1f} ns", flush=True)
 
-    time, (ref_wave, out_wave) = measure.read_wrdata(data, 2)
-    ref = measure.rising_edges(time, ref_wave, vdd / 2)
-    clkout = measure.rising_edges(time, out_wave, vdd / 2)
-    counts = measure.counts_per_period(ref, clkout, mult, time[-1])
+    (ref, clkout), end = runs.edges(data, 2, vdd)
+    counts = measure.counts_per_period(ref, clkout, mult, end)
     print(f"  last counts per period: {' '.join(map(str, counts[-LOCK_CYCLES:]))}", flush=True)
     print(f"periods_off = {measure.periods_off(counts, mult, JUDGED)}")
 

@@ -17,11 +17,6 @@ INJECTION_CYCLE = 10
 JUDGED = 10
 
 
-def edges(path, count, vdd):
-    time, values = measure.read_wrdata(path, count)
-    return [measure.rising_edges(time, value, vdd / 2) for value in values], time[-1]
-
-
 def divider_slips(ref, clkout, counter):
     """Counter-clock periods, before injection, that do not hold exactly four output edges."""
     before = counter[(counter > ref[1]) & (counter < ref[INJECTION_CYCLE])]
@@ -56,7 +51,7 @@ def main():
     stop = 2 + 10 * REFERENCE_CYCLES + 4
     data, _ = runs.ip_run("lock", stop, mult, chosen, code=code, inj_in=inj,
                           saves=("v(ref)", "v(clkout)", "v(xip.cnt_clk)"))
-    (ref, clkout, counter), end = edges(data, 3, vdd)
+    (ref, clkout, counter), end = runs.edges(data, 3, vdd)
 
     counts = measure.counts_per_period(ref, clkout, mult, end)
     first = INJECTION_CYCLE + 1

@@ -25,9 +25,7 @@ def main():
     supply = f"sin({{vdd}} 5m 10meg {RIPPLE_START_NS}n)"
     stop = RIPPLE_START_NS + 100 * RIPPLE_PERIODS + 4
     data, _ = runs.ip_run("tie", stop, mult, chosen, code=code, inj_in=1, supply=supply)
-    time, (ref_wave, out_wave) = measure.read_wrdata(data, 2)
-    ref = measure.rising_edges(time, ref_wave, vdd / 2)
-    clkout = measure.rising_edges(time, out_wave, vdd / 2)
+    (ref, clkout), _ = runs.edges(data, 2, vdd)
     start = int((ref < RIPPLE_START_NS * 1e-9).sum())
     end = start + 10 * RIPPLE_PERIODS
     tie = measure.tie_peak_to_peak(ref[:end + 1], clkout, mult, start)

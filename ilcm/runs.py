@@ -146,8 +146,7 @@ def ip_run(name, stop_ns, mult, trim_value, win=2, manual=1, code=0, inj_in=1, r
 
     pins = [pin("en", 1), pin("rst_n", rst_n), pin("manual", manual), pin("inj_in", inj_in)]
     pins += bus("mult", 5, mult) + bus("win", 2, win) + bus("code_in", 8, code) + bus("trim", 4, trim_value)
-    # Hold the controller's outputs at their first values through the operating point, because a code that
-    # appears only after it switches DAC units at the start and kicks the bias
+    # Hold the controller's outputs at their first values through the operating point, so the DAC starts on its code
     if manual == 1:
         first_inj = 0 if isinstance(inj_in, str) else inj_in
         levels = [(f"code{bit}", (code >> bit) & 1) for bit in range(8)]
@@ -159,6 +158,14 @@ def ip_run(name, stop_ns, mult, trim_value, win=2, manual=1, code=0, inj_in=1, r
                       f"wrdata {name}.dat {' '.join(saves)}", control, ".endc"])
     found = spice.run(name, body, place, header, netlist, minutes=minutes)
     return place / f"{name}.dat", found
+
+
+def edges(path, count, vdd):
+    """Rising edges at half the supply of each saved wave, and the end of the trace."""
+    from . import measure
+
+    time, values = measure.read_wrdata(path, count)
+    return [measure.rising_edges(time, value, vdd / 2) for value in values], time[-1]
 
 
 def search_code(mult, trim_value, win=2):

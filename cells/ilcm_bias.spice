@@ -6,7 +6,7 @@
 xnd ibias ibias vss vss sg13_lv_nmos w=0.5u l=2u m=40 ; 40 trim units share the 20 uA, 0.5 uA each
 
 * vbp branch, 6 fixed units plus binary trim, each unit sixteen mirror devices
-* Sixteen times the unit current lets vbp settle from a TRIM change, or from 64 units switching, in about 0.15 us
+* Sixteen times the unit current lets vbp settle from a TRIM change, or from 64 units switching, with a time constant near 0.15 us
 * against the 170 pF of DAC gates.
 xnf0 f0 ibias vss vss sg13_lv_nmos w=0.5u l=2u m=96 ; 6 fixed units, so the largest step is 1/7
 xsf0 vbp vdd f0 vss sg13_lv_nmos w=0.5u l=0.13u m=96 ; always on, matches the trim switches
@@ -26,7 +26,7 @@ xpsr cr vss sr vdd sg13_lv_pmos w=0.5u l=0.13u m=384
 xpcr vbp vbc cr vdd sg13_lv_pmos w=2u l=0.5u m=384
 
 * vbc branch, same trim and current as vbp
-* The cascode gates couple vring onto vbc, so vbc carries the vbp branch's current to recover within a few ns.
+* The cascode gates couple vring onto vbc, so vbc carries the vbp branch's current and recovers within tens of ns.
 xnf1 g0 ibias vss vss sg13_lv_nmos w=0.5u l=2u m=96
 xsf1 vbc vdd g0 vss sg13_lv_nmos w=0.5u l=0.13u m=96
 xnt10 t10 ibias vss vss sg13_lv_nmos w=0.5u l=2u m=16

@@ -1,6 +1,7 @@
 """Edge times, counts and time-interval error from ngspice output."""
 
 import math
+import operator
 import re
 from pathlib import Path
 
@@ -285,3 +286,69 @@ def locked_residual(ref_edges, out_edges, mult, start=0):
     if not own:
         raise MeasureError("no output period away from the injections")
     return float(mult * np.mean(own) / reference - 1)
+
+
+def _reference_span(ref_edges, first, last):
+    ref_edges = _edges(ref_edges, 2, "reference edges")
+    try:
+        first, last = operator.index(first), operator.index(last)
+    except TypeError:
+        raise MeasureError(f"reference indices {first!r} and {last!r} are not whole numbers") from None
+    if not 0 <= first < last < ref_edges.size:
+        raise MeasureError(f"reference edges {first} to {last} are not in 0 to {ref_edges.size - 1} in order")
+    return ref_edges, first, last
+
+
+def _edge_at_or_after(out_edges, when, reference):
+    index = int(np.searchsorted(out_edges, when, side="left"))
+    if index >= out_edges.size or out_edges[index] >= when + reference:
+        raise MeasureError(f"no output edge within a reference period after {when:.6g} s")
+    return index
+
+
+def counted_frequency(ref_edges, out_edges, first, last):
+    """Output frequency counted between reference edges first and last.
+
+    The count runs from the first output edge at or after each of the two
+    reference edges, so both ends sit at the same reference phase and a
+    period that swings within the reference period cancels.
+    """
+    ref_edges, first, last = _reference_span(ref_edges, first, last)
+    out_edges = _edges(out_edges, 2, "output edges")
+    reference = float(np.median(np.diff(ref_edges)))
+
+    start = _edge_at_or_after(out_edges, ref_edges[first], reference)
+    stop = _edge_at_or_after(out_edges, ref_edges[last], reference)
+    if stop <= start:
+        raise MeasureError(f"no output edge between reference edges {first} and {last}")
+    return float((stop - start) / (out_edges[stop] - out_edges[start]))
+
+
+def period_frequencies(ref_edges, out_edges, first, last):
+    """Counted frequency of each reference period from first to last."""
+    ref_edges, first, last = _reference_span(ref_edges, first, last)
+    return np.array([counted_frequency(ref_edges, out_edges, index, index + 1) for index in range(first, last)])
+
+
+def frequency_drift(ref_edges, out_edges, first, last):
+    """Peak-to-peak counted frequency over its mean, per reference period."""
+    frequencies = period_frequencies(ref_edges, out_edges, first, last)
+    if frequencies.size < 2:
+        raise MeasureError("a drift needs two reference periods")
+    return float((np.max(frequencies) - np.min(frequencies)) / np.mean(frequencies))
+
+
+def edge_drift(ref_edges, out_edges, start, mult):
+    """Signed move of the first output edge after each reference edge, last minus first.
+
+    Each delay is unwrapped against the one before it, modulo the output
+    period, so the ramp of a free-running ring does not fold back.
+    """
+    if mult < 1:
+        raise MeasureError(f"multiplier {mult} is below 1")
+    delays = first_edge_delays(ref_edges, out_edges, start)
+    if delays.size < 2:
+        raise MeasureError("a drift needs two reference periods")
+    period = float(np.median(np.diff(np.asarray(ref_edges, dtype=float)))) / mult
+    steps = (np.diff(delays) + period / 2) % period - period / 2
+    return float(np.sum(steps))

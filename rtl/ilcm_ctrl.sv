@@ -36,8 +36,11 @@ module ilcm_ctrl (
 
   // synchronize reset release to ref
   logic arst_n;
+  logic search_arst_n;
   logic [1:0] reset_pipe;
+  logic [1:0] search_pipe;
   logic reset_n;
+  logic search_reset_n;
 
   assign arst_n = rst_n & en;
 
@@ -46,6 +49,16 @@ module ilcm_ctrl (
     else reset_pipe <= {reset_pipe[0], 1'b1};
 
   assign reset_n = reset_pipe[1];
+
+  // MANUAL holds the sequencer in reset, so its fall starts a fresh search
+  // exactly as a reset release does, with the full settling wait at code 128.
+  assign search_arst_n = arst_n & !manual;
+
+  always_ff @(posedge \ref  or negedge search_arst_n)
+    if (!search_arst_n) search_pipe <= 2'b00;
+    else search_pipe <= {search_pipe[0], 1'b1};
+
+  assign search_reset_n = search_pipe[1];
 
   // search sequencer
   state_t state;
@@ -73,8 +86,8 @@ module ilcm_ctrl (
   // disturbs the bias for a few hundred ns.
   assign next_wait = (trial[7] | trial[6] | trial[5]) ? 11'(LONG_WAIT - 1) : 11'(SHORT_WAIT - 1);
 
-  always_ff @(posedge \ref  or negedge reset_n)
-    if (!reset_n) begin
+  always_ff @(posedge \ref  or negedge search_reset_n)
+    if (!search_reset_n) begin
       state <= START;
       timer <= '0;
       code_reg <= '0;
@@ -85,20 +98,19 @@ module ilcm_ctrl (
       run <= 1'b0;
     end else begin
       case (state)
-        START:
-          if (!manual) begin
-            mult_reg <= mult;
-            win_reg <= win;
-            if (mult < 5'd8 || mult > 5'd16) begin
-              state <= FAULT;
-            end else begin
-              state <= WAIT;
-              timer <= 11'(SETTLE_CYCLES + SHORT_WAIT - 1);
-              code_reg <= 8'h80;
-              trial <= 8'h80;
-              run <= 1'b1;
-            end
+        START: begin
+          mult_reg <= mult;
+          win_reg <= win;
+          if (mult < 5'd8 || mult > 5'd16) begin
+            state <= FAULT;
+          end else begin
+            state <= WAIT;
+            timer <= 11'(SETTLE_CYCLES + SHORT_WAIT - 1);
+            code_reg <= 8'h80;
+            trial <= 8'h80;
+            run <= 1'b1;
           end
+        end
 
         WAIT:
           if (timer == 0) begin
@@ -144,12 +156,23 @@ module ilcm_ctrl (
       endcase
     end
 
-  // Raise inj_en on a falling edge of ref, so the pulse generator never emits a runt.
+  // Change inj_en only on a falling edge of ref, so the pulse generator never
+  // emits a runt. INJ_IN is asynchronous and passes two flops on that edge.
+  // The sequencer's reset does not clear inject, so a MANUAL raised while
+  // locked also ends the injection on a falling edge.
   logic inject;
+  logic [1:0] manual_pipe;
+  logic manual_inject;
 
   always_ff @(negedge \ref  or negedge reset_n)
     if (!reset_n) inject <= 1'b0;
     else inject <= state == LOCK;
+
+  always_ff @(negedge \ref  or negedge reset_n)
+    if (!reset_n) manual_pipe <= 2'b00;
+    else manual_pipe <= {manual_pipe[0], manual & inj_in};
+
+  assign manual_inject = manual_pipe[1];
 
   // count cnt_clk over the window
   logic gate_meta, gate_sync;
@@ -161,8 +184,9 @@ module ilcm_ctrl (
   // The gate enters through two flops (a false path from ref), which carry both
   // of its edges, and its synchronized rising edge clears the counter, so one
   // count covers the W ref cycles of the window.
-  // Reset release needs no synchronizer here, because cnt_clk is stopped
-  // while div_en is low and the counter holds its state while the gate is low.
+  // Reset release needs no synchronizer here. cnt_clk can run at the release
+  // (in MANUAL with INJ_IN low), but the gate is low then, so every flop loads
+  // the value it was reset to.
   always_ff @(posedge cnt_clk or negedge reset_n)
     if (!reset_n) begin
       gate_meta <= 1'b0;
@@ -196,8 +220,8 @@ module ilcm_ctrl (
 
   // drive outputs
   assign code = !en ? 8'h00 : manual ? code_in : code_reg;
-  assign inj_en = en & (manual ? inj_in : inject);
-  assign div_en = en & (manual ? !inj_in : run & !inject);
+  assign inj_en = en & (inject | manual_inject);
+  assign div_en = en & !inject & (manual ? !manual_inject : run);
   assign locked = en & !manual & inject;
   assign err = en & !manual & (state == FAULT);
 

@@ -21,6 +21,12 @@ module ilcm_ctrl_reset_tb;
   int unknowns = 0;
   int failures = 0;
   bit watching = 0;
+  bit phase_watch = 0;
+  int inj_changes = 0;
+  int div_changes = 0;
+  time last_fall = 0;
+  time inj_in_rise = 0;
+  time inj_en_rise = 0;
 
   ilcm_ctrl dut (
     .\ref    (ref_clock),
@@ -46,6 +52,30 @@ module ilcm_ctrl_reset_tb;
   // count unknown outputs on every clock edge once reset has been applied
   always @(ref_clock or cnt_clk)
     if (watching) check_known();
+
+  // inj_en and div_en may change on a falling ref edge only
+  always @(negedge ref_clock) last_fall = $time;
+
+  always @(inj_en)
+    if (phase_watch) begin
+      inj_changes++;
+      check_phase("inj_en");
+    end
+
+  always @(div_en)
+    if (phase_watch) begin
+      div_changes++;
+      check_phase("div_en");
+    end
+
+  task automatic check_phase(string name);
+    if ($time != last_fall) begin
+      failures++;
+      $display("FAIL %s changed at %0t ps, not on a falling ref edge (last at %0t ps)", name, $time, last_fall);
+    end
+  endtask
+
+  always @(posedge inj_en) inj_en_rise = $time;
 
   task automatic check_known();
     if ((^{code, inj_en, div_en, locked, err}) === 1'bx) begin
@@ -109,6 +139,30 @@ module ilcm_ctrl_reset_tb;
     expect_outputs("restart after enable", 8'h80, 0, 1, 0, 0);
     wait_outcome(1000);
 
+    // MANUAL raised in the pulse while locked
+    if (!locked) begin
+      failures++;
+      $display("FAIL no lock before manual");
+    end
+    @(posedge ref_clock);
+    #200 manual = 1'b1;
+    phase_watch = 1;
+    inj_changes = 0;
+    div_changes = 0;
+    #1 expect_outputs("manual while locked", 8'h5a, 1, 0, 0, 0);
+    @(negedge ref_clock);
+    #1 expect_outputs("manual while locked, a falling edge later", 8'h5a, 0, 1, 0, 0);
+    phase_watch = 0;
+    if (inj_changes != 1 || div_changes != 1) begin
+      failures++;
+      $display("FAIL inj_en changed %0d times and div_en %0d times on entering manual, expected once each",
+               inj_changes, div_changes);
+    end
+    manual = 1'b0;
+    #(5 * REF_PERIOD);
+    expect_outputs("search after manual while locked", 8'h80, 0, 1, 0, 0);
+    wait_outcome(1000);
+
     // reset low while locked
     #(2345) rst_n = 1'b0;
     #1 expect_outputs("reset low", 8'h00, 0, 0, 0, 0);
@@ -131,12 +185,54 @@ module ilcm_ctrl_reset_tb;
     #(3 * REF_PERIOD) rst_n = 1'b1;
     #(5 * REF_PERIOD);
     expect_outputs("manual, injection off", 8'h5a, 0, 1, 0, 0);
-    inj_in = 1'b1;
+
+    // raise INJ_IN 200 ps after a ref rise, inside the pulse
+    @(posedge ref_clock);
+    #200 inj_in = 1'b1;
+    inj_in_rise = $time;
+    phase_watch = 1;
+    inj_changes = 0;
+    div_changes = 0;
+    #1 expect_outputs("manual, INJ_IN raised in the pulse", 8'h5a, 0, 1, 0, 0);
+    @(negedge ref_clock);
+    #1 expect_outputs("manual, one falling edge later", 8'h5a, 0, 1, 0, 0);
+    @(negedge ref_clock);
     #1 expect_outputs("manual, injection on", 8'h5a, 1, 0, 0, 0);
+    if (inj_en_rise != inj_in_rise + REF_PERIOD / 2 - 200 + REF_PERIOD) begin
+      failures++;
+      $display("FAIL inj_en rose %0t ps after INJ_IN, not on the second falling edge",
+               inj_en_rise - inj_in_rise);
+    end
     code_in = 8'hc3;
     #1 expect_outputs("manual, new code", 8'hc3, 1, 0, 0, 0);
     #(300 * REF_PERIOD);
     expect_outputs("manual, no search", 8'hc3, 1, 0, 0, 0);
+
+    // drop INJ_IN in the pulse
+    @(posedge ref_clock);
+    #200 inj_in = 1'b0;
+    @(negedge ref_clock);
+    #1 expect_outputs("manual, INJ_IN dropped", 8'hc3, 1, 0, 0, 0);
+    @(negedge ref_clock);
+    #1 expect_outputs("manual, injection off again", 8'hc3, 0, 1, 0, 0);
+    phase_watch = 0;
+    if (inj_changes != 2 || div_changes != 2) begin
+      failures++;
+      $display("FAIL inj_en changed %0d times and div_en %0d times, expected twice each", inj_changes, div_changes);
+    end else begin
+      $display("ok   inj_en and div_en changed twice each");
+    end
+
+    // a fresh search once MANUAL falls
+    #(1234) manual = 1'b0;
+    #(5 * REF_PERIOD);
+    expect_outputs("search after manual", 8'h80, 0, 1, 0, 0);
+    wait_outcome(1000);
+    if (!locked) begin
+      failures++;
+      $display("FAIL no lock after manual");
+    end
+    $display("search after manual ended on code %0d, locked=%b err=%b", code, locked, err);
 
     watching = 0;
     $display("reset_unknowns %0d", unknowns);

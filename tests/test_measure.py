@@ -348,16 +348,30 @@ def test_locked_residual_known_error(mult, error):
 
 def test_locked_residual_skips_the_injected_period():
     ref, out = locked_trace(16, 0.002)
-    # pull each first period early, as injection does; it must not count
+    # pull each injected edge early, as injection does
     out = out.copy()
     out[::16] -= 20e-12
     assert measure.locked_residual(ref, out, 16) == pytest.approx(0.002, abs=1e-9)
 
 
+def test_locked_residual_skips_a_displaced_second_edge():
+    ref, out = locked_trace(16, 0.002)
+    # Push the edge after each injected one late. A skip shorter than 1.5
+    # output periods takes it in and shortens the mean period by 30 ps / 14.
+    out = out.copy()
+    out[1::16] += 30e-12
+    assert measure.locked_residual(ref, out, 16) == pytest.approx(0.002, abs=1e-9)
+    out[1::16] += 300e-12
+    assert measure.locked_residual(ref, out, 16) != pytest.approx(0.002, abs=1e-4)
+
+
 def test_locked_residual_start_index():
-    ref, out = locked_trace(16, 0.004, periods=6)
-    late = np.concatenate([out[out < 30e-9], out[out >= 30e-9] + 0.0])
-    assert measure.locked_residual(ref, late, 16, start=3) == pytest.approx(0.004, abs=1e-9)
+    ref, fast = locked_trace(16, -0.010, periods=6)
+    _, slow = locked_trace(16, 0.004, periods=6)
+    out = np.concatenate([fast[fast < 30e-9], slow[slow >= 30e-9]])
+    assert measure.locked_residual(ref, out, 16, start=3) == pytest.approx(0.004, abs=1e-9)
+    assert measure.locked_residual(ref, out, 16, start=2) == pytest.approx((-0.010 + 3 * 0.004) / 4, abs=1e-9)
+    assert measure.locked_residual(ref, out, 16) == pytest.approx((3 * -0.010 + 3 * 0.004) / 6, abs=1e-9)
 
 
 @pytest.mark.parametrize("ref,out,mult", [
@@ -389,3 +403,260 @@ def test_edge_spread_wrap_keeps_a_real_spread():
                                    for ref, delay in zip(refs[:-1], (300e-12, 340e-12, 310e-12, 330e-12))]))
     assert measure.edge_spread(refs, outs, mult=8) == pytest.approx(40e-12, abs=1e-15)
     assert measure.edge_spread(refs, outs, mult=8) == measure.edge_spread(refs, outs)
+
+
+# counted frequency
+
+SWING_FAST, SWING_SLOW = 574e-12, 614e-12
+
+
+def swinging_ring(periods, phase=0.3, fast=SWING_FAST, slow=SWING_SLOW, mean=None):
+    """Rising edges of a ring whose period swings between fast and slow within each reference period.
+
+    The instantaneous frequency is f0 (1 + a cos(2 pi t / REF)), so the mean
+    over any whole reference period is exactly f0.
+    """
+    high, low = 1 / fast, 1 / slow
+    depth = (high - low) / (high + low)
+    mean = (high + low) / 2 if mean is None else mean
+
+    def cycles(time):
+        return phase + mean * (time + depth * REF / (2 * np.pi) * np.sin(2 * np.pi * time / REF))
+
+    def rate(time):
+        return mean * (1 + depth * np.cos(2 * np.pi * time / REF))
+
+    end = periods * REF
+    targets = np.arange(np.ceil(cycles(0.0)), np.floor(cycles(end)) + 1)
+    times = (targets - phase) / mean
+    for _ in range(30):
+        times -= (cycles(times) - targets) / rate(times)
+    return grid(0.0, REF, periods + 1), times, mean
+
+
+def stepped_ring(periods, first_edge=120e-12):
+    """A ring that takes each period in `periods` from the first edge after each reference edge."""
+    refs = grid(0.0, REF, len(periods) + 1)
+    outs, edge = [], first_edge
+    for stop, period in zip(refs[1:], periods):
+        while edge < stop:
+            outs.append(edge)
+            edge += period
+    outs.append(edge)
+    return refs, np.array(outs)
+
+
+def test_counted_frequency_of_a_steady_ring():
+    refs = grid(0.0, REF, 11)
+    outs = grid(37e-12, REF / 16 * 1.001, 200)
+    assert measure.counted_frequency(refs, outs, 0, 10) == pytest.approx(16 / REF / 1.001, rel=1e-9)
+    assert measure.counted_frequency(refs, outs, 3, 4) == pytest.approx(16 / REF / 1.001, rel=1e-9)
+
+
+def test_counted_frequency_of_a_swinging_ring():
+    refs, outs, mean = swinging_ring(40)
+    periods = np.diff(outs)
+    print(f"ring period swings from {periods.min() * 1e12:.1f} to {periods.max() * 1e12:.1f} ps")
+    assert periods.min() == pytest.approx(SWING_FAST, abs=1e-12)
+    assert periods.max() == pytest.approx(SWING_SLOW, abs=1e-12)
+
+    counted = measure.counted_frequency(refs, outs, 2, 34)
+    print(f"counted {counted / 1e9:.6f} GHz against {mean / 1e9:.6f} GHz")
+    assert counted == pytest.approx(mean, rel=1e-4)
+
+    # the old estimate: ten periods after the start, a count rounded from it
+    begin = np.searchsorted(outs, refs[2])
+    estimate = 10 / (outs[begin + 10] - outs[begin])
+    span = refs[34] - refs[2]
+    edges = np.count_nonzero((outs >= refs[2]) & (outs < refs[34]))
+    print(f"{edges} edges counted, {round(estimate * span)} from the ten-period estimate")
+    assert abs(round(estimate * span) - edges) >= 1
+    assert round(counted * span) == edges
+
+
+def test_counted_frequency_counts_half_open():
+    refs = grid(0.0, REF, 3)
+    outs = grid(0.0, REF / 8, 17)
+    # an output edge on each reference edge is counted at the start only
+    assert measure.counted_frequency(refs, outs, 0, 2) == pytest.approx(8 / REF, rel=1e-12)
+    assert measure.counted_frequency(refs, outs, 0, 1) == pytest.approx(8 / REF, rel=1e-12)
+
+
+@pytest.mark.parametrize("refs,outs,first,last", [
+    (grid(0.0, REF, 5), grid(1e-10, REF / 8, 40), 2, 2),
+    (grid(0.0, REF, 5), grid(1e-10, REF / 8, 40), 3, 1),
+    (grid(0.0, REF, 5), grid(1e-10, REF / 8, 40), -1, 2),
+    (grid(0.0, REF, 5), grid(1e-10, REF / 8, 40), 0, 5),
+    (grid(0.0, REF, 5), grid(1e-10, REF / 8, 40), 0.0, 2),
+    (grid(0.0, REF, 5), grid(1e-10, REF / 8, 20), 0, 4),
+    (grid(0.0, REF, 5), grid(25e-9, REF / 8, 40), 0, 4),
+    (grid(0.0, REF, 5), [], 0, 2),
+    (grid(0.0, REF, 5), [1e-9, 2e-9, np.nan], 0, 2),
+    (grid(0.0, REF, 5), [2e-9, 1e-9, 3e-9], 0, 2),
+    ([0.0], grid(1e-10, REF / 8, 40), 0, 1),
+    ([], grid(1e-10, REF / 8, 40), 0, 1),
+])
+def test_counted_frequency_rejects_bad_input(refs, outs, first, last):
+    with pytest.raises(MeasureError):
+        measure.counted_frequency(refs, outs, first, last)
+
+
+def test_period_frequencies_follow_each_period():
+    periods = [625e-12, 610e-12, 640e-12, 600e-12]
+    refs, outs = stepped_ring(periods)
+    frequencies = measure.period_frequencies(refs, outs, 0, 4)
+    assert frequencies == pytest.approx([1 / period for period in periods], rel=1e-9)
+    assert measure.period_frequencies(refs, outs, 1, 3) == pytest.approx([1 / 610e-12, 1 / 640e-12], rel=1e-9)
+    with pytest.raises(MeasureError):
+        measure.period_frequencies(refs, outs, 2, 2)
+    with pytest.raises(MeasureError):
+        measure.period_frequencies(refs, outs, 0, 5)
+
+
+@pytest.mark.parametrize("periods", [
+    [625e-12, 630e-12, 621e-12, 627e-12],
+    [627e-12, 621e-12, 630e-12, 625e-12],
+])
+def test_frequency_drift_takes_the_extremes(periods):
+    refs, outs = stepped_ring(periods)
+    frequencies = [1 / period for period in periods]
+    expected = (1 / 621e-12 - 1 / 630e-12) / np.mean(frequencies)
+    assert measure.frequency_drift(refs, outs, 0, 4) == pytest.approx(expected, rel=1e-9)
+    print(f"drift {measure.frequency_drift(refs, outs, 0, 4):.5f}")
+
+
+def test_frequency_drift_of_a_swinging_ring_near_the_target():
+    # a swing of 3.4 % within the reference period, 0.02 % from 16 times the reference
+    refs, outs, _ = swinging_ring(12, mean=16 / REF * (1 - 2e-4))
+    drift = measure.frequency_drift(refs, outs, 0, 11)
+    print(f"drift of a swinging ring {drift:.2e}")
+    assert drift < 1e-4
+
+
+def test_frequency_drift_of_a_stepped_ring():
+    refs, outs = stepped_ring([625e-12] * 6 + [625e-12 * 1.001] * 4)
+    assert measure.frequency_drift(refs, outs, 0, 10) == pytest.approx(1e-3, rel=2e-3)
+    assert measure.frequency_drift(refs, outs, 0, 6) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_frequency_drift_rejects_bad_input():
+    refs, outs = stepped_ring([625e-12] * 4)
+    with pytest.raises(MeasureError):
+        measure.frequency_drift(refs, outs, 1, 2)
+    with pytest.raises(MeasureError):
+        measure.frequency_drift(refs, outs[:10], 0, 4)
+    with pytest.raises(MeasureError):
+        measure.frequency_drift(refs, [], 0, 4)
+
+
+# drift of the first edge
+
+# Each wrap is unwrapped by REF / 16, which is 0.1 % short of the free ring's own period.
+WRAP_ERROR = 0.7e-12
+
+
+def free_ring(error, mult=16, periods=40, first_edge=30e-12):
+    """A ring with no injection, error fast (negative) or slow (positive) against mult times the reference."""
+    refs = grid(0.0, REF, periods + 1)
+    outs = grid(first_edge, REF / mult * (1 + error), mult * periods + mult)
+    return refs, outs
+
+
+@pytest.mark.parametrize("first_edge", [30e-12, 200e-12, 400e-12, 600e-12])
+def test_a_free_ring_passes_counts_but_not_edge_figures(first_edge):
+    refs, outs = free_ring(-0.001, first_edge=first_edge)
+    step = -0.001 * REF
+    counts = measure.counts_per_period(refs, outs, 16, end_time=refs[-1] + 1e-9)
+    start = counts.size - 10
+    print(f"first edge {first_edge * 1e12:.0f} ps: {measure.periods_off(counts, 16, 10)} periods off")
+    drift = measure.edge_drift(refs, outs, start, 16)
+    assert drift == pytest.approx(9 * step, abs=WRAP_ERROR)
+    assert drift < -80e-12
+    assert measure.edge_spread(refs, outs, start, 16) == pytest.approx(9 * -step, abs=1e-15)
+
+
+def test_a_free_ring_often_shows_no_periods_off():
+    phases = np.linspace(0.0, 625e-12, 16, endpoint=False)
+    clean = 0
+    for first_edge in phases:
+        refs, outs = free_ring(-0.001, first_edge=first_edge)
+        counts = measure.counts_per_period(refs, outs, 16, end_time=refs[-1] + 1e-9)
+        clean += measure.periods_off(counts, 16, 10) == 0
+    print(f"{clean} of {phases.size} start phases show no period off")
+    assert clean >= phases.size // 2
+
+
+@pytest.mark.parametrize("error", [0.001, -0.001, 0.0005])
+def test_edge_drift_sign_follows_the_error(error):
+    refs, outs = free_ring(error, first_edge=300e-12)
+    assert measure.edge_drift(refs, outs, 5, 16) == pytest.approx(34 * REF * error, abs=WRAP_ERROR)
+
+
+def test_edge_drift_unwraps_across_the_output_period():
+    # a free ring 0.1 % slow, first edge 20 ps before the wrap to 0
+    refs, outs = free_ring(0.001, first_edge=625e-12 - 20e-12)
+    delays = measure.first_edge_delays(refs, outs, 0)
+    assert np.ptp(delays) > 500e-12
+    assert measure.edge_drift(refs, outs, 0, 16) == pytest.approx(39 * REF * 0.001, abs=WRAP_ERROR)
+
+
+def test_edge_drift_of_a_locked_ring():
+    delays = [200e-12, 100e-12, 60e-12, 50.3e-12, 49.8e-12, 50.2e-12, 49.9e-12]
+    refs, outs = spread_case(delays)
+    assert measure.edge_drift(refs, outs, 3, 8) == pytest.approx(49.9e-12 - 50.3e-12, abs=1e-17)
+    assert abs(measure.edge_drift(refs, outs, 3, 8)) < 1e-12
+    assert measure.edge_drift(refs, outs, 0, 8) == pytest.approx(49.9e-12 - 200e-12, abs=1e-17)
+
+
+def test_edge_drift_keeps_a_step_under_half_an_output_period():
+    # a 200 ps move in one period stands at N = 16 (625 ps) and would fold at 312.5 ps
+    refs, outs = spread_case([400e-12, 200e-12, 210e-12])
+    assert measure.edge_drift(refs, outs, 0, 8) == pytest.approx(-190e-12, abs=1e-17)
+    refs = grid(0.0, REF, 4)
+    outs = np.sort(np.concatenate([ref + delay + grid(0.0, REF / 16, 16)
+                                   for ref, delay in zip(refs[:-1], (400e-12, 200e-12, 210e-12))]))
+    assert measure.edge_drift(refs, outs, 0, 16) == pytest.approx(-190e-12, abs=1e-17)
+    assert measure.edge_drift(refs, outs, 0, 32) != pytest.approx(-190e-12, abs=1e-12)
+
+
+def test_edge_drift_of_edges_on_both_sides_of_the_reference():
+    refs = np.arange(6) * 10e-9
+    early = [ref - 5e-12 + 1.25e-9 * k for ref in refs[:-1] for k in range(1, 9)]
+    late = [ref + 5e-12 + 1.25e-9 * k for ref in refs[:-1] for k in range(8)]
+    outs = np.sort(np.concatenate([early[:16], late[16:]]))
+    assert measure.edge_drift(refs, outs, 0, 8) == pytest.approx(10e-12, abs=1e-16)
+    outs = np.sort(np.concatenate([late[:16], early[16:]]))
+    assert measure.edge_drift(refs, outs, 0, 8) == pytest.approx(-10e-12, abs=1e-16)
+
+
+@pytest.mark.parametrize("refs,outs,start,mult", [
+    (grid(0.0, REF, 5), grid(1e-10, REF / 8, 40), 3, 8),
+    (grid(0.0, REF, 5), grid(1e-10, REF / 8, 40), 4, 8),
+    (grid(0.0, REF, 5), grid(1e-10, REF / 8, 40), 0, 0),
+    (grid(0.0, REF, 5), [], 0, 8),
+    (grid(0.0, REF, 5), grid(1e-10, REF / 8, 12), 0, 8),
+    (grid(0.0, REF, 5), [1e-9, np.nan, 3e-9], 0, 8),
+    ([0.0], grid(1e-10, REF / 8, 40), 0, 8),
+])
+def test_edge_drift_rejects_bad_input(refs, outs, start, mult):
+    with pytest.raises(MeasureError):
+        measure.edge_drift(refs, outs, start, mult)
+
+
+# edge spread over the settled periods
+
+@pytest.mark.parametrize("begin,end", [(200e-12, 60e-12), (13e-12, 139e-12)])
+def test_edge_spread_of_a_settling_edge(begin, end):
+    # the first edge settles exponentially over 60 periods; the last ten are judged from 30 on
+    index = np.arange(60)
+    delays = end + (begin - end) * np.exp(-index / 8)
+    refs, outs = spread_case(delays)
+    judged = 60 - 10
+    settled = abs(begin - end) * (np.exp(-judged / 8) - np.exp(-59 / 8))
+    whole = abs(begin - end) * (1 - np.exp(-59 / 8))
+    print(f"spread {measure.edge_spread(refs, outs, judged, 8) * 1e12:.3f} ps settled, "
+          f"{measure.edge_spread(refs, outs, 0, 8) * 1e12:.1f} ps from the start")
+    assert measure.edge_spread(refs, outs, judged, 8) == pytest.approx(settled, abs=1e-17)
+    assert measure.edge_spread(refs, outs, 0, 8) == pytest.approx(whole, abs=1e-16)
+    assert measure.edge_spread(refs, outs, 0, 8) > 100e-12
+    assert measure.edge_spread(refs, outs, judged, 8) < 1e-12

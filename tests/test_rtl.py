@@ -3,7 +3,8 @@
 import pytest
 
 from ilcm import search
-from ilcm.rtl import CASES, SEARCH_BENCH, compile_bench, integer_count, linear_table, reset_bench, run_bench
+from ilcm.rtl import (CASES, SEARCH_BENCH, compile_bench, integer_count, linear_table, manual_mismatches,
+                      reset_bench, reset_figures, run_bench)
 
 
 @pytest.fixture(scope="module")
@@ -41,5 +42,39 @@ def test_production_window_cycles(search_bench, tmp_path):
     assert result[5] == 2489 + search.SYNC_CYCLES
 
 
+def test_manual_in_a_search_restarts_it(search_bench, tmp_path):
+    assert manual_mismatches(search_bench, tmp_path) == []
+
+
+def test_manual_case_must_interrupt_a_search(search_bench, tmp_path):
+    found = manual_mismatches(search_bench, tmp_path, manual_from=100, manual_to=200)
+    assert any("before the first decision" in sentence for sentence in found)
+
+
+def test_manual_case_fails_without_manual(search_bench, tmp_path):
+    with pytest.raises(RuntimeError):
+        manual_mismatches(search_bench, tmp_path, manual_from=0, manual_to=0)
+
+
 def test_reset_bench(tmp_path):
     assert reset_bench(tmp_path) == (0, 0)
+
+
+def test_reset_figures():
+    assert reset_figures("ok   reset held\nreset_unknowns 0\nfailures 0\n", 0) == (0, 0)
+    assert reset_figures("reset_unknowns 3\nfailures 2\n", 1) == (3, 2)
+    assert reset_figures("reset_unknowns 0\nfailures 1\n", 1) == (0, 1)
+
+
+@pytest.mark.parametrize("output,returncode", [
+    ("", 0),
+    ("", 1),
+    ("reset_unknowns 0\n", 0),
+    ("reset_unknowns 0\nfailures 0\nfailures 0\n", 0),
+    ("reset_unknowns 0\nfailures x\n", 0),
+    ("reset_unknowns 0\nfailures 0\n", 1),
+    ("reset_unknowns 0\nfailures 2\n", 0),
+])
+def test_reset_figures_reject_garbled_output(output, returncode):
+    with pytest.raises(RuntimeError):
+        reset_figures(output, returncode)

@@ -352,3 +352,45 @@ def edge_drift(ref_edges, out_edges, start, mult):
     period = float(np.median(np.diff(np.asarray(ref_edges, dtype=float)))) / mult
     steps = (np.diff(delays) + period / 2) % period - period / 2
     return float(np.sum(steps))
+
+
+def start_time(ref_edges, out_edges, enable, count=10, tolerance=0.03, final=3):
+    """Time from enable to the count-th output edge after it, once the period has settled.
+
+    The period is counted over each reference period, because the pulse
+    generator swings it within one. The start is the count-th output edge
+    after enable, or the first edge of a later reference period if a period
+    after it still differs from the final one (the mean of the last `final`
+    reference periods) by more than tolerance. A ring that never makes count
+    edges, or never settles before its last `final` reference periods, gives
+    math.inf.
+    """
+    ref_edges = _edges(ref_edges, 2, "reference edges")
+    out_edges = np.asarray(out_edges, dtype=float)
+    if out_edges.ndim != 1 or (out_edges.size and (not np.all(np.isfinite(out_edges))
+                                                   or np.any(np.diff(out_edges) <= 0))):
+        raise MeasureError("output edges are not finite and increasing")
+    if not math.isfinite(enable):
+        raise MeasureError("enable time is not finite")
+    if count < 1 or final < 1 or tolerance <= 0:
+        raise MeasureError("count, final and tolerance must be positive")
+
+    after = out_edges[out_edges > enable]
+    if after.size < count:
+        return math.inf
+
+    # Reference periods from the first output edge to the last whole one
+    first = int(np.searchsorted(ref_edges, after[0], side="left"))
+    last = int(np.searchsorted(ref_edges, after[-1], side="left")) - 1
+    if last - first < final + 1:
+        return math.inf
+    periods = 1 / period_frequencies(ref_edges, after, first, last)
+    settled = np.mean(periods[-final:])
+    off = np.flatnonzero(np.abs(periods / settled - 1) > tolerance)
+    if off.size == 0:
+        return float(after[count - 1] - enable)
+    begin = first + int(off[-1]) + 1
+    if begin > last - final:
+        return math.inf
+    start = max(after[count - 1], after[np.searchsorted(after, ref_edges[begin], side="left")])
+    return float(start - enable)

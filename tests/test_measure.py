@@ -1,5 +1,7 @@
 """Measurements on synthetic waveforms with known answers."""
 
+import math
+
 import numpy as np
 import pytest
 
@@ -660,3 +662,56 @@ def test_edge_spread_of_a_settling_edge(begin, end):
     assert measure.edge_spread(refs, outs, 0, 8) == pytest.approx(whole, abs=1e-16)
     assert measure.edge_spread(refs, outs, 0, 8) > 100e-12
     assert measure.edge_spread(refs, outs, judged, 8) < 1e-12
+
+
+# Start-up from EN
+REF_START = 2e-9 + 10e-9 * np.arange(60)
+
+
+def ring_start(enable, delay, period, count, ramp=()):
+    """Edges of a ring that starts delay after enable, its first periods stretched by the ramp factors."""
+    steps = [period * factor for factor in ramp] + [period] * (count - len(ramp))
+    return enable + delay + np.concatenate(([0.0], np.cumsum(steps)))
+
+
+def test_start_time_of_a_steady_ring():
+    edges = ring_start(20e-9, 3e-9, 0.625e-9, 200)
+    assert measure.start_time(REF_START, edges, 20e-9) == pytest.approx(3e-9 + 9 * 0.625e-9, abs=1e-15)
+
+
+def test_start_time_waits_for_the_period_to_settle():
+    # 10 ns at twice the period, then the final period: the reference period from 42 ns is the first settled one
+    edges = ring_start(20e-9, 2e-9, 1e-9, 100, [2.0] * 10)
+    assert measure.start_time(REF_START, edges, 20e-9) == pytest.approx(22e-9, abs=1e-15)
+    assert measure.start_time(REF_START, edges, 20e-9, count=30) == pytest.approx(edges[29] - 20e-9, abs=1e-15)
+
+
+def test_start_time_passes_a_swing_within_the_reference_period():
+    swing = [1.1 if (index % 8) < 4 else 0.9 for index in range(300)]
+    edges = ring_start(20e-9, 3e-9, 1.25e-9, 150, swing)
+    assert measure.start_time(REF_START, edges, 20e-9) == pytest.approx(edges[9] - 20e-9, abs=1e-15)
+
+
+def test_start_time_ignores_an_edge_before_enable():
+    edges = np.concatenate(([10e-9], ring_start(20e-9, 3e-9, 0.625e-9, 200)))
+    assert measure.start_time(REF_START, edges, 20e-9) == pytest.approx(3e-9 + 9 * 0.625e-9, abs=1e-15)
+
+
+@pytest.mark.parametrize("edges", [np.array([21e-9]), np.array([]), ring_start(20e-9, 3e-9, 1e-9, 8)])
+def test_start_time_of_a_held_ring_is_infinite(edges):
+    assert measure.start_time(REF_START, edges, 20e-9) == math.inf
+
+
+def test_start_time_of_a_ring_that_never_settles_is_infinite():
+    beat = 1 + 0.1 * np.sign(np.sin(2 * np.pi * np.arange(500) / 37))
+    edges = ring_start(20e-9, 3e-9, 1e-9, 500, beat)
+    assert measure.start_time(REF_START, edges, 20e-9) == math.inf
+
+
+@pytest.mark.parametrize("refs, edges, enable", [
+    (REF_START, np.array([3e-9, 2e-9, 4e-9]), 0.0), (REF_START, np.array([1e-9, np.nan]), 0.0),
+    (REF_START, np.ones((2, 2)), 0.0), (REF_START, np.array([1e-9, 2e-9]), math.nan),
+    (np.array([1e-9]), np.array([1e-9, 2e-9]), 0.0)])
+def test_start_time_rejects_bad_input(refs, edges, enable):
+    with pytest.raises(MeasureError):
+        measure.start_time(refs, edges, enable)

@@ -86,3 +86,109 @@ The first planted logic fault moved the long wait from bits 6, 5 and 4 to bits 5
 waits, and so the cycle count, stayed the same, and the logic bench's counter stand-in does not depend on the
 wait, so the fault passed. It is replaced by a target shifted one place short, which the logic bench reports as
 seven failed cases of ten when the patch is applied by hand.
+
+## Headroom, first attempt with a switch-free DAC unit
+
+The first-cut unit stacked a source, the enable switch, the code switch and a cascode, and at tt the loaded ring
+needed 0.934 V for 1.6 GHz, leaving the DAC 0.266 V at 1.2 V and 0.146 V at 1.08 V. The loaded ring needed
+1.030 V at ss and 105 C, 1.035 V at ss and -40 C and 0.855 V at ff and -40 C (hand runs of the loaded ring from a
+voltage source, counting edges over two REF periods, schematic). At those voltages and the current for 1.6 GHz,
+the base cascodes sat 99 mV below saturation at tt, 170 mV below it at tt and 1.08 V, 288 mV and 208 mV below it at
+the two ss corners, and 146 mV above it at ff (operating points of the bias and DAC with vring held, schematic).
+
+The unit is now a source and a cascode only. A bit is switched by taking its cascodes' gate from vbc to VDD, and
+EN turns the base off the same way. The cascodes are 4 um / 0.3 um (vdsat near 0.11 V), and the cascode gate
+diode is the cascode device at 24 times its current density, so the sources keep about 0.13 V at tt and the rest
+goes to the cascodes. Sources of 6 um / 3 um, the lowest overdrive tried, gave a unit sigma of 1.9% at ss, -40 C
+and 0.1 uA (120 unit instances in one mismatch run) and a 127-to-128 step sigma of 0.37 LSB over 10 samples of the
+`dac` bench at ss_cold, against 0.30 LSB. The sources are now 4 um / 5 um, with a unit sigma of 1.48% there for
+about 12 mV more vdsat (0.134 V at tt and 0.3 uA). At the same first-cut vring the margins became +21 mV at tt,
+-85 mV at tt and 1.08 V, -160 and -104 mV at the ss corners and +261 mV at ff. This moves no row on its own at
+1.08 V, because the ring still needs the same vring. The `dac` bench at ss_cold gives a largest step of 0.317% and
+a smallest of 0.123% over 30 mismatch samples, and a 127-to-128 step sigma of 0.255 LSB (schematic).
+
+The first gate driver pulled an on cascode gate to vbc through an NMOS alone. vbc sits near 0.8 V at tt and low
+trim and near 0.53 V at ss and -40 C, so that NMOS, with its body at ground, had almost no gate drive, and in the
+`startup` bench at tt the base cascodes never turned on (vring stayed at 0 V for 40 ns after EN). The gate now
+reaches vbc through a CMOS pair, whose PMOS carries the high vbc and whose NMOS carries the low one. At ss and
+-40 C both are barely on, so the pair of the base and of bits 6 and 7 is 10 um wide. There, 40 ns after bit 6
+switches on at TRIM 15, its cascode gate is still 2.4 mV above vbc, the DAC current over the next 10 ns is 1.1%
+below its value 40 ns later, and the base gate is 73 mV above vbc 50 ns after EN (hand run of the bias and core,
+schematic). The `startup` bench at tt then reads 38.8 ns to the first full-swing edge at the lowest current and
+12.4 ns at the highest, against 6.3 and 2.1 ns in the first cut (schematic). The cause of the slower start is not
+established.
+
+## Headroom, second attempt with forward body bias of the ring well
+
+The PMOS of the ring, of the pulse generator's replica stages and of the injection dummy share one well, held at
+0.7 of vring by an rhigh divider with 1 pF from the well to vring. With the first-cut loads the loaded ring then
+needed 0.903 V at tt, 0.994 V at ss and 105 C, 1.004 V at ss and -40 C and 0.827 V at ff and -40 C for 1.6 GHz
+(same hand runs). At a fixed vring the frequency rose by 9.6 to 11.5% over the four corners, but the steep f(vring)
+of the ring turns that into only 30 to 35 mV of vring. A bare 3 um PMOS source junction passes about 0.6 nA at
+0.3 V, ss and 105 C, so the eleven well devices draw under 10 nA at the 0.28 V that the divider sets there (hand
+operating point). Because the replica PMOS share the well, the pulse stays 0.64 to 0.67 of the DCO period at all
+four corners with the ring near 0.7 to 0.8 GHz and near 1.6 to 2.0 GHz (pulse block bench on the final ring,
+schematic).
+
+## Headroom, third attempt with the ring loads cut
+
+Every ring stage and replica stage is drawn as two fingers that share the drain, which nearly halves the drain
+junction on each ring node. The injection switch stays at 6 um, also as two fingers. Wire loads on the ring nodes
+went from 3 fF to 1.5 or 2 fF, and the node 0 hold switch from 0.5 um to 0.3 um. The level-shifter input was left
+as it was, because its delay is already over budget at ss. At tt the loaded ring then reached 1.6 GHz at 0.854 V
+(hand run from a voltage source), a gain of about 17% of frequency at a fixed vring, far more than the wire loads
+alone.
+
+With the real bias and DAC feeding the ring, the `headroom` bench (schematic, hand runs of the deck with each
+corner's model header) gives at the N = 16 code:
+
+| Corner | TRIM, code | Frequency | vring | DAC headroom | Cascode margin | Source margin |
+|---|---|---|---|---|---|---|
+| tt, 1.2 V, 27 C | 10, 117 | 1.595 GHz | 0.850 V | 350 mV | 112 mV | -6 mV |
+| tt, 1.08 V, 27 C | 11, 125 | 1.599 GHz | 0.856 V | 224 mV | -11 mV | -11 mV |
+| ss, 1.08 V, 105 C | 15, 140 | 1.598 GHz | 0.932 V | 148 mV | -115 mV | -45 mV |
+| ss, 1.08 V, -40 C | 15, 173 | 1.597 GHz | 0.960 V | 120 mV | -62 mV | -32 mV |
+| ff, 1.32 V, -40 C | 8, 123 | 1.597 GHz | 0.784 V | 536 mV | 339 mV | -1 mV |
+
+An earlier run at tt landed on TRIM 9 and code 141 with 97 mV on the cascodes and 8 mV on the sources, so the
+split between source and cascode moves by about 15 mV from one trim step to the next. At tt and 1.2 V the cascodes
+therefore keep 97 to 112 mV above saturation. At 1.08 V no cascoded DAC fits at ss, and at tt the DAC sits at the
+edge of saturation. The DAC then runs compressed and the trim makes up the current. With the first, NMOS-only gate
+drivers the same bench gave only 1.581 GHz at ss and -40 C, at TRIM 15 and code 255.
+
+At TRIM 15 and code 239 and 1.08 V the DCO reaches 2.08 GHz at tt, 1.70 GHz at ss and 105 C, 1.68 GHz at ss and
+-40 C and 2.41 GHz at ff and -40 C (same bench with TRIM and code fixed). N = 16 is therefore within reach
+free-running at every corner at 1.08 V, with 5% to spare at ss and -40 C, but on a compressed DAC. Whether the
+production trim, chosen at 27 C and 1.2 V, keeps the code under 239 at 1.08 V is for the `trim` bench to show. The
+IP draws 0.87 mW at tt free-running at 1.6 GHz with the dividers running and 50 fF on CLKOUT.
+
+## Trim range after the headroom changes
+
+The faster ring needs less current, so the trim was moved down. The input diode now has 53 devices and the fixed
+part of the trim mirror 5.5 units, so the unit current is (5.5 + TRIM) times 15.7 nA nominally and the largest step
+is 18%. N = 16 then falls at TRIM 9 or 10 at tt and TRIM 8 at ff and -40 C. N = 8 falls at TRIM 0, with code 64 at
+tt and code 57 at ff and -40 C (`headroom` bench with a 0.8 GHz target, run before the gate drivers became CMOS
+pairs). The trim has no step left below N = 8, but every code there stays well above 16. A lower unit current would
+center N = 8 and cost about 9% of frequency at the top of the range, where the ss corners at 1.08 V keep only
+about 5%, so the range was left here.
+
+## No operating point with the dividers running
+
+With div_en high at the operating point, the dividers run, and their dynamic nodes have no path to a rail. Once
+EN is high the AC-coupled level shifter also rests at its trip point, so they see a clock at mid-supply. Gmin and
+source stepping then fail at ss and -40 C, and the transient operating point stops on a time step too small (hand
+runs of ilcm_analog, schematic). The dividers are now stopped by a NAND of div_en and EN, so they sit in their
+stopped state whenever EN is low. With div_en low, the operating point of ilcm_analog converges at ss and -40 C in
+2 s, and the `headroom` bench, which starts the dividers stopped and releases div_en after 1 ns, converges there
+too. With EN and div_en both high at the operating point it still fails, so a deck must hold div_en low until its
+operating point is found, as the controller does before a search.
+
+## Bias bench on the running ring
+
+The `bias` bench held vring with an ideal 0.8 V source, which gave the DAC 0.12 to 0.19 V more headroom than it
+has. Each DAC now drives its own running ring, with TRIM falling from 15 to 0 on one core and 64 units switching on
+at the N = 16 trim on the other. One core runs at a time while the other is disabled, but a corner still takes
+about 38 CPU minutes. At tt the DAC current is 0.040% from its settled value 2.63 us after the TRIM change and
+0.0029% over the count window after the code change. At ss and -40 C, where the ring sits at 1.01 V at the N = 16
+trim and code 192 and the DAC is compressed, the figures are 0.170% and 0.147%, so `bias_settle` and `bias_switch`
+miss there (hand runs of the deck, schematic).

@@ -162,3 +162,117 @@ Findings met in design
      - None in the first cut. The benches start the ring from a running pattern, which removed a larger kick from
        the metastable start. The cause of the rest is not established.
      - ``lock`` bench (rows ``lock_edge`` and ``lock_residual``)
+
+Review of the first cut
+-----------------------
+
+The first cut of the whole circuit was read as netlists and waveforms. Each case below was worked from its runs,
+and its fix is in the design or the benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 32 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - The loaded ring needs vring of 0.92 to 0.96 V for 1.6 GHz at tt, so at 1.2 V the DAC cascodes keep about
+       19 mV and sit in triode, and at 1.08 V the trim row reads code 255 at tt.
+     - high
+     - HEADROOM_FIX
+     - ``headroom`` bench (row ``dac_headroom``) at every corner, the ``trim`` and ``lock`` rows, and the attempts
+       in the failure notes
+   * - 17
+     - Short DCO runs estimate a cycle count from ten periods while the pulse generator swings the period within
+       each reference period, so a run reads 50 cycles where 51 are counted and the search code comes out 1.1%
+       fast.
+     - high
+     - Frequencies are counted from the first output edge after one reference edge to the first after another.
+     - ``test_counted_frequency_of_a_swinging_ring``; ``lock`` rows ``lock_residual`` and ``lock_prediction``
+   * - 18
+     - The edge row is judged from where the counts settle, while the first-edge delay is still settling, so it
+       reads 282 ps where the last ten periods move by 4.2 ps.
+     - high
+     - The edge spread is judged over the last ten periods, from 30 cycles after injection on.
+     - ``lock`` row ``lock_edge``; ``test_edge_spread_of_a_settling_edge``
+   * - 19
+     - Lock runs start on a moving DCO: the free-running period drifts from 556 to 598 ps over the first 100 ns.
+     - high
+     - Each run starts from the vring that the model's block runs found at its code and runs free until settled.
+       It prints its drift over the last ten reference periods before injection and its free-running error
+       beside the model's.
+     - ``lock`` and ``tie`` rows ``lock_drift``, ``lock_prediction``, ``tie_drift`` and ``tie_prediction``
+   * - 20
+     - A free ring 0.10% fast at N = 16 shows no period off in the last ten for 84% of start phases, so counts
+       alone cannot tell lock from a free ring.
+     - high
+     - The lock and chain benches also judge the first-edge delay over the judged periods, whose drift is about
+       10 ps a period for a free ring 0.1% off.
+     - ``test_a_free_ring_passes_counts_but_not_edge_figures``; ``lock_edge``; ``chain`` row ``chain_edge``
+   * - 21
+     - With EN low the level shifter's first stage sits at VDD, so CLKOUT makes one full-swing edge when vring rises
+       whether the ring runs or not.
+     - high
+     - The start-up time is taken at the tenth full-swing edge, and later if the period counted over a reference
+       period is not yet within 3% of its final value.
+     - ``startup`` bench, the planted fault ``ring_hold`` and the ``test_start_time`` tests
+   * - 22
+     - The bias bench holds vring with an ideal 0.8 V source, giving the DAC 0.12 to 0.19 V more headroom than it
+       has.
+     - medium
+     - The bench loads the DAC with the ring, at the N = 16 trim and at TRIM 0.
+     - ``bias`` rows ``bias_settle`` and ``bias_switch``
+   * - 23
+     - The residual tests give the periods before the start index the same error as after, and halving the
+       1.5-period skip passes them.
+     - medium
+     - Unequal errors before and after the start index, and a displaced second edge.
+     - ``test_locked_residual_start_index``, ``test_locked_residual_skips_a_displaced_second_edge``
+   * - 24
+     - The trim codes come from a chord over a 5.5 times current range, which reads 0.8% low near N = 8.
+     - medium
+     - Two codes that bracket the target at the chosen trim are measured, and the code is interpolated between
+       them only.
+     - ``trim`` rows ``trim_code_low`` and ``trim_code_high``
+   * - 25
+     - MANUAL raised during a search leaves the search counting the DCO at CODE_IN, and LOCKED later comes on a
+       code 8.6% fast (N = 16, W = 256, MANUAL from cycle 561 to 901).
+     - high
+     - MANUAL holds the sequencer in reset, so its fall starts a fresh search.
+     - ``logic`` bench, MANUAL case (row ``logic_bench``)
+   * - 26
+     - In MANUAL, inj_en follows INJ_IN at any phase, so INJ_IN raised 200 ps after a REF rise cuts a pulse.
+     - medium
+     - INJ_IN passes two flops on the falling REF edge.
+     - ``logic`` reset bench, INJ_IN case (row ``logic_bench``)
+   * - 27
+     - No operating point at ss, -40 C with the two TSPC dividers in the deck.
+     - high
+     - DIVIDER_FIX
+     - every row at ss_cold
+   * - 28
+     - A step sigma of 0.45 LSB lets all 30 samples pass only about half the time.
+     - medium
+     - The budget is 0.30 LSB.
+     - ``dac`` row ``dac_step_sigma``
+   * - 29
+     - A tie code from transistor frequencies leaves out the model's own error, and two settled runs can still
+       differ in frequency.
+     - high
+     - The tie code is the model's search, and each run checks its free-running error against the model's within
+       0.05%.
+     - ``tie`` rows ``tie`` and ``tie_prediction``; ``model_agreement`` once the model's rows are built
+   * - 30
+     - Body bias on the ring alone lengthens the pulse to 0.70 to 0.73 of the period at N = 8.
+     - medium
+     - The replica PMOS of the pulse generator share the ring's well.
+     - pulse width printed by the ``lock`` bench at N = 8 and 16
+   * - 31
+     - The budgets: a 3 um injection switch is too slow, the bias draws about 0.3 mW, and the chain runs about 600
+       cycles.
+     - low
+     - The injection switch stays at 6 um or more, and the power and CPU budgets are those of the plan.
+     - ``power`` row, CPU minutes in the README

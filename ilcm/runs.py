@@ -283,10 +283,11 @@ def ip_run(name, stop_ns, mult, trim_value, ring_start, win=2, manual=1, code=0,
 
     # Hold the inverted controller outputs at their first values through the operating point. The bridges drive
     # 0 there whatever the controller will drive, and a DAC that starts on code 0 and switches at once kicks vbp
-    # and runs about 10% fast for hundreds of ns.
+    # and runs about 10% fast for hundreds of ns. The dividers are held stopped, as before a search, because
+    # running TSPC nodes have no DC path and the operating point fails at ss and -40 C.
     first_code, first_inj, first_div = (code, 0, 1) if outputs is None else outputs
     levels = [(f"xip.xa.cb{bit}", 1 - ((first_code >> bit) & 1)) for bit in range(8)]
-    levels += [("xip.xa.inj_enb", 1 - first_inj), ("xip.xa.stop", 1 - first_div)]
+    levels += [("xip.xa.inj_enb", 1 - first_inj), ("xip.xa.stop", 1)]
     extra = ".ic " + " ".join(f"v({node})={{{level}*vdd}}" for node, level in levels)
     body = "\n".join([f".include {place / 'ilcm_top.spice'}",
                       IP.format(supply=supply, pins="\n".join(pins), first=FIRST_EDGE_NS,

@@ -10,8 +10,8 @@ CODES = np.arange(256)[None, :]
 
 
 def unit_table(scale=1e-8):
-    """DAC current proportional to the trim-scaled units, the same at every output voltage."""
-    return scale * (trim.TRIM_OFFSET + TRIMS) * (trim.BASE_UNITS + CODES) * np.ones((16, 256))
+    """A synthetic DAC of (6 + TRIM)(384 + code) units, the same at every output voltage."""
+    return scale * (6 + TRIMS) * (trim.BASE_UNITS + CODES) * np.ones((16, 256))
 
 
 def linear_model(slope=1e13, scale=1e-8):
@@ -195,7 +195,7 @@ def fake_block_runs(asked):
         asked.extend((trim_value, code) for trim_value, code, _ in points)
         found = {}
         for trim_value, code, _ in points:
-            current = 1e-8 * trim.units(trim_value, code)
+            current = 1e-8 * (6 + trim_value) * (trim.BASE_UNITS + code)
             found[(trim_value, code)] = (1e13 * current, 0.6 + 1e3 * current)
         return found
     return block_runs

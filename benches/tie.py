@@ -7,31 +7,28 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from ilcm import measure, model, runs  # noqa: E402
+from ilcm import measure, runs  # noqa: E402
 
-ACQUIRE = 30
+RIPPLE_START_NS = 302
 RIPPLE_PERIODS = 3
 
 
 def main():
     mult = round(float(os.environ["SIGNOFF_MULT"]))
+    vdd = float(os.environ["SIGNOFF_VDD"])
 
-    # Take trim, search code and start from the model
-    setup = model.bench_setup(mult)
-    print(f"  trim {setup[0]}, code {setup[1]}, vring start {setup[2]:.4f} V", flush=True)
+    # The search code here comes from search.py on short transistor runs, until the model exists
+    chosen = runs.process_trim(mult)
+    code = runs.search_code(mult, chosen)
 
-    # Start the ripple ACQUIRE cycles after the latest first pulse that INJ_IN can give
-    first = runs.FREE_CYCLES + 2 + ACQUIRE
-    start_ns = runs.FIRST_EDGE_NS + runs.REFERENCE_NS * first
-    supply = f"sin({{vdd}} 5m 10meg {start_ns}n)"
-    ref, clkout, on, _, _ = runs.lock_run("tie", mult, setup, first - runs.FREE_CYCLES - 2 + 10 * RIPPLE_PERIODS,
-                                          supply=supply)
-    if on + ACQUIRE > first:
-        raise measure.MeasureError(f"injection began at reference edge {on}, too late for the ripple at {first}")
-
-    # Judge three ripple periods of locked edges
-    print(f"  ripple from {start_ns} ns, reference edges {first} to {first + 10 * RIPPLE_PERIODS}", flush=True)
-    tie = measure.tie_peak_to_peak(ref[:first + 10 * RIPPLE_PERIODS + 1], clkout, mult, first)
+    # Lock from the start, then put 10 mV peak-to-peak at 10 MHz on VDD for three periods
+    supply = f"sin({{vdd}} 5m 10meg {RIPPLE_START_NS}n)"
+    stop = RIPPLE_START_NS + 100 * RIPPLE_PERIODS + 4
+    data, _ = runs.ip_run("tie", stop, mult, chosen, code=code, inj_in=1, supply=supply)
+    (ref, clkout), _ = runs.edges(data, 2, vdd)
+    start = int((ref < RIPPLE_START_NS * 1e-9).sum())
+    end = start + 10 * RIPPLE_PERIODS
+    tie = measure.tie_peak_to_peak(ref[:end + 1], clkout, mult, start)
     print(f"tie_pp_ps = {tie * 1e12:.3f}")
 
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""DCO frequency against DAC code, from the settled block runs that a lock bench prints"""
+"""DCO frequency against DAC code, from the short runs that a lock bench prints"""
 
 import re
 import sys
@@ -10,7 +10,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-POINT = re.compile(r"^\s+trim (\d+) code (\d+): ([\d.]+) GHz, vring [\d.]+ V from [\d.]+ V, drift [-+\d.]+%$")
+POINT = re.compile(r"^\s+trim (\d+) code (\d+): ([\d.]+) GHz$")
 
 
 def points(log):
@@ -38,7 +38,7 @@ def main():
         axes.plot(codes, [curve[code] for code in codes], marker="o", label=f"TRIM {trim}")
     axes.set_xlabel("DAC code")
     axes.set_ylabel("DCO frequency (GHz)")
-    axes.set_title("Free-running DCO in the search state, tt, schematic, lock bench block runs", fontsize=8)
+    axes.set_title("Free-running DCO in the search state, tt, schematic")
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=7, ncol=2)
     figure.tight_layout()

@@ -7,6 +7,9 @@ PYTHON ?= python3
 RTL := rtl/ilcm_ctrl.sv
 BUILD := build/rtl
 
+# Ten workers on eight cores, so the chain, the longest point, starts with the first lock points
+JOBS ?= 10
+
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: rtl test reset-bench check clean
@@ -34,7 +37,7 @@ test: rtl reset-bench
 # sign-off, tests and the open items, as CI runs them
 check: rtl
 	status=0; \
-	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	for config in $(CONFIGS); do signoff run -j $(JOBS) $$config || status=1; done; \
 	$(MAKE) --no-print-directory test || status=1; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; \
 	exit $$status

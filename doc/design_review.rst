@@ -166,8 +166,9 @@ Findings met in design
 Review of the first cut
 -----------------------
 
-The first cut of the whole circuit was read as netlists and waveforms. Each case below was worked from its runs,
-and its fix is in the design or the benches.
+The first cut of the whole circuit was read as netlists and waveforms. Each case below was worked from its runs.
+Where the fix is not yet in the design or the benches, the row says so, and the rows it moves stand in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -182,36 +183,40 @@ and its fix is in the design or the benches.
      - The loaded ring needs vring of 0.92 to 0.96 V for 1.6 GHz at tt, so at 1.2 V the DAC cascodes keep about
        19 mV and sit in triode, and at 1.08 V the trim row reads code 255 at tt.
      - high
-     - HEADROOM_FIX
-     - ``headroom`` bench (row ``dac_headroom``) at every corner, the ``trim`` and ``lock`` rows, and the attempts
-       in the failure notes
+     - The DAC unit is a source and a cascode switched at its gate, the ring and replica PMOS sit on a well held
+       at 0.7 of vring, and the ring loads are cut (two-finger stages, smaller wire loads and hold switch). The
+       three attempts and their figures are in the failure notes. At ss and 1.08 V no cascoded DAC fits.
+     - ``headroom`` bench (row ``dac_cascode_margin``) at every corner, the ``trim`` and ``lock`` rows
    * - 17
      - Short DCO runs estimate a cycle count from ten periods while the pulse generator swings the period within
        each reference period, so a run reads 50 cycles where 51 are counted and the search code comes out 1.1%
        fast.
      - high
-     - Frequencies are counted from the first output edge after one reference edge to the first after another.
-     - ``test_counted_frequency_of_a_swinging_ring``; ``lock`` rows ``lock_residual`` and ``lock_prediction``
+     - ``measure.counted_frequency`` counts from the first output edge after one reference edge to the first
+       after another. The benches still take their search code from the estimated runs, because the counted and
+       settled benches did not fit the CI time (see the failure notes), so the fix is open there.
+     - ``test_counted_frequency_of_a_swinging_ring``; ``lock`` row ``lock_residual`` (open)
    * - 18
      - The edge row is judged from where the counts settle, while the first-edge delay is still settling, so it
        reads 282 ps where the last ten periods move by 4.2 ps.
      - high
-     - The edge spread is judged over the last ten periods, from 30 cycles after injection on.
-     - ``lock`` row ``lock_edge``; ``test_edge_spread_of_a_settling_edge``
+     - The measurement judges any window it is given, and its test shows both readings. The ``lock`` bench
+       still starts its window where the counts settle, which is open.
+     - ``test_edge_spread_of_a_settling_edge``; ``lock`` row ``lock_edge`` (open)
    * - 19
      - Lock runs start on a moving DCO: the free-running period drifts from 556 to 598 ps over the first 100 ns.
      - high
-     - Each run starts from the vring that the model's block runs found at its code and runs free until settled.
-       It prints its drift over the last ten reference periods before injection and its free-running error
-       beside the model's.
-     - ``lock`` and ``tie`` rows ``lock_drift``, ``lock_prediction``, ``tie_drift`` and ``tie_prediction``
+     - Open. ``measure.frequency_drift`` gives the drift before injection, but the settled start is not in the
+       benches, and the ring is pulled by REF near a multiple of it (failure notes).
+     - ``lock`` rows (open)
    * - 20
      - A free ring 0.10% fast at N = 16 shows no period off in the last ten for 84% of start phases, so counts
        alone cannot tell lock from a free ring.
      - high
-     - The lock and chain benches also judge the first-edge delay over the judged periods, whose drift is about
-       10 ps a period for a free ring 0.1% off.
-     - ``test_a_free_ring_passes_counts_but_not_edge_figures``; ``lock_edge``; ``chain`` row ``chain_edge``
+     - ``measure.edge_drift`` gives the move of the first-edge delay, about 10 ps a period for a free ring 0.1%
+       off. The ``lock`` bench fails such a ring on ``lock_edge``. The ``chain`` bench does not print the figure
+       yet, which is open.
+     - ``test_a_free_ring_passes_counts_but_not_edge_figures``; ``lock_edge``
    * - 21
      - With EN low the level shifter's first stage sits at VDD, so CLKOUT makes one full-swing edge when vring rises
        whether the ring runs or not.
@@ -223,7 +228,7 @@ and its fix is in the design or the benches.
      - The bias bench holds vring with an ideal 0.8 V source, giving the DAC 0.12 to 0.19 V more headroom than it
        has.
      - medium
-     - The bench loads the DAC with the ring, at the N = 16 trim and at TRIM 0.
+     - Each DAC in the bench feeds a running ring, at the N = 16 trim and at TRIM 0.
      - ``bias`` rows ``bias_settle`` and ``bias_switch``
    * - 23
      - The residual tests give the periods before the start index the same error as after, and halving the
@@ -234,8 +239,7 @@ and its fix is in the design or the benches.
    * - 24
      - The trim codes come from a chord over a 5.5 times current range, which reads 0.8% low near N = 8.
      - medium
-     - Two codes that bracket the target at the chosen trim are measured, and the code is interpolated between
-       them only.
+     - Open. Bracketing runs were built with the settled benches and left out with them.
      - ``trim`` rows ``trim_code_low`` and ``trim_code_high``
    * - 25
      - MANUAL raised during a search leaves the search counting the DCO at CODE_IN, and LOCKED later comes on a
@@ -251,7 +255,8 @@ and its fix is in the design or the benches.
    * - 27
      - No operating point at ss, -40 C with the two TSPC dividers in the deck.
      - high
-     - DIVIDER_FIX
+     - The dividers are stopped by a NAND of div_en and EN, and the benches hold div_en low through the
+       operating point, as the controller does before a search.
      - every row at ss_cold
    * - 28
      - A step sigma of 0.45 LSB lets all 30 samples pass only about half the time.
@@ -262,17 +267,17 @@ and its fix is in the design or the benches.
      - A tie code from transistor frequencies leaves out the model's own error, and two settled runs can still
        differ in frequency.
      - high
-     - The tie code is the model's search, and each run checks its free-running error against the model's within
-       0.05%.
-     - ``tie`` rows ``tie`` and ``tie_prediction``; ``model_agreement`` once the model's rows are built
+     - Open, with the model.
+     - ``tie`` row (open)
    * - 30
      - Body bias on the ring alone lengthens the pulse to 0.70 to 0.73 of the period at N = 8.
      - medium
-     - The replica PMOS of the pulse generator share the ring's well.
-     - pulse width printed by the ``lock`` bench at N = 8 and 16
+     - The replica PMOS of the pulse generator share the ring's well. The pulse block deck gives 0.64 to 0.67 of
+       the period at the four corners near 0.8 and 1.6 GHz (run by hand, schematic).
+     - ``benches/blocks/pulse.sp``, run by hand; not yet printed by ``lock``
    * - 31
      - The budgets: a 3 um injection switch is too slow, the bias draws about 0.3 mW, and the chain runs about 600
        cycles.
      - low
-     - The injection switch stays at 6 um or more, and the power and CPU budgets are those of the plan.
+     - The injection switch stays at 6 um, as two fingers, and the power and CPU budgets are those of the plan.
      - ``power`` row, CPU minutes in the README

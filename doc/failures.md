@@ -192,3 +192,38 @@ about 38 CPU minutes. At tt the DAC current is 0.040% from its settled value 2.6
 0.0029% over the count window after the code change. At ss and -40 C, where the ring sits at 1.01 V at the N = 16
 trim and code 192 and the DAC is compressed, the figures are 0.170% and 0.147%, so `bias_settle` and `bias_switch`
 miss there (hand runs of the deck, schematic).
+
+## REF pulls the free-running ring
+
+The pulse generator's replica stages toggle on every REF edge, also during the search, and draw their charge from
+vring. Near a whole multiple of REF this pulls the free-running ring. With the first-cut cells at tt
+(`signoff sim` of a settled lock bench, schematic), the ring at N = 8, TRIM 1 and code 133 ran at 0.8001 GHz,
+locked to eight times REF, while at code 135 its counted frequency swung from 0.803 to 0.811 GHz with a beat of
+about 15 reference periods. At N = 16 two codes one step apart near the target read 1.60053 and 1.60022 GHz, so
+the frequency did not rise with the current. With the new cells at tt, the ring at TRIM 1 and code 64 runs near
+six times REF (0.607 GHz) and its counted frequency moved by +0.22% and then -0.17% between two settled runs.
+Within about 0.1% of a multiple of REF the free-running frequency is therefore not well defined, which bounds
+how closely a model can predict it and how still a free-running period can be. The search's own counts are
+pulled the same way. This is open. More vring decoupling, or replica stages whose charge is drawn from a
+separate node, are the candidates.
+
+## Benches too slow for continuous integration
+
+Lock, tie and trim benches that start every run settled, take the trim and the search code from a model of the
+DCO built from counted block runs, and refine it with runs that bracket the search code, were built and run at
+tt. Each block run is repeated, up to four times, until its counted frequency drifts under 0.05% and its mean
+vring stays within 1 mV of its start. On the first-cut cells the lock bench took 30 CPU-minutes a point (22 of
+them in the block runs and DAC sweeps), the tie bench 32 and the trim bench over 60, against 8 to 12 for the
+benches they replace. On the first-cut cells the lock at N = 16 then met the settle, edge and main rows (edge
+spread 0.03 ps against 282 ps before), but its residual was -0.52%, the drift before injection 0.115% and the
+gap to the model 0.055%, both against 0.05%, because of the pulling above. At N = 8 no block run near the target
+settled. The whole set would have needed about four hours of CI on eight cores, so the project keeps the
+first-cut benches until the runs are cheaper.
+
+## Simulation cost of the switch-free DAC
+
+The switch-free DAC has a gate driver a bit (a NOR of the bit and EN, an inverter, and a CMOS pass pair to vbc
+beside a pull-up to VDD), so it holds 106 devices against 46. Device evaluation dominates the run time, and the
+analog blocks run at about 0.9 s of CPU a simulated ns against 0.55 s before (the same 20 ns deck at tt with each
+set of cells, 17.8 s of transient analysis against 10.9 s). A driver of three devices a bit, taking EN from the code lines, which the
+controller already holds at 0 while EN is low, would bring the DAC back near 56 devices.

@@ -33,13 +33,13 @@ xinv7 cb7 code7 vdd vss sg13g2_inv_1
 * running core at code 239 for the highest ring supply
 * Its code pins are tied off rather than shared, so the code sweep below leaves its operating point alone.
 vlow low 0 0
-xcore vdd vss vbp vbc low low low low low vdd low low low low low vringcore wellcore cn0 cn1 cn2 cn3 cn4 dco_core
+xcore vdd vss vbp vbc low low low low low vdd low low low low low vringcore cn0 cn1 cn2 cn3 cn4 dco_core
 .ic v(cn0)=0 v(vringcore)={vdd-0.2}
 
 * DAC under test, output held
 venb enb 0 0
 vhold vring 0 0.9
-xdac vdd vss vbp vbc enb cb0 cb1 cb2 cb3 cb4 cb5 cb6 cb7 vring dco_dac
+xdac vdd vbp vbc enb cb0 cb1 cb2 cb3 cb4 cb5 cb6 cb7 vring dco_dac
 
 .control
 * find the ring supply at code 239 and TRIM 15, averaged over 20 ring periods

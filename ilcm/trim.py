@@ -2,14 +2,14 @@
 
 import math
 
-TRIM_OFFSET = 5.5
+TRIM_OFFSET = 6
 BASE_UNITS = 384
 REFERENCE_HZ = 100e6
 MID_CODE = 128
 
 
 def units(trim, code):
-    """DAC current in trim-scaled units: (5.5 + TRIM) (384 + code)."""
+    """DAC current in trim-scaled units: (6 + TRIM) (384 + code)."""
     if not 0 <= trim <= 15 or not 0 <= code <= 255:
         raise ValueError(f"trim {trim} or code {code} out of range")
     return (TRIM_OFFSET + trim) * (BASE_UNITS + code)

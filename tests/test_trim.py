@@ -10,9 +10,9 @@ def power_law(points, scale=1e5, slope=0.9):
 
 
 def test_units_count_offset_and_base():
-    assert trim.units(0, 0) == 5.5 * 384
-    assert trim.units(15, 255) == 20.5 * 639
-    assert trim.units(2, 128) == 7.5 * 512
+    assert trim.units(0, 0) == 6 * 384
+    assert trim.units(15, 255) == 21 * 639
+    assert trim.units(2, 128) == 8 * 512
 
 
 @pytest.mark.parametrize("trim_value,code", [(-1, 0), (16, 0), (0, 256), (0, -1)])
@@ -44,15 +44,15 @@ def test_curve_refuses_bad_points(points):
 
 
 def test_trim_puts_the_target_code_nearest_mid_range():
-    # f = 1e5 x: N = 8 needs x = 8000; trim 10 gives code 132.1, trim 9 gives 167.7 and trim 11 gives 100.8
+    # f = 1e5 x: N = 8 needs x = 8000; trim 10 gives code 116, trim 9 gives 149.3
     curve = trim.Curve([(1000, 1e8), (20000, 2e9)])
-    assert trim.target_code(curve, 10, 8) == pytest.approx(8000 / 15.5 - 384)
+    assert trim.target_code(curve, 10, 8) == pytest.approx(8000 / 16 - 384)
     assert trim.choose_trim(curve, 8) == 10
-    assert trim.nearest_code(curve, 10, 8) == 132
+    assert trim.nearest_code(curve, 10, 8) == 116
 
 
 def test_nearest_code_rounds_to_the_closer_frequency():
-    # f = 8e4 x and x = 7.5 (384 + c) at trim 2, so f = 6e5 (384 + c)
+    # f = 8e4 x and x = 8 (384 + c) at trim 2, so f = 6.4e5 (384 + c)
     curve = trim.Curve([(1000, 8e7), (20000, 1.6e9)])
-    assert trim.nearest_code(curve, 2, 6e5 * 400.3 / 1e8) == 16
-    assert trim.nearest_code(curve, 2, 6e5 * 400.7 / 1e8) == 17
+    assert trim.nearest_code(curve, 2, 6.4e5 * 400.3 / 1e8) == 16
+    assert trim.nearest_code(curve, 2, 6.4e5 * 400.7 / 1e8) == 17

@@ -89,6 +89,10 @@ seven failed cases of ten when the patch is applied by hand.
 
 ## Headroom, first attempt with a switch-free DAC unit
 
+The three headroom attempts, the trim, divider and bias notes after them were built and measured on a copy of
+the cells that the project does not take in yet, for the reasons in the last three notes. The cells in the
+project are still those of the first cut.
+
 The first-cut unit stacked a source, the enable switch, the code switch and a cascode, and at tt the loaded ring
 needed 0.934 V for 1.6 GHz, leaving the DAC 0.266 V at 1.2 V and 0.146 V at 1.08 V. The loaded ring needed
 1.030 V at ss and 105 C, 1.035 V at ss and -40 C and 0.855 V at ff and -40 C (hand runs of the loaded ring from a
@@ -96,12 +100,12 @@ voltage source, counting edges over two REF periods, schematic). At those voltag
 the base cascodes sat 99 mV below saturation at tt, 170 mV below it at tt and 1.08 V, 288 mV and 208 mV below it at
 the two ss corners, and 146 mV above it at ff (operating points of the bias and DAC with vring held, schematic).
 
-The unit is now a source and a cascode only. A bit is switched by taking its cascodes' gate from vbc to VDD, and
+The unit was made a source and a cascode only. A bit is switched by taking its cascodes' gate from vbc to VDD, and
 EN turns the base off the same way. The cascodes are 4 um / 0.3 um (vdsat near 0.11 V), and the cascode gate
 diode is the cascode device at 24 times its current density, so the sources keep about 0.13 V at tt and the rest
 goes to the cascodes. Sources of 6 um / 3 um, the lowest overdrive tried, gave a unit sigma of 1.9% at ss, -40 C
 and 0.1 uA (120 unit instances in one mismatch run) and a 127-to-128 step sigma of 0.37 LSB over 10 samples of the
-`dac` bench at ss_cold, against 0.30 LSB. The sources are now 4 um / 5 um, with a unit sigma of 1.48% there for
+`dac` bench at ss_cold, against 0.30 LSB. The sources became 4 um / 5 um, with a unit sigma of 1.48% there for
 about 12 mV more vdsat (0.134 V at tt and 0.3 uA). At the same first-cut vring the margins became +21 mV at tt,
 -85 mV at tt and 1.08 V, -160 and -104 mV at the ss corners and +261 mV at ff. This moves no row on its own at
 1.08 V, because the ring still needs the same vring. The `dac` bench at ss_cold gives a largest step of 0.317% and
@@ -109,8 +113,8 @@ a smallest of 0.123% over 30 mismatch samples, and a 127-to-128 step sigma of 0.
 
 The first gate driver pulled an on cascode gate to vbc through an NMOS alone. vbc sits near 0.8 V at tt and low
 trim and near 0.53 V at ss and -40 C, so that NMOS, with its body at ground, had almost no gate drive, and in the
-`startup` bench at tt the base cascodes never turned on (vring stayed at 0 V for 40 ns after EN). The gate now
-reaches vbc through a CMOS pair, whose PMOS carries the high vbc and whose NMOS carries the low one. At ss and
+`startup` bench at tt the base cascodes never turned on (vring stayed at 0 V for 40 ns after EN). The gate then
+reached vbc through a CMOS pair, whose PMOS carries the high vbc and whose NMOS carries the low one. At ss and
 -40 C both are barely on, so the pair of the base and of bits 6 and 7 is 10 um wide. There, 40 ns after bit 6
 switches on at TRIM 15, its cascode gate is still 2.4 mV above vbc, the DAC current over the next 10 ns is 1.1%
 below its value 40 ns later, and the base gate is 73 mV above vbc 50 ns after EN (hand run of the bias and core,
@@ -164,7 +168,7 @@ IP draws 0.87 mW at tt free-running at 1.6 GHz with the dividers running and 50 
 
 ## Trim range after the headroom changes
 
-The faster ring needs less current, so the trim was moved down. The input diode now has 53 devices and the fixed
+The faster ring needs less current, so the trim was moved down. The input diode was given 53 devices and the fixed
 part of the trim mirror 5.5 units, so the unit current is (5.5 + TRIM) times 15.7 nA nominally and the largest step
 is 18%. N = 16 then falls at TRIM 9 or 10 at tt and TRIM 8 at ff and -40 C. N = 8 falls at TRIM 0, with code 64 at
 tt and code 57 at ff and -40 C (`headroom` bench with a 0.8 GHz target, run before the gate drivers became CMOS
@@ -177,8 +181,8 @@ about 5%, so the range was left here.
 With div_en high at the operating point, the dividers run, and their dynamic nodes have no path to a rail. Once
 EN is high the AC-coupled level shifter also rests at its trip point, so they see a clock at mid-supply. Gmin and
 source stepping then fail at ss and -40 C, and the transient operating point stops on a time step too small (hand
-runs of ilcm_analog, schematic). The dividers are now stopped by a NAND of div_en and EN, so they sit in their
-stopped state whenever EN is low. With div_en low, the operating point of ilcm_analog converges at ss and -40 C in
+runs of ilcm_analog, schematic). The dividers were then stopped by a NAND of div_en and EN, so they sat in their
+stopped state whenever EN was low. With div_en low, the operating point of ilcm_analog converges at ss and -40 C in
 2 s, and the `headroom` bench, which starts the dividers stopped and releases div_en after 1 ns, converges there
 too. With EN and div_en both high at the operating point it still fails, so a deck must hold div_en low until its
 operating point is found, as the controller does before a search.
@@ -186,7 +190,7 @@ operating point is found, as the controller does before a search.
 ## Bias bench on the running ring
 
 The `bias` bench held vring with an ideal 0.8 V source, which gave the DAC 0.12 to 0.19 V more headroom than it
-has. Each DAC now drives its own running ring, with TRIM falling from 15 to 0 on one core and 64 units switching on
+has. Each DAC was made to drive its own running ring, with TRIM falling from 15 to 0 on one core and 64 units switching on
 at the N = 16 trim on the other. One core runs at a time while the other is disabled, but a corner still takes
 about 38 CPU minutes. At tt the DAC current is 0.040% from its settled value 2.63 us after the TRIM change and
 0.0029% over the count window after the code change. At ss and -40 C, where the ring sits at 1.01 V at the N = 16
@@ -226,4 +230,15 @@ The switch-free DAC has a gate driver a bit (a NOR of the bit and EN, an inverte
 beside a pull-up to VDD), so it holds 106 devices against 46. Device evaluation dominates the run time, and the
 analog blocks run at about 0.9 s of CPU a simulated ns against 0.55 s before (the same 20 ns deck at tt with each
 set of cells, 17.8 s of transient analysis against 10.9 s). A driver of three devices a bit, taking EN from the code lines, which the
-controller already holds at 0 while EN is low, would bring the DAC back near 56 devices.
+controller already holds at 0 while EN is low, would bring the DAC back near 56 devices. In a full CI run with every core busy, the lock runs of the new cells
+took 7 to 16 minutes for 508 ns of the whole IP, so the chain bench, 6.1 us a point, would not finish inside the
+two hours that CI allows.
+
+A full `.ci/run` of the new cells with the first-cut benches (clean clone, stopped after its lock bench, schematic)
+showed the other half of the problem. The benches take their search code from short runs that start unsettled, and
+on the new cells the DCO still slows over the first 100 ns, so the code came out slow. At tt and at ss and 105 C,
+N = 8, the locked ring held seven cycles in each of the last ten periods (settle 39 cycles, residual +6.5%), and at
+ss and 105 C, N = 16, six of the last ten periods held 17. The new cells therefore need the settled, counted benches,
+and those need cheaper runs, before either can be taken in. The `startup` bench on the new cells at tt read 83.8 ns at the lowest current and
+102.1 ns at the highest to the tenth settled edge, against 93.3 and 8.7 ns on the first-cut cells (`signoff sim`,
+schematic), so the slow settling at the highest current is open as well.

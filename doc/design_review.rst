@@ -183,10 +183,11 @@ Where the fix is not yet in the design or the benches, the row says so, and the 
      - The loaded ring needs vring of 0.92 to 0.96 V for 1.6 GHz at tt, so at 1.2 V the DAC cascodes keep about
        19 mV and sit in triode, and at 1.08 V the trim row reads code 255 at tt.
      - high
-     - The DAC unit is a source and a cascode switched at its gate, the ring and replica PMOS sit on a well held
-       at 0.7 of vring, and the ring loads are cut (two-finger stages, smaller wire loads and hold switch). The
-       three attempts and their figures are in the failure notes. At ss and 1.08 V no cascoded DAC fits.
-     - ``headroom`` bench (row ``dac_cascode_margin``) at every corner, the ``trim`` and ``lock`` rows
+     - Open. A switch-free DAC unit switched at its cascode gate, a ring and replica well held at 0.7 of vring
+       and cut ring loads were built and measured (three attempts in the failure notes: at tt and 1.2 V the
+       cascodes keep 97 to 112 mV above saturation, at ss and 1.08 V no cascoded DAC fits). They are not taken
+       in yet, because their runs are 1.6 times slower and the benches need settled starts first.
+     - the ``trim`` and ``lock`` rows (open)
    * - 17
      - Short DCO runs estimate a cycle count from ten periods while the pulse generator swings the period within
        each reference period, so a run reads 50 cycles where 51 are counted and the search code comes out 1.1%
@@ -228,7 +229,8 @@ Where the fix is not yet in the design or the benches, the row says so, and the 
      - The bias bench holds vring with an ideal 0.8 V source, giving the DAC 0.12 to 0.19 V more headroom than it
        has.
      - medium
-     - Each DAC in the bench feeds a running ring, at the N = 16 trim and at TRIM 0.
+     - Open. A bench with each DAC feeding a running ring was built with the new cells and is not taken in with
+       them. It takes about 38 CPU minutes a corner.
      - ``bias`` rows ``bias_settle`` and ``bias_switch``
    * - 23
      - The residual tests give the periods before the start index the same error as after, and halving the
@@ -255,9 +257,9 @@ Where the fix is not yet in the design or the benches, the row says so, and the 
    * - 27
      - No operating point at ss, -40 C with the two TSPC dividers in the deck.
      - high
-     - The dividers are stopped by a NAND of div_en and EN, and the benches hold div_en low through the
-       operating point, as the controller does before a search.
-     - every row at ss_cold
+     - Open. With the new cells, dividers stopped by a NAND of div_en and EN and div_en held low through the
+       operating point let it converge at ss and -40 C (hand runs). Not taken in with the cells.
+     - every row at ss_cold (open)
    * - 28
      - A step sigma of 0.45 LSB lets all 30 samples pass only about half the time.
      - medium
@@ -272,12 +274,12 @@ Where the fix is not yet in the design or the benches, the row says so, and the 
    * - 30
      - Body bias on the ring alone lengthens the pulse to 0.70 to 0.73 of the period at N = 8.
      - medium
-     - The replica PMOS of the pulse generator share the ring's well. The pulse block deck gives 0.64 to 0.67 of
-       the period at the four corners near 0.8 and 1.6 GHz (run by hand, schematic).
-     - ``benches/blocks/pulse.sp``, run by hand; not yet printed by ``lock``
+     - Open with finding 16. In the new cells the replica PMOS share the ring's well, and the pulse block deck
+       gave 0.64 to 0.67 of the period at the four corners near 0.8 and 1.6 GHz (run by hand, schematic).
+     - ``benches/blocks/pulse.sp``, run by hand
    * - 31
      - The budgets: a 3 um injection switch is too slow, the bias draws about 0.3 mW, and the chain runs about 600
        cycles.
      - low
-     - The injection switch stays at 6 um, as two fingers, and the power and CPU budgets are those of the plan.
+     - The injection switch stays at 6 um, and the power and CPU budgets are those of the plan.
      - ``power`` row, CPU minutes in the README

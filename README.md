@@ -2,11 +2,7 @@
 
 This IP multiplies a 100 MHz reference by N, from 8 to 16, for a serial-link chip. Its DCO is a five-stage
 inverter ring on a virtual supply, vring, fed by an 8-bit binary-weighted current DAC of cascoded PMOS units on a
-base of 384 units. Each unit is a source and a cascode only, and a bit is switched by taking its cascodes' gate
-from the cascode bias to VDD, so no switch stands in series with the current. The ring's PMOS, and the replica
-stages of the pulse generator, sit on one well held at 0.7 of vring, which forward-biases them by about 0.27 V
-and lets the ring reach 1.6 GHz at a lower vring. A 4-bit trim on pins scales the whole DAC bias, which comes
-from a 20 uA bench current. Lock
+base of 384 units. A 4-bit trim on pins scales the whole DAC bias, which comes from a 20 uA bench current. Lock
 comes in two steps. With injection off, the controller counts the DCO divided by 4 over windows of the reference
 and sets the DAC code by successive approximation. It then stops the dividers and enables injection: on each
 reference rising edge a pulse a little longer than half a DCO period pulls ring node 0 low, so the ring's phase is

@@ -91,7 +91,8 @@ seven failed cases of ten when the patch is applied by hand.
 
 The three headroom attempts, the trim, divider and bias notes after them were built and measured on a copy of
 the cells that the project does not take in yet, for the reasons in the last three notes. The cells in the
-project are still those of the first cut.
+project are still those of the first cut, and the new cells, benches and block decks stand in the project's
+history at commit 8378691.
 
 The first-cut unit stacked a source, the enable switch, the code switch and a cascode, and at tt the loaded ring
 needed 0.934 V for 1.6 GHz, leaving the DAC 0.266 V at 1.2 V and 0.146 V at 1.08 V. The loaded ring needed
@@ -222,7 +223,8 @@ benches they replace. On the first-cut cells the lock at N = 16 then met the set
 spread 0.03 ps against 282 ps before), but its residual was -0.52%, the drift before injection 0.115% and the
 gap to the model 0.055%, both against 0.05%, because of the pulling above. At N = 8 no block run near the target
 settled. The whole set would have needed about four hours of CI on eight cores, so the project keeps the
-first-cut benches until the runs are cheaper.
+first-cut benches until the runs are cheaper. Those benches, with the DCO curve of the model that they use,
+stand in the project's history at commit 11c53e4.
 
 ## Simulation cost of the switch-free DAC
 

@@ -94,12 +94,19 @@ def mismatches(vvp, case, folder):
     found = []
     if trials != [(trial.code, trial.count) for trial in model.trials]:
         found.append("trial codes or counts differ")
+    return found + outcome_mismatches(model, (code, err, locked, inj_en, div_en, edges))
+
+
+def outcome_mismatches(model, outcome, counted_from="reset release"):
+    """How the RTL's final state differs from the model's search."""
+    code, err, locked, inj_en, div_en, edges = outcome
+    found = []
     if (code, err, locked, inj_en) != (model.code, model.err, model.locked, model.locked):
         found.append(f"ended on code {code}, err {err}, locked {locked}, inj_en {inj_en}; model {model.code}, {model.err}")
     if div_en != 0:
         found.append("div_en still high")
     if edges != model.release_cycles:
-        found.append(f"{edges} edges, model {model.release_cycles}")
+        found.append(f"{edges} edges after {counted_from}, model {model.release_cycles}")
     return found
 
 
@@ -139,13 +146,7 @@ def manual_mismatches(vvp, folder, case=MANUAL_CASE, manual_from=MANUAL_FROM, ma
     locks = [event[1] for event in after if event[0] == "locked"]
     if locks != [model.code]:
         found.append(f"LOCKED came on at codes {locks}, model {model.code}")
-    if (code, err, locked, inj_en) != (model.code, model.err, model.locked, model.locked):
-        found.append(f"ended on code {code}, err {err}, locked {locked}, inj_en {inj_en}; model {model.code}, {model.err}")
-    if div_en != 0:
-        found.append("div_en still high")
-    if edges != model.release_cycles:
-        found.append(f"{edges} edges after MANUAL fell, model {model.release_cycles}")
-    return found
+    return found + outcome_mismatches(model, (code, err, locked, inj_en, div_en, edges), "MANUAL fell")
 
 
 def reset_bench(folder):

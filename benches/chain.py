@@ -27,9 +27,7 @@ def main():
                          "print locked_at"] +
                         [f"meas tran final{bit} find v(code{bit}) at={stop - 1}n\nprint final{bit}" for bit in range(8)])
     data, found = runs.ip_run("chain", stop, mult, chosen, win=0, manual=0, inj_in=0, rst_n=reset,
-                              saves=("v(ref)", "v(clkout)"),
-                              probes=("v(locked)",) + tuple(f"v(code{bit})" for bit in range(8)), control=control,
-                              minutes=115)
+                              saves=("v(ref)", "v(clkout)"), control=control, minutes=110)
     code = sum(1 << bit for bit in range(8) if found[f"final{bit}"] > vdd / 2)
     print(f"  final code {code}, LOCKED at {found['locked_at'] * 1e9:.1f} ns", flush=True)
 

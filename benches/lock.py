@@ -41,8 +41,7 @@ def main():
         # Lock from the start with the counter stopped, and average the last ten periods
         stop = 2 + 10 * 30
         control = f"meas tran isupply avg i(vsupply) from={stop - 100}n to={stop}n\nprint isupply"
-        _, found = runs.ip_run("power", stop, mult, chosen, code=code, inj_in=1, probes=("i(vsupply)",),
-                               control=control)
+        _, found = runs.ip_run("power", stop, mult, chosen, code=code, inj_in=1, control=control)
         print(f"power_mw = {-found['isupply'] * vdd * 1e3:.4f}")
         return
 

@@ -1,7 +1,6 @@
 """Transistor runs shared by the command benches"""
 
 import os
-import re
 
 from . import spice, trim
 
@@ -61,7 +60,6 @@ def dco_frequencies(name, points, vdd=None, temp=None):
     body = [conditions(vdd, temp),
             ANALOG.format(tstop=stop + 4, trim_sources=bit_sources("trim", 4, "trim"),
                           code_sources=bit_sources("code", 8, "code"), ring_start=RING_START.format(prefix="")),
-            ".save v(clkout)",
             ".tran 10p {tstop}",
             ".control",
             "set wr_singlescale"]
@@ -129,12 +127,8 @@ def bus(name, width, value):
 
 
 def ip_run(name, stop_ns, mult, trim_value, win=2, manual=1, code=0, inj_in=1, rst_n=1, supply="{vdd}",
-           saves=("v(ref)", "v(clkout)"), probes=(), extra="", control="", minutes=30):
-    """Run the whole IP for stop_ns and return the wrdata file of saves with the printed values.
-
-    Only saves and probes (the vectors that control reads) are kept, since keeping every node of a run of
-    several microseconds costs memory and time.
-    """
+           saves=("v(ref)", "v(clkout)"), extra="", control="", minutes=30):
+    """Run the whole IP for stop_ns and return the wrdata file of saves with the printed values."""
     header, netlist, folder = spice.context()
     place = folder / name
     place.mkdir(parents=True, exist_ok=True)
@@ -160,16 +154,10 @@ def ip_run(name, stop_ns, mult, trim_value, win=2, manual=1, code=0, inj_in=1, r
         extra += "\n.ic " + " ".join(f"v({node})={{{level}*vdd}}" for node, level in levels)
     body = "\n".join([f".include {place / 'ilcm_top.spice'}",
                       IP.format(supply=supply, pins="\n".join(pins), ring_start=RING_START.format(prefix="xip.")), extra,
-                      f".save {' '.join(saved_name(vector) for vector in (*saves, *probes))}",
                       f".tran 10p {stop_ns}n", ".control", "set wr_singlescale", "run",
                       f"wrdata {name}.dat {' '.join(saves)}", control, ".endc"])
     found = spice.run(name, body, place, header, netlist, minutes=minutes)
     return place / f"{name}.dat", found
-
-
-def saved_name(vector):
-    """The .save form of a vector: i(source) is saved as its branch."""
-    return re.sub(r"^i\((\w+)\)$", r"\1#branch", vector)
 
 
 def edges(path, count, vdd):

@@ -21,9 +21,12 @@ set again every reference period. The devices are sg13_lv from 1.08 to 1.32 V, o
 
 ## Results
 
-Every figure below comes from one `make check` run of the design at commit 87ea0af, on the schematic with
-junction areas and estimated wire loads. Nothing is extracted yet, and the model does not exist yet. "Open" rows
-stand in `signoff/pending` with their reasons.
+The figures below come from one `make check` run of the design at commit 87ea0af, on the schematic with
+junction areas and estimated wire loads, except the startup row. The cells are unchanged since that run. The
+controller now passes INJ_IN through two flops on the falling REF edge, so the lock bench injects one reference
+period later than in that run. The startup row is timed at the tenth full-swing CLKOUT edge once the period holds
+within 3% of its final value, from `signoff sim signoff/ilcm.toml startup --corner tt` at commit 0929089. Nothing
+is extracted yet, and the model does not exist yet. "Open" rows stand in `signoff/pending` with their reasons.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | State |
 |---|---|---|---|---|---|---|
@@ -36,7 +39,7 @@ stand in `signoff/pending` with their reasons.
 | trim_code_low / high | 16 to 239 | 76 to 255 | | 43 to 255, none at -40 C | 70 to 197 | open |
 | tie (N = 16) | at most 90 ps | 235 | not reached | no operating point | 264 | open |
 | power (N = 16) | at most 1.2 mW | 0.89 | | | | met |
-| startup | at most 100 ns | 6.3 | 6.8 | no operating point | 7.4 | open |
+| startup (lowest / highest current) | at most 100 ns | 93.3 / 8.7 | | no operating point | | open |
 | search_cycles, search_error, model_agreement | | model not built | | | | open |
 | logic_bench, logic_reset | 0 | 0, 0 | | | | met |
 | flow rows | | flow not built | | | | open |
@@ -59,7 +62,11 @@ the sigma of the 127-to-128 step at TRIM 0 over the 30 samples of each corner, t
 
 At ss the loaded ring needs vring near 0.95 V for 1.6 GHz, so the DAC's current saturates and N = 15 and 16 are
 out of reach at 1.08 V (design review D1). At ss and -40 C the operating point of several benches does not
-converge.
+converge. A repair of the DAC's headroom (a switch-free DAC unit, a forward-biased ring well and lighter ring
+loads) was built and measured but is not yet part of the design, because its runs do not fit the CI time. With it
+the DCO reached 2.08, 1.70, 1.68 and 2.41 GHz at TRIM 15, code 239 and 1.08 V at tt, ss_hot, ss_cold and
+ff_cold (free-running, schematic, headroom deck run by hand), so N = 16 was within reach at every corner at
+1.08 V. The failure notes give its figures.
 
 ## Running it
 
@@ -76,7 +83,7 @@ make rtl && signoff sim signoff/ilcm.toml lock --corner tt --at mult=16
 ```
 
 The main job, the typical chain from reset (REF in, locked CLKOUT out, controller in the loop), takes about an
-hour and a half a point:
+hour a point:
 
 ```
 make rtl && signoff sim signoff/ilcm.toml chain --corner tt
@@ -103,12 +110,12 @@ CPU minutes of one point of each bench, from the same run on this 8-core machine
 | Bench | Points in CI | CPU minutes a point |
 |---|---|---|
 | lock | 8 | about 12 |
-| chain | 2 | CHAINMIN |
+| chain | 2 | about 65 |
 | dac | 124 | about 0.75 |
 | trim | 12 | about 5.5 |
 | tie | 5 | about 12 |
 | power | 1 | about 9 |
-| startup | 4 | about 3 |
+| startup | 4 | about 4.5 |
 | bias | 4 | under 0.5 |
 | logic | 1 | under 1 |
 

@@ -22,16 +22,17 @@ set again every reference period. The devices are sg13_lv from 1.08 to 1.32 V, o
 ## Results
 
 The figures below come from one `make check` run of the design at commit 87ea0af, on the schematic with
-junction areas and estimated wire loads, except the startup row. The cells are unchanged since that run. The
-controller now passes INJ_IN through two flops on the falling REF edge, so the lock bench injects one reference
-period later than in that run. The startup row is timed at the tenth full-swing CLKOUT edge once the period holds
+junction areas and estimated wire loads, except the lock rows and the startup row. The cells are unchanged since
+that run. The controller now passes INJ_IN through two flops on the falling REF edge, so the lock bench injects one
+reference period later. The lock rows come from the lock bench of a `.ci/run` of commit ea5bcbb in a clean clone.
+The startup row is timed at the tenth full-swing CLKOUT edge once the period holds
 within 3% of its final value, from `signoff sim signoff/ilcm.toml startup --corner tt` at commit 0929089. Nothing
 is extracted yet, and the model does not exist yet. "Open" rows stand in `signoff/pending` with their reasons.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | State |
 |---|---|---|---|---|---|---|
-| lock_settle (N = 8 / 16) | at most 30 cycles | 0 / 0 | 1 / not reached | no operating point | 0 / 0 | open |
-| lock_edge (N = 8 / 16) | at most 10 ps | 209 / 282 | 242 / not reached | no operating point | 186 / 217 | open |
+| lock_settle (N = 8 / 16) | at most 30 cycles | 0 / 1 | 1 / not reached | no operating point | 0 / 1 | open |
+| lock_edge (N = 8 / 16) | at most 10 ps | 456 / 271 | 299 / not reached | no operating point | 276 / 218 | open |
 | lock_main (N = 8 / 16) | 0 periods | 0 / 0 | 0 / not reached | no operating point | 0 / 0 | open |
 | chain_main (N = 8 / 16) | 0 periods | 0 / 0 (see below) | | | | met |
 | dac_step, mismatch | at most 0.4% | 0.25 nominal, 0.29 worst of 120 samples over the corners | | | | met |
@@ -51,7 +52,7 @@ The project's own rows, from the cases of the plan's second review:
 | bias_settle | at most 0.1% | 0.0007% | met |
 | bias_switch | at most 0.1% | 0.016% | met |
 | dac_step_sigma | at most 0.30 LSB | 0.15 (ff_cold, TRIM 0) | met |
-| lock_residual | within 0.5% | -1.3 to -2.2% | open |
+| lock_residual | within 0.5% | -1.32 to -2.19% (commit ea5bcbb) | open |
 | tie_n8 | at most 90 ps | 222 at tt | open |
 
 In that run the chain bench stopped in its own reader, which refused the repeated time points that ngspice writes

@@ -63,7 +63,12 @@ the sigma of the 127-to-128 step at TRIM 0 over the 30 samples of each corner, t
 
 At ss the loaded ring needs vring near 0.95 V for 1.6 GHz, so the DAC's current saturates and N = 15 and 16 are
 out of reach at 1.08 V (design review D1). At ss and -40 C the operating point of several benches does not
-converge. A repair of the DAC's headroom (a switch-free DAC unit, a forward-biased ring well and lighter ring
+converge. With the production trim, chosen at 27 C and 1.2 V, the
+highest N whose target code stays inside the DAC's range at 1.08 V is 15 at tt (at -40 and 105 C), 11 at ss and
+105 C and 16 at ff (at -40 and 105 C), and it was not measured at ss and -40 C, where the operating point fails
+(`trim` bench of the `.ci/run` of commit ea5bcbb, schematic, from short free-running runs that estimate their
+counts). The lock bench has locked N = 8 at ss_hot, and N = 16 only at tt and ff_cold, where the supply is 1.2 and
+1.32 V. A repair of the DAC's headroom (a switch-free DAC unit, a forward-biased ring well and lighter ring
 loads) was built and measured but is not yet part of the design, because its runs do not fit the CI time. With it
 the DCO reached 2.08, 1.70, 1.68 and 2.41 GHz at TRIM 15, code 239 and 1.08 V at tt, ss_hot, ss_cold and
 ff_cold (free-running, schematic, headroom deck run by hand), so N = 16 was within reach at every corner at

@@ -26,7 +26,8 @@ junction areas and estimated wire loads, except the lock rows and the startup ro
 that run. The controller now passes INJ_IN through two flops on the falling REF edge, so the lock bench injects one
 reference period later. The lock rows come from the lock bench of a `.ci/run` of commit ea5bcbb in a clean clone.
 The startup row is timed at the tenth full-swing CLKOUT edge once the period holds
-within 3% of its final value, from `signoff sim signoff/ilcm.toml startup --corner tt` at commit 0929089. Nothing
+within 3% of its final value, from the startup bench of the same `.ci/run` (tt and ss_hot; ff_cold had not
+finished when this was written). Nothing
 is extracted yet, and the model does not exist yet. "Open" rows stand in `signoff/pending` with their reasons.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | State |
@@ -40,7 +41,7 @@ is extracted yet, and the model does not exist yet. "Open" rows stand in `signof
 | trim_code_low / high | 16 to 239 | 76 to 255 | | 43 to 255, none at -40 C | 70 to 197 | open |
 | tie (N = 16) | at most 90 ps | 235 | not reached | no operating point | 264 | open |
 | power (N = 16) | at most 1.2 mW | 0.89 | | | | met |
-| startup (lowest / highest current) | at most 100 ns | 93.3 / 8.7 | | no operating point | | open |
+| startup (lowest / highest current) | at most 100 ns | 93.3 / 8.7 | 92.5 / 32.7 | no operating point | | open |
 | search_cycles, search_error, model_agreement | | model not built | | | | open |
 | logic_bench, logic_reset | 0 | 0, 0 | | | | met |
 | flow rows | | flow not built | | | | open |

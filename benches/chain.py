@@ -17,7 +17,7 @@ JUDGED = 10
 def main():
     mult = round(float(os.environ["SIGNOFF_MULT"]))
     vdd = float(os.environ["SIGNOFF_VDD"])
-    chosen = runs.process_trim(mult)
+    chosen, _ = runs.process_trim(mult)
 
     # Release RST_N between REF edges, then run the whole search and thirty locked cycles
     cycles = search.search_cycles(0) + search.SYNC_CYCLES + LOCK_CYCLES
@@ -35,6 +35,12 @@ def main():
     counts = measure.counts_per_period(ref, clkout, mult, end)
     print(f"  last counts per period: {' '.join(map(str, counts[-LOCK_CYCLES:]))}", flush=True)
     print(f"periods_off = {measure.periods_off(counts, mult, JUDGED)}")
+
+    # Judge the first-edge delay too, since a free ring a little off N REF can still count N for ten periods
+    judged = counts.size - JUDGED
+    print(f"  first-edge drift over the judged periods: {measure.edge_drift(ref, clkout, judged, mult) * 1e12:+.2f} ps",
+          flush=True)
+    print(f"edge_spread_ps = {measure.edge_spread(ref, clkout, judged, mult) * 1e12:.3f}")
 
 
 if __name__ == "__main__":

@@ -43,7 +43,7 @@ xdac vdd vbp vbc enb cb0 cb1 cb2 cb3 cb4 cb5 cb6 cb7 vring dco_dac
 
 .control
 * find the ring supply at code 239 and TRIM 15, averaged over 20 ring periods
-tran 5p 30n
+tran 10p 40n
 meas tran tstart when v(cn2)=v(cn3) rise=20
 meas tran tstop when v(cn2)=v(cn3) rise=40
 meas tran vringhigh avg v(vringcore) from=tstart to=tstop

@@ -34,14 +34,14 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
 
     # The search code here comes from search.py on short transistor runs, until the model exists
-    chosen = runs.process_trim(mult)
-    code = runs.search_code(mult, chosen)
+    chosen, rings = runs.process_trim(mult)
+    code, ring = runs.search_code(mult, chosen, rings=rings)
 
     if args.power:
         # Lock from the start with the counter stopped, and average the last ten periods
         stop = 2 + 10 * 30
         control = f"meas tran isupply avg i(vsupply) from={stop - 100}n to={stop}n\nprint isupply"
-        _, found = runs.ip_run("power", stop, mult, chosen, code=code, inj_in=1, control=control)
+        _, found = runs.ip_run("power", stop, mult, chosen, code=code, inj_in=1, control=control, ring=ring)
         print(f"power_mw = {-found['isupply'] * vdd * 1e3:.4f}")
         return
 
@@ -49,9 +49,9 @@ def main():
     rise = 2 + 10 * INJECTION_CYCLE + 5
     inj = f"pwl(0 0 {rise}n 0 {rise + 0.07}n {{vdd}})"
     stop = 2 + 10 * REFERENCE_CYCLES + 4
-    data, _ = runs.ip_run("lock", stop, mult, chosen, code=code, inj_in=inj,
-                          saves=("v(ref)", "v(clkout)", "v(xip.cnt_clk)"))
-    (ref, clkout, counter), end = runs.edges(data, 3, vdd)
+    data, _ = runs.ip_run("lock", stop, mult, chosen, code=code, inj_in=inj, ring=ring,
+                          saves=("v(ref)", "v(clkout)", "v(xip.cnt_clk)", "v(xip.xa.inj)"))
+    (ref, clkout, counter, _), end = runs.edges(data, 4, vdd)
 
     counts = measure.counts_per_period(ref, clkout, mult, end)
     first = INJECTION_CYCLE + 1
@@ -60,12 +60,29 @@ def main():
     except measure.MeasureError:
         # The last period is off, so the run never settled
         settled = counts.size
+    judged = counts.size - JUDGED
     print(f"  counts per period: {' '.join(map(str, counts))}", flush=True)
+
+    # Free-running figures over the periods before injection, the first one left out for the start
+    free = measure.period_frequencies(ref, clkout, 2, first)
+    print(f"  free-running error against N REF over periods 2 to {first}: "
+          f"{(free.mean() / (mult * 1e8) - 1) * 100:+.3f}%, drift {measure.frequency_drift(ref, clkout, 2, first) * 100:.3f}%",
+          flush=True)
+    print(f"  first-edge drift over the judged periods: {measure.edge_drift(ref, clkout, judged, mult) * 1e12:+.2f} ps",
+          flush=True)
+
+    # Time the injection pulses of the judged periods against the locked period; they swing to vring
+    time, (*_, pulse) = measure.read_wrdata(data, 4)
+    kept = time >= ref[judged]
+    widths = measure.pulse_widths(time[kept], pulse[kept], pulse[kept].max() / 2)
+    print(f"  injection pulse {widths.mean() * 1e12:.1f} ps, {widths.mean() * mult / np.median(np.diff(ref)):.3f} "
+          f"of the locked period", flush=True)
+
     print(f"divider_slips = {divider_slips(ref, clkout, counter)}")
     print(f"settle_cycles = {max(0, settled - first)}")
-    print(f"edge_spread_ps = {measure.edge_spread(ref, clkout, min(max(settled, first), counts.size - JUDGED), mult) * 1e12:.3f}")
+    print(f"edge_spread_ps = {measure.edge_spread(ref, clkout, judged, mult) * 1e12:.3f}")
     print(f"periods_off = {measure.periods_off(counts, mult, JUDGED)}")
-    residual = measure.locked_residual(ref, clkout, mult, counts.size - JUDGED)
+    residual = measure.locked_residual(ref, clkout, mult, judged)
     print(f"residual_pct = {residual * 100:.4f}")
 
 

@@ -18,13 +18,13 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
 
     # The search code here comes from search.py on short transistor runs, until the model exists
-    chosen = runs.process_trim(mult)
-    code = runs.search_code(mult, chosen)
+    chosen, rings = runs.process_trim(mult)
+    code, ring = runs.search_code(mult, chosen, rings=rings)
 
     # Lock from the start, then put 10 mV peak-to-peak at 10 MHz on VDD for three periods
     supply = f"sin({{vdd}} 5m 10meg {RIPPLE_START_NS}n)"
     stop = RIPPLE_START_NS + 100 * RIPPLE_PERIODS + 4
-    data, _ = runs.ip_run("tie", stop, mult, chosen, code=code, inj_in=1, supply=supply)
+    data, _ = runs.ip_run("tie", stop, mult, chosen, code=code, inj_in=1, supply=supply, ring=ring)
     (ref, clkout), _ = runs.edges(data, 2, vdd)
     start = int((ref < RIPPLE_START_NS * 1e-9).sum())
     end = start + 10 * RIPPLE_PERIODS

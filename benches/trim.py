@@ -11,8 +11,8 @@ from ilcm import runs, trim  # noqa: E402
 
 def main():
     # Fit the DCO at production conditions, then at the row's own
-    production = runs.trim_curve("trim_27c", vdd=1.2, temp=27)
-    here = runs.trim_curve("trim_row")
+    production, rings = runs.trim_curve("trim_27c", vdd=1.2, temp=27)
+    here, _ = runs.trim_curve("trim_row", rings=rings)
 
     # Print the code nearest the target for every N
     for mult in range(8, 17):

@@ -193,31 +193,33 @@ Where the fix is not yet in the design or the benches, the row says so, and the 
        each reference period, so a run reads 50 cycles where 51 are counted and the search code comes out 1.1%
        fast.
      - high
-     - ``measure.counted_frequency`` counts from the first output edge after one reference edge to the first
-       after another. The benches still take their search code from the estimated runs, because the counted and
-       settled benches did not fit the CI time (see the failure notes), so the fix is open there.
+     - The short runs count the cycles between the first output edges after two reference edges
+       (``measure.counted_frequency``). At tt the N = 16 search code moved from 130 to 122. The runs are still
+       short and start a few nanoseconds before they are counted, so the residual stays open.
      - ``test_counted_frequency_of_a_swinging_ring``; ``lock`` row ``lock_residual`` (open)
    * - 18
      - The edge row is judged from where the counts settle, while the first-edge delay is still settling, so it
        reads 282 ps where the last ten periods move by 4.2 ps.
      - high
-     - The measurement judges any window it is given, and its test shows both readings. The ``lock`` bench
-       still starts its window where the counts settle, which is open.
-     - ``test_edge_spread_of_a_settling_edge``; ``lock`` row ``lock_edge`` (open)
+     - The ``lock`` bench judges the last ten of its fifty periods, from 30 cycles after injection on.
+     - ``test_edge_spread_of_a_settling_edge``; ``lock`` row ``lock_edge``
    * - 19
      - Lock runs start on a moving DCO: the free-running period drifts from 556 to 598 ps over the first 100 ns.
      - high
-     - Open. ``measure.frequency_drift`` gives the drift before injection, but the settled start is not in the
-       benches, and the ring is pulled by REF near a multiple of it (failure notes).
-     - ``lock`` rows (open)
+     - Most of the drift came from the bench. The bridges held the code at 0 through the operating point, so it
+       stepped at the first time point and kicked vbp. The ``.ic`` now sets the code inverters' outputs, and vbp
+       holds its operating point from the start (failure notes). The ``lock`` bench prints the free-running
+       error and drift before injection. Short runs still start unsettled, and REF pulls the ring near a
+       multiple of it.
+     - the figures printed by ``lock`` before injection (open)
    * - 20
      - A free ring 0.10% fast at N = 16 shows no period off in the last ten for 84% of start phases, so counts
        alone cannot tell lock from a free ring.
      - high
      - ``measure.edge_drift`` gives the move of the first-edge delay, about 10 ps a period for a free ring 0.1%
-       off. The ``lock`` bench fails such a ring on ``lock_edge``. The ``chain`` bench does not print the figure
-       yet, which is open.
-     - ``test_a_free_ring_passes_counts_but_not_edge_figures``; ``lock_edge``
+       off. The ``lock`` bench fails such a ring on ``lock_edge``, and the ``chain`` bench prints the drift
+       and the spread of its judged periods.
+     - ``test_a_free_ring_passes_counts_but_not_edge_figures``; ``lock_edge``, ``chain_edge``
    * - 21
      - With EN low the level shifter's first stage sits at VDD, so CLKOUT makes one full-swing edge when vring rises
        whether the ring runs or not.
@@ -257,9 +259,9 @@ Where the fix is not yet in the design or the benches, the row says so, and the 
    * - 27
      - No operating point at ss, -40 C with the two TSPC dividers in the deck.
      - high
-     - Open. With the new cells, dividers stopped by a NAND of div_en and EN and div_en held low through the
-       operating point let it converge at ss and -40 C (hand runs). Not taken in with the cells.
-     - every row at ss_cold (open)
+     - The dividers are stopped by a kit NAND2 of div_en and EN, and every deck holds div_en low through its
+       operating point. The startup and trim benches now run at ss_cold.
+     - every row at ss_cold
    * - 28
      - A step sigma of 0.45 LSB lets all 30 samples pass only about half the time.
      - medium

@@ -139,6 +139,20 @@ def rising_edges(time, value, threshold, hysteresis=0.0):
     return np.array(edges)
 
 
+def pulse_widths(time, value, threshold):
+    """Width above threshold of every whole pulse: each rise to the fall after it."""
+    rises = rising_edges(time, value, threshold)
+    falls = rising_edges(time, -np.asarray(value, dtype=float), -threshold)
+    widths = []
+    for rise in rises:
+        after = falls[falls > rise]
+        if after.size:
+            widths.append(after[0] - rise)
+    if not widths:
+        raise MeasureError("no whole pulse above the threshold")
+    return np.array(widths)
+
+
 def periods(edges):
     edges = _edges(edges, 2, "edges")
     return np.diff(edges)

@@ -2,6 +2,8 @@
 
 import os
 
+import numpy as np
+
 from . import spice, trim
 
 START_NS = 20
@@ -19,7 +21,8 @@ ven ensrc 0 {{vdd}}
 {trim_sources}
 {code_sources}
 vinj inj_en 0 0
-vdiv div_en 0 {{vdd}}
+rdiv divsrc div_en 1k
+vdiv divsrc 0 pwl(0 0 1n 0 1.07n {{vdd}})
 xip vdd 0 ibias ref en trim0 trim1 trim2 trim3 code0 code1 code2 code3 code4 code5 code6 code7 inj_en div_en
 + clkout cnt_clk vring n0 n1 n2 n3 n4 ilcm_analog
 xload clkout 0 cap_cmim w=5.77u l=5.77u
@@ -28,7 +31,7 @@ xload clkout 0 cap_cmim w=5.77u l=5.77u
 
 # Start the ring from a running pattern on a likely vring. From its metastable operating point it starts with a
 # kick that moves vbp by about 8 mV, which the 250 pF of DAC and reference gates take hundreds of ns to recover.
-RING_START = """.param ring_start={{min(0.9, vdd-0.25)}}
+RING_START = """.param ring_start={level}
 .ic v({prefix}vring)={{ring_start}} v({prefix}n0)=0 v({prefix}n1)={{ring_start}} v({prefix}n2)=0
 + v({prefix}n3)={{ring_start}} v({prefix}n4)={{ring_start/2}}"""
 
@@ -52,49 +55,64 @@ def conditions(vdd=None, temp=None):
     return "\n".join(lines)
 
 
-def dco_frequencies(name, points, vdd=None, temp=None):
-    """Free-running DCO frequency, in the search's state, at each (trim, code) point."""
+def dco_frequencies(name, points, vdd=None, temp=None, rings=None):
+    """Free-running DCO frequency and mean vring, in the search's state, at each (trim, code) point.
+
+    The frequency is counted between the REF edges of the last WINDOW_REFS reference periods, from the
+    first CLKOUT edge after each, because the pulse generator swings the ring's period within a period.
+    With rings, (units, vring) pairs of earlier runs, each run starts its ring supply where they put it,
+    because a ring supply that steps at the start kicks vbp through the DAC.
+    """
+    from . import measure
+
     header, netlist, folder = spice.context()
-    start = START_NS + 2
-    stop = start + 10 * WINDOW_REFS
+    place = folder / name
+    first = START_NS // 10
+    stop = START_NS + 2 + 10 * WINDOW_REFS
     body = [conditions(vdd, temp),
             ANALOG.format(tstop=stop + 4, trim_sources=bit_sources("trim", 4, "trim"),
-                          code_sources=bit_sources("code", 8, "code"), ring_start=RING_START.format(prefix="")),
+                          code_sources=bit_sources("code", 8, "code"), ring_start=RING_START.format(prefix="", level="{min(0.9, vdd-0.25)}")),
             ".tran 10p {tstop}",
             ".control",
             "set wr_singlescale"]
     for number, (trim_value, code_value) in enumerate(points):
-        body += [f"alterparam trim={trim_value}", f"alterparam code={code_value}", "reset", "run",
-                 f"meas tran ta{number} when v(clkout)='vdd/2' rise=1 td={start}n",
-                 f"meas tran tc{number} when v(clkout)='vdd/2' rise=11 td={start}n",
-                 f"meas tran tb{number} when v(clkout)='vdd/2' rise=1 td={stop}n"]
+        body += [f"alterparam trim={trim_value}", f"alterparam code={code_value}"]
+        if rings:
+            start = np.interp(trim.units(trim_value, code_value), *zip(*sorted(rings)))
+            body += [f"alterparam ring_start={start:.4f}"]
+        body += ["reset", "run",
+                 f"wrdata {name}_{number}.dat v(ref) v(clkout)",
+                 f"meas tran vring{number} avg v(vring) from={START_NS + 2}n to={stop}n", f"print vring{number}"]
     body += [".endc"]
-    wants = [f"{kind}{number}" for number in range(len(points)) for kind in ("ta", "tb", "tc")]
-    found = spice.run(name, "\n".join(body), folder / name, header, netlist,
-                      includes=["cells/ilcm_analog.spice"], wants=wants)
-    result = {}
+    found = spice.run(name, "\n".join(body), place, header, netlist, includes=["cells/ilcm_analog.spice"],
+                      wants=[f"vring{number}" for number in range(len(points))])
+    level = float(vdd if vdd is not None else os.environ["SIGNOFF_VDD"]) / 2
+    result, rings = {}, {}
     for number, point in enumerate(points):
-        first, last, tenth = (found[f"{kind}{number}"] for kind in ("ta", "tb", "tc"))
-        estimate = 10 / (tenth - first)
-        cycles = round((last - first) * estimate)
-        result[point] = cycles / (last - first)
-        print(f"  trim {point[0]} code {point[1]}: {result[point] / 1e9:.4f} GHz", flush=True)
-    return result
+        time, (ref, clkout) = measure.read_wrdata(place / f"{name}_{number}.dat", 2)
+        ref_edges = measure.rising_edges(time, ref, level)
+        out_edges = measure.rising_edges(time, clkout, level)
+        result[point] = measure.counted_frequency(ref_edges, out_edges, first, first + WINDOW_REFS)
+        rings[point] = found[f"vring{number}"]
+        print(f"  trim {point[0]} code {point[1]}: {result[point] / 1e9:.4f} GHz, vring {rings[point]:.3f} V",
+              flush=True)
+    return result, rings
 
 
-def trim_curve(name, vdd=None, temp=None):
-    """Frequency against DAC units over the whole trim range, from a few runs."""
+def trim_curve(name, vdd=None, temp=None, rings=None):
+    """Frequency against DAC units over the whole trim range, from a few runs, and the (units, vring) pairs."""
     points = [(0, 16), (5, 128), (10, 128), (15, 239)]
-    found = dco_frequencies(name, points, vdd, temp)
-    return trim.Curve((trim.units(*point), frequency) for point, frequency in found.items())
+    found, supplies = dco_frequencies(name, points, vdd, temp, rings)
+    curve = trim.Curve((trim.units(*point), frequency) for point, frequency in found.items())
+    return curve, [(trim.units(*point), supply) for point, supply in supplies.items()]
 
 
 def process_trim(mult):
     """The production trim for mult: chosen at 27 C and 1.2 V on this corner's process."""
-    curve = trim_curve("trim_27c", vdd=1.2, temp=27)
+    curve, rings = trim_curve("trim_27c", vdd=1.2, temp=27)
     chosen = trim.choose_trim(curve, mult)
     print(f"  trim for N = {mult}: {chosen}", flush=True)
-    return chosen
+    return chosen, rings
 
 
 def corner():
@@ -127,7 +145,7 @@ def bus(name, width, value):
 
 
 def ip_run(name, stop_ns, mult, trim_value, win=2, manual=1, code=0, inj_in=1, rst_n=1, supply="{vdd}",
-           saves=("v(ref)", "v(clkout)"), extra="", control="", minutes=30):
+           saves=("v(ref)", "v(clkout)"), extra="", control="", minutes=30, ring=None):
     """Run the whole IP for stop_ns and return the wrdata file of saves with the printed values."""
     header, netlist, folder = spice.context()
     place = folder / name
@@ -146,14 +164,15 @@ def ip_run(name, stop_ns, mult, trim_value, win=2, manual=1, code=0, inj_in=1, r
 
     pins = [pin("en", 1), pin("rst_n", rst_n), pin("manual", manual), pin("inj_in", inj_in)]
     pins += bus("mult", 5, mult) + bus("win", 2, win) + bus("code_in", 8, code) + bus("trim", 4, trim_value)
-    # Hold the controller's outputs at their first values through the operating point, so the DAC starts on its code
+    # Set the DAC on its code through the operating point
+    # The bridges hold the controller's outputs low there whatever an .ic asks, and a code that steps at the start
+    # kicks vbp, which takes microseconds to recover, so the .ic goes on the code inverters' outputs instead. The
+    # dividers are stopped there by the low div_en, as before a search.
     if manual == 1:
-        first_inj = 0 if isinstance(inj_in, str) else inj_in
-        levels = [(f"code{bit}", (code >> bit) & 1) for bit in range(8)]
-        levels += [("xip.inj_en", first_inj), ("xip.div_en", 1 - first_inj)]
+        levels = [(f"xip.xa.cb{bit}", 1 - ((code >> bit) & 1)) for bit in range(8)]
         extra += "\n.ic " + " ".join(f"v({node})={{{level}*vdd}}" for node, level in levels)
     body = "\n".join([f".include {place / 'ilcm_top.spice'}",
-                      IP.format(supply=supply, pins="\n".join(pins), ring_start=RING_START.format(prefix="xip.")), extra,
+                      IP.format(supply=supply, pins="\n".join(pins), ring_start=RING_START.format(prefix="xip.", level=ring or "{min(0.9, vdd-0.25)}")), extra,
                       f".tran 10p {stop_ns}n", ".control", "set wr_singlescale", "run",
                       f"wrdata {name}.dat {' '.join(saves)}", control, ".endc"])
     found = spice.run(name, body, place, header, netlist, minutes=minutes)
@@ -168,15 +187,17 @@ def edges(path, count, vdd):
     return [measure.rising_edges(time, value, vdd / 2) for value in values], time[-1]
 
 
-def search_code(mult, trim_value, win=2):
-    """The search's final code, from search.py on short runs of the DCO at this corner."""
+def search_code(mult, trim_value, win=2, rings=None):
+    """The search's final code, from search.py on short runs of the DCO at this corner, and the ring supply
+    interpolated there, which a run at that code can start from."""
     from . import search
 
     codes = [16, 90, 165, 239]
-    found = dco_frequencies("search_points", [(trim_value, code) for code in codes])
+    found, supplies = dco_frequencies("search_points", [(trim_value, code) for code in codes], rings=rings)
     curve = trim.Curve((trim.units(trim_value, code), found[(trim_value, code)]) for code in codes)
     result = search.search(lambda code: curve.frequency(trim.units(trim_value, code)), mult, win)
     if result.err:
         raise spice.SimulationError(f"the search for N = {mult} ended on code {result.code} with ERR")
-    print(f"  search code for N = {mult} at trim {trim_value}: {result.code}", flush=True)
-    return result.code
+    ring = float(np.interp(result.code, codes, [supplies[(trim_value, code)] for code in codes]))
+    print(f"  search code for N = {mult} at trim {trim_value}: {result.code}, vring near {ring:.3f} V", flush=True)
+    return result.code, ring

@@ -67,6 +67,24 @@ def test_rising_edges_reject_bad_waveforms(time, value):
         measure.rising_edges(time, value, 0.5)
 
 
+def test_pulse_widths_of_unequal_pulses():
+    # A pulse cut by the trace's end, or high from its start, is not whole
+    time, value = clock_samples([1e-9, 3e-9, 5e-9], [1.3e-9, 3.45e-9])
+    assert measure.pulse_widths(time, value, VDD / 2) == pytest.approx([0.3e-9, 0.45e-9], abs=1e-15)
+    inverted = measure.pulse_widths(time, VDD - value, VDD / 2)
+    assert inverted == pytest.approx([1.7e-9, 1.55e-9], abs=1e-15)
+
+
+@pytest.mark.parametrize("time,value", [
+    (np.array([0.0, 1e-9, 2e-9]), np.array([0.0, 0.0, 0.0])),
+    (np.array([0.0, 1e-9, 2e-9]), np.array([0.0, 1.2, 1.2])),
+    (np.array([0.0, 1e-9]), np.array([0.0, float("nan")])),
+])
+def test_pulse_widths_need_a_whole_pulse(time, value):
+    with pytest.raises(MeasureError):
+        measure.pulse_widths(time, value, 0.6)
+
+
 def test_periods_in_order():
     assert measure.periods([0.0, 1e-9, 2.5e-9]) == pytest.approx([1e-9, 1.5e-9])
     with pytest.raises(MeasureError):

@@ -21,59 +21,52 @@ set again every reference period. The devices are sg13_lv from 1.08 to 1.32 V, o
 
 ## Results
 
-The figures below come from one `make check` run of the design at commit 87ea0af, on the schematic with
-junction areas and estimated wire loads, except the lock rows and the startup row. The cells are unchanged since
-that run. The controller now passes INJ_IN through two flops on the falling REF edge, so the lock bench injects one
-reference period later. The lock rows come from the lock bench of a `.ci/run` of commit ea5bcbb in a clean clone.
-The startup row is timed at the tenth full-swing CLKOUT edge once the period holds
-within 3% of its final value, from the startup bench of the same `.ci/run` (tt and ss_hot; ff_cold had not
-finished when this was written). Nothing
-is extracted yet, and the model does not exist yet. "Open" rows stand in `signoff/pending` with their reasons.
+The figures below come from `signoff sim` runs of each bench at the named corner, on the schematic with
+junction areas and estimated wire loads, with the cells and benches of this commit, except where a row names
+another run. Nothing is extracted yet, and the model does not exist yet. "Open" rows stand in `signoff/pending`
+with their reasons.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | State |
 |---|---|---|---|---|---|---|
-| lock_settle (N = 8 / 16) | at most 30 cycles | 0 / 1 | 1 / not reached | no operating point | 0 / 1 | open |
-| lock_edge (N = 8 / 16) | at most 10 ps | 456 / 271 | 299 / not reached | no operating point | 276 / 218 | open |
-| lock_main (N = 8 / 16) | 0 periods | 0 / 0 | 0 / not reached | no operating point | 0 / 0 | open |
-| chain_main (N = 8 / 16) | 0 periods | 0 / 0 (see below) | | | | met |
-| dac_step, mismatch | at most 0.4% | 0.25 nominal, 0.29 worst of 120 samples over the corners | | | | met |
-| dac_monotonic, mismatch | at least 0 | 0.16 nominal, 0.10 worst of 120 samples over the corners | | | | met |
-| trim_code_low / high | 16 to 239 | 76 to 255 | | 43 to 255, none at -40 C | 70 to 197 | open |
-| tie (N = 16) | at most 90 ps | 235 | not reached | no operating point | 264 | open |
-| power (N = 16) | at most 1.2 mW | 0.89 | | | | met |
-| startup (lowest / highest current) | at most 100 ns | 93.3 / 8.7 | 92.5 / 32.7 | no operating point | | open |
+| lock_settle (N = 8 / 16) | at most 30 cycles | 0 / 3 | not run / search ends on 255 | not run / search ends on 255 | not run | open |
+| lock_edge (N = 8 / 16) | at most 10 ps | 0.038 / 0.043 | not run / not reached | not run / not reached | not run | open |
+| lock_main (N = 8 / 16) | 0 periods | 0 / 0 | not run / not reached | not run / not reached | not run | open |
+| chain_main (N = 8 / 16) | 0 periods | CHAIN_MAIN | | | | CHAIN_STATE |
+| chain_edge (N = 8 / 16) | at most 10 ps | CHAIN_EDGE | | | | CHAIN_EDGE_STATE |
+| dac_step, mismatch | at most 0.4% | 0.25 nominal, 0.29 worst of 120 samples over the corners (`make check` at commit 87ea0af) | | 0.29 worst of 30 | | met |
+| dac_monotonic, mismatch | at least 0 | 0.16 nominal, 0.10 worst of 120 samples over the corners (`make check` at commit 87ea0af) | | 0.10 worst of 30 | | met |
+| trim_code_low / high | 16 to 239 | 81 to 200 | | 47 to 255 | 71 to 201 | high open |
+| tie (N = 16) | at most 90 ps | not run | not reached | not reached | not run | open |
+| power (N = 16) | at most 1.2 mW | 0.888 | | | | met |
+| startup (lowest / highest current) | at most 100 ns | 93.3 / 8.7 | 92.5 / 32.7 | 92.0 / 22.5 | 102.9 / 102.1 | open |
 | search_cycles, search_error, model_agreement | | model not built | | | | open |
 | logic_bench, logic_reset | 0 | 0, 0 | | | | met |
 | flow rows | | flow not built | | | | open |
 
 The project's own rows, from the cases of the plan's second review:
 
-| Row | Limit | Worst over the corners | State |
+| Row | Limit | Figure | State |
 |---|---|---|---|
-| bias_settle | at most 0.1% | 0.0007% | met |
-| bias_switch | at most 0.1% | 0.016% | met |
-| dac_step_sigma | at most 0.30 LSB | 0.15 (ff_cold, TRIM 0) | met |
-| lock_residual | within 0.5% | -1.32 to -2.19% (commit ea5bcbb) | open |
-| tie_n8 | at most 90 ps | 222 at tt | open |
+| bias_settle | at most 0.1% | 0.0007% worst over the corners (`make check` at commit 87ea0af, vring held by an ideal source) | met |
+| bias_switch | at most 0.1% | 0.016% worst over the corners (same run) | met |
+| dac_step_sigma | at most 0.30 LSB | 0.15 at ss_cold | met |
+| lock_residual | within 0.5% | -1.51% (N = 8) and -0.62% (N = 16) at tt | open |
+| tie_n8 | at most 90 ps | 185 at tt | open |
 
-In that run the chain bench stopped in its own reader, which refused the repeated time points that ngspice writes
-where event-driven devices iterate. The reader now keeps the last of them, and the same waveforms, read again,
-give 0 periods off in the last ten at N = 8 and 16, with LOCKED at 5.73 us and final codes 139 and 121. The
-dac_step_sigma row was not judged in that run, because the bench printed two samples a run; the figure above is
-the sigma of the 127-to-128 step at TRIM 0 over the 30 samples of each corner, taken from the same run's logs.
+The lock bench runs the ring free for ten reference periods before injection and prints its error against N
+REF there: -0.09% at N = 8 and +0.17% at N = 16 at tt, with a drift of 0.25% and 0.17% over those periods. Once
+injection is on, the ring runs 1.5% and 0.6% fast between injections, so enabling injection changes the ring's
+own frequency, and that residual, not the lock, sets the TIE. The injection pulse is 562 ps at N = 8, 0.45 of the
+locked period, under the 0.55 to 0.7 that the pulse generator is sized for.
 
-At ss the loaded ring needs vring near 0.95 V for 1.6 GHz, so the DAC's current saturates and N = 15 and 16 are
-out of reach at 1.08 V (design review D1). At ss and -40 C the operating point of several benches does not
-converge. With the production trim, chosen at 27 C and 1.2 V, the
-highest N whose target code stays inside the DAC's range at 1.08 V is 15 at tt (at -40 and 105 C), 11 at ss and
-105 C and 16 at ff (at -40 and 105 C), and it was not measured at ss and -40 C, where the operating point fails
-(`trim` bench of the `.ci/run` of commit ea5bcbb, schematic, from short free-running runs that estimate their
-counts). The lock bench has locked N = 8 at ss_hot, and N = 16 only at tt and ff_cold, where the supply is 1.2 and
-1.32 V. A repair of the DAC's headroom (a switch-free DAC unit, a forward-biased ring well and lighter ring
-loads) was built and measured but is not yet part of the design, because its runs do not fit the CI time. With it
-the DCO reached 2.08, 1.70, 1.68 and 2.41 GHz at TRIM 15, code 239 and 1.08 V at tt, ss_hot, ss_cold and
-ff_cold (free-running, schematic, headroom deck run by hand), so N = 16 was within reach at every corner at
-1.08 V. The failure notes give its figures.
+With the production trim chosen at 27 C and 1.2 V, the highest N whose target code stays inside the DAC's range
+at 1.08 V is 16 at tt and at ff (at -40 and 105 C) and 11 at ss (at -40 and 105 C), from the `trim` bench. At
+ss and 1.08 V the lock bench's search for N = 16 ends on code 255, so N = 16 does not lock there. A repair of the
+DAC's headroom (a switch-free DAC unit, a forward-biased ring well and lighter ring loads) was built and measured
+but is not yet part of the design, because its runs do not fit the CI time. With it the DCO reached 2.08, 1.70,
+1.68 and 2.41 GHz at TRIM 15, code 239 and 1.08 V at tt, ss_hot, ss_cold and ff_cold (free-running, schematic,
+headroom deck run by hand), so N = 16 was within reach at every corner at 1.08 V. The failure notes give its
+figures.
 
 ## Running it
 
@@ -110,9 +103,11 @@ prints `signoff/pending`.
 Each bench is a plain ngspice deck or a Python command bench under `benches/`, listed in `signoff/ilcm.toml`.
 The command benches simulate the blocks themselves through the header and netlist that `signoff` hands them.
 The lock, tie and power benches take the production trim and the search code from short transistor runs of the
-DCO fed to `ilcm/trim.py` and `ilcm/search.py`, because the model does not exist yet.
+DCO fed to `ilcm/trim.py` and `ilcm/search.py`, because the model does not exist yet. Those runs count the
+DCO's cycles between REF edges, and each starts its ring supply at the value that the runs before it measured.
 
-CPU minutes of one point of each bench, from the same run on this 8-core machine with all cores busy:
+CPU minutes of one point of each bench, from the `make check` runs of commits 87ea0af and ea5bcbb (startup) on this 8-core machine with
+all cores busy (the DAC bench's ring transient has since gone from a 5 ps to a 10 ps step):
 
 | Bench | Points in CI | CPU minutes a point |
 |---|---|---|

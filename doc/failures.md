@@ -244,3 +244,54 @@ ss and 105 C, N = 16, six of the last ten periods held 17. The new cells therefo
 and those need cheaper runs, before either can be taken in. The `startup` bench on the new cells at tt read 83.8 ns at the lowest current and
 102.1 ns at the highest to the tenth settled edge, against 93.3 and 8.7 ns on the first-cut cells (`signoff sim`,
 schematic), so the slow settling at the highest current is open as well.
+
+## Estimated counts in the short runs
+
+The short free-running runs behind the trim and the search code estimated a cycle count from the first ten
+periods, while the pulse generator swings the ring's period within every reference period, so a run could lose a
+whole cycle. The runs now save REF and CLKOUT and count the cycles between the first CLKOUT edges after REF edges 2
+and 5. At tt, TRIM 10 and code 128 the counted frequency is 1.6152 GHz where the estimate gave 1.5813 GHz, and
+the search code for N = 16 moved from 130 to 122 (`signoff sim` of the lock bench, schematic), against 121 from
+the chain's own search in the first cut.
+
+## Code step at the start of the lock runs
+
+The lock, tie and power runs held the DCO at code 0 through the operating point, because the bridges that carry
+the controller's outputs drive them low there whatever an `.ic` on those nodes asks. The code then stepped to
+its value at the first time point. At tt and N = 8 vring jumped from 0.755 to 0.84 V and vbp fell by 7 mV, which
+the DAC and reference gates take microseconds to recover, so before injection the ring ran 6.3% fast with a
+drift of 5.6% over nine reference periods, and the first edge after injection still moved by 1.3 ps a period
+over the judged periods (edge spread 13.1 ps). The `.ic` now goes on the outputs of the code inverters, which a
+MOS inverter cannot override, and vbp then holds 0.75168 V from the first time point (hand run of the lock deck,
+tt, N = 8, 60 ns, schematic). This was the cause of the lock runs' fast start in the note above. The short runs
+drive the code pins from sources, so they never had the step, but they still start vring at 0.9 V. Each now
+starts at the vring that the runs before it measured at the nearest DAC currents (the production trim's runs for
+the search's runs), since a vring far from its running value kicks vbp too.
+
+## No operating point at ss and -40 C, taken in
+
+The dividers of the first-cut design are now stopped by a kit NAND2 of div_en and EN, as in the second note
+above, and every deck of the whole IP holds the dividers stopped through its operating point. At ss_cold the
+startup bench now converges and meets its row, 92.0 ns at the lowest current and 22.5 ns at the highest, and
+the trim bench runs at -40 C (codes 193 to 255 at 1.08 V and 55 to 154 at 1.32 V, `signoff sim`, schematic).
+
+## Start-up at ff and -40 C
+
+At ff_cold the startup bench reads 102.1 ns at the highest current and 102.9 ns at the lowest, over the 100 ns
+row. The ring starts at once, but its frequency keeps falling through the whole 150 ns trace, from 33 to 27 cycles
+a reference period at the highest current, so the period reaches 3% of its final value late in the trace. The
+DAC switches on with EN and pulls vbp, which recovers over microseconds, as at the start of the lock runs. The
+figure also depends on the trace's length, because the final period is taken at its end. This is open, with the
+headroom repair and a bias that recovers faster as the candidates.
+
+## CI time with ten workers
+
+A clean-clone CI run took 118 minutes, against a limit of 120. Ten workers shared eight cores, so each run was
+time-sliced, and the chain bench, a 6 us run of the whole IP at about 0.7 CPU-seconds a simulated ns, took most of
+that time. Eight runs at once are already 1.25 times slower each than one alone (20 ns lock deck, tt). The chain
+now runs at normal priority and every other command bench at a lower one, so the chain keeps whole cores, and the
+DAC bench finds its ring supply with a 10 ps step over 40 ns instead of 5 ps over 30 ns (at ss_cold the
+mean vring over ring cycles 20 to 40 reads 0.98993 V against 0.98972 V before).
+A longer maximum step is no way out: at 20 ps the ring's frequency reads 0.52% low against a 5 ps run, and at 10
+ps 0.16% low (free-running DCO deck, tt, TRIM 10, code 130).
+

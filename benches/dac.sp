@@ -33,19 +33,22 @@ xinv7 cb7 code7 vdd vss sg13g2_inv_1
 * running core at code 239 for the highest ring supply
 * Its code pins are tied off rather than shared, so the code sweep below leaves its operating point alone.
 vlow low 0 0
-xcore vdd vss vbp vbc low low low low low vdd low low low low low vringcore cn0 cn1 cn2 cn3 cn4 dco_core
+xcore vdd vss vbp vbc vdd low vdd vdd vdd vdd low vdd vdd vdd
++ low low low low vdd low low low low low vringcore wellcore cn0 cn1 cn2 cn3 cn4 dco_core
 .ic v(cn0)=0 v(vringcore)={vdd-0.2}
 
 * DAC under test, output held
 venb enb 0 0
 vhold vring 0 0.9
-xdac vdd vbp vbc enb cb0 cb1 cb2 cb3 cb4 cb5 cb6 cb7 vring dco_dac
+xdac vdd vss vbp vbc vdd enb code0 code1 code2 code3 code4 code5 code6 code7
++ cb0 cb1 cb2 cb3 cb4 cb5 cb6 cb7 vring dco_dac
 
 .control
 * find the ring supply at code 239 and TRIM 15, averaged over 20 ring periods
-tran 5p 30n
-meas tran tstart when v(cn2)=v(cn3) rise=20
-meas tran tstop when v(cn2)=v(cn3) rise=40
+* The mean of vring settles within a few periods of start, so a short run at 10 ps steps is enough.
+tran 10p 25n
+meas tran tstart when v(cn2)=v(cn3) rise=10
+meas tran tstop when v(cn2)=v(cn3) rise=30
 meas tran vringhigh avg v(vringcore) from=tstart to=tstop
 echo ring supply at code 239 and TRIM 15: $&vringhigh V
 

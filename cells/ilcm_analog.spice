@@ -14,19 +14,25 @@ xcode5 cb5 code5 vdd vss sg13g2_inv_1
 xcode6 cb6 code6 vdd vss sg13g2_inv_1
 xcode7 cb7 code7 vdd vss sg13g2_inv_1
 xinj inj_enb inj_en vdd vss sg13g2_inv_1
-xdiv stop div_en vdd vss sg13g2_inv_1
 xen enb en vdd vss sg13g2_inv_1
 
 * Bias the DAC and run the ring
 xbias vdd vss ibias trim0 trim1 trim2 trim3 vbp vbc ilcm_bias
-xcore vdd vss vbp vbc enb cb0 cb1 cb2 cb3 cb4 cb5 cb6 cb7 inj injd vring n0 n1 n2 n3 n4 dco_core
-xpulse vdd vss vring ref inj_enb inj injd ilcm_pulse
+xcore vdd vss vbp vbc en enb code0 code1 code2 code3 code4 code5 code6 code7
++ cb0 cb1 cb2 cb3 cb4 cb5 cb6 cb7 inj injd vring well n0 n1 n2 n3 n4 dco_core
+xpulse vdd vss vring well ref inj_en inj_enb inj injd ilcm_pulse
+
+* Stop the dividers unless enabled and running
+* With EN low or div_en low the dividers sit stopped. Running, their dynamic nodes have no DC path and the
+* operating point fails at ss and -40 C, so a deck holds div_en low until the operating point is found.
+xstop stop div_en en vdd vss sg13g2_nand2_1
+xrun run stop vdd vss sg13g2_inv_1
 
 * Shift to VDD, buffer and divide
 xlevel vdd vss vring n2 clk ilcm_level
 xout vdd vss clk clkout ilcm_outbuf
-xdiv1 vdd vss clk stop half ilcm_div2
-xdiv2 vdd vss half stop cnt_clk ilcm_div2
+xdiv1 vdd vss clk stop run half ilcm_div2
+xdiv2 vdd vss half stop run cnt_clk ilcm_div2
 
 * Load the routing between blocks
 xwire_clk clk vss cparasitic c=3f
@@ -34,4 +40,6 @@ xwire_half half vss cparasitic c=2f
 xwire_cnt cnt_clk vss cparasitic c=3f
 xwire_inj inj vss cparasitic c=2f
 xwire_injd injd vss cparasitic c=2f
+xwire_inj_en inj_en vss cparasitic c=2f
+xwire_run run vss cparasitic c=2f
 .ends ilcm_analog

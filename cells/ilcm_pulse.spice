@@ -1,29 +1,30 @@
 * Injection pulse generator
 
-.subckt ilcm_pulse vdd vss vring ref inj_enb inj injd
+.subckt ilcm_pulse vdd vss vring well ref inj_en inj_enb inj injd
 * The generator runs wholly on vring so that it tracks the ring, and vdd is left unconnected.
 
 * Bring REF down to vring
 xref_p refb ref vring vring sg13_lv_pmos w=1u l=0.13u    $ small, REF has 5 ns to settle
 xref_n refb ref vss vss sg13_lv_nmos w=0.7u l=0.13u
-xbuf_p start refb vring vring sg13_lv_pmos w=3u l=0.13u  $ ring stage, start drives a stage and the NAND
-xbuf_n start refb vss vss sg13_lv_nmos w=2u l=0.13u
+xbuf_p start refb vring well sg13_lv_pmos w=3u l=0.13u ng=2  $ ring stage, start drives a stage and the NAND
+xbuf_n start refb vss vss sg13_lv_nmos w=2u l=0.13u ng=2
 
 * Delay by replica ring stages
+* The replica PMOS share the ring's well and its forward bias, so the width keeps tracking the period.
 * Every stage is the ring's own inverter on vring, loaded by about one stage input and the ring's wire
 * load, so it tracks the ring's stage delay. Five stages plus the slower end of pulse through the gates
 * below give about 6.1 of the 10 stage delays in one DCO period. Adding or removing a stage moves the
 * width by 0.1 period at every corner.
-xd1_p d1 start vring vring sg13_lv_pmos w=3u l=0.13u     $ ring stage
-xd1_n d1 start vss vss sg13_lv_nmos w=2u l=0.13u         $ ring stage
-xd2_p d2 d1 vring vring sg13_lv_pmos w=3u l=0.13u        $ ring stage
-xd2_n d2 d1 vss vss sg13_lv_nmos w=2u l=0.13u            $ ring stage
-xd3_p d3 d2 vring vring sg13_lv_pmos w=3u l=0.13u        $ ring stage
-xd3_n d3 d2 vss vss sg13_lv_nmos w=2u l=0.13u            $ ring stage
-xd4_p d4 d3 vring vring sg13_lv_pmos w=3u l=0.13u        $ ring stage
-xd4_n d4 d3 vss vss sg13_lv_nmos w=2u l=0.13u            $ ring stage
-xd5_p stop d4 vring vring sg13_lv_pmos w=3u l=0.13u      $ ring stage
-xd5_n stop d4 vss vss sg13_lv_nmos w=2u l=0.13u          $ ring stage
+xd1_p d1 start vring well sg13_lv_pmos w=3u l=0.13u ng=2     $ ring stage
+xd1_n d1 start vss vss sg13_lv_nmos w=2u l=0.13u ng=2         $ ring stage
+xd2_p d2 d1 vring well sg13_lv_pmos w=3u l=0.13u ng=2        $ ring stage
+xd2_n d2 d1 vss vss sg13_lv_nmos w=2u l=0.13u ng=2            $ ring stage
+xd3_p d3 d2 vring well sg13_lv_pmos w=3u l=0.13u ng=2        $ ring stage
+xd3_n d3 d2 vss vss sg13_lv_nmos w=2u l=0.13u ng=2            $ ring stage
+xd4_p d4 d3 vring well sg13_lv_pmos w=3u l=0.13u ng=2        $ ring stage
+xd4_n d4 d3 vss vss sg13_lv_nmos w=2u l=0.13u ng=2            $ ring stage
+xd5_p stop d4 vring well sg13_lv_pmos w=3u l=0.13u ng=2      $ ring stage
+xd5_n stop d4 vss vss sg13_lv_nmos w=2u l=0.13u ng=2          $ ring stage
 
 * AND the edge with its delayed inverse
 xand_pa pulseb start vring vring sg13_lv_pmos w=4u l=0.13u   $ quick pulse end, sets the width with the stage count
@@ -32,8 +33,7 @@ xand_na pulseb start mid vss sg13_lv_nmos w=4u l=0.13u       $ stacked, twice th
 xand_nb mid stop vss vss sg13_lv_nmos w=4u l=0.13u
 
 * Steer the pulse to the switch or its dummy
-xen_p inj_en inj_enb vring vring sg13_lv_pmos w=1u l=0.13u   $ static, changes only between pulses
-xen_n inj_en inj_enb vss vss sg13_lv_nmos w=0.7u l=0.13u
+* Both steering gates take full-swing enables, which only turn their vring-side devices off harder.
 xinj_pa inj_top inj_enb vring vring sg13_lv_pmos w=8u l=0.13u  $ static gate, wide to leave the stack to xinj_pb
 xinj_pb inj pulseb inj_top vring sg13_lv_pmos w=4u l=0.13u     $ with xinj_pa near a ring stage PMOS into the switch gate
 xinj_na inj pulseb vss vss sg13_lv_nmos w=2u l=0.13u          $ end of pulse, trimmed with xand_pa for 0.6 period
@@ -53,7 +53,6 @@ xw_d4 d4 vss cparasitic c=2f
 xw_stop stop vss cparasitic c=2f
 xw_pulseb pulseb vss cparasitic c=2f
 xw_mid mid vss cparasitic c=0.5f
-xw_inj_en inj_en vss cparasitic c=1f
 xw_inj_top inj_top vss cparasitic c=0.5f
 xw_injd_top injd_top vss cparasitic c=0.5f
 .ends ilcm_pulse

@@ -19,7 +19,8 @@ ven ensrc 0 {{vdd}}
 {trim_sources}
 {code_sources}
 vinj inj_en 0 0
-vdiv div_en 0 {{vdd}}
+rdiv divsrc div_en 1k
+vdiv divsrc 0 pwl(0 0 1n 0 1.07n {{vdd}})
 xip vdd 0 ibias ref en trim0 trim1 trim2 trim3 code0 code1 code2 code3 code4 code5 code6 code7 inj_en div_en
 + clkout cnt_clk vring n0 n1 n2 n3 n4 ilcm_analog
 xload clkout 0 cap_cmim w=5.77u l=5.77u
@@ -146,12 +147,13 @@ def ip_run(name, stop_ns, mult, trim_value, win=2, manual=1, code=0, inj_in=1, r
 
     pins = [pin("en", 1), pin("rst_n", rst_n), pin("manual", manual), pin("inj_in", inj_in)]
     pins += bus("mult", 5, mult) + bus("win", 2, win) + bus("code_in", 8, code) + bus("trim", 4, trim_value)
-    # Hold the controller's outputs at their first values through the operating point, so the DAC starts on its code
+    # Hold the controller's outputs at their first values through the operating point, so the DAC starts on its
+    # code, and hold the dividers stopped there, as before a search
+    levels = [("xip.div_en", 0)]
     if manual == 1:
         first_inj = 0 if isinstance(inj_in, str) else inj_in
-        levels = [(f"code{bit}", (code >> bit) & 1) for bit in range(8)]
-        levels += [("xip.inj_en", first_inj), ("xip.div_en", 1 - first_inj)]
-        extra += "\n.ic " + " ".join(f"v({node})={{{level}*vdd}}" for node, level in levels)
+        levels += [(f"code{bit}", (code >> bit) & 1) for bit in range(8)] + [("xip.inj_en", first_inj)]
+    extra += "\n.ic " + " ".join(f"v({node})={{{level}*vdd}}" for node, level in levels)
     body = "\n".join([f".include {place / 'ilcm_top.spice'}",
                       IP.format(supply=supply, pins="\n".join(pins), ring_start=RING_START.format(prefix="xip.")), extra,
                       f".tran 10p {stop_ns}n", ".control", "set wr_singlescale", "run",

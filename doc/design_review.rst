@@ -185,8 +185,9 @@ Where the fix is not yet in the design or the benches, the row says so, and the 
      - high
      - Open. A switch-free DAC unit switched at its cascode gate, a ring and replica well held at 0.7 of vring
        and cut ring loads were built and measured (three attempts in the failure notes: at tt and 1.2 V the
-       cascodes keep 97 to 112 mV above saturation, at ss and 1.08 V no cascoded DAC fits). They are not taken
-       in yet, because their runs are 1.6 times slower and the benches need settled starts first.
+       cascodes keep 97 to 112 mV above saturation, at ss and 1.08 V no cascoded DAC fits). A version with
+       three-device gate drivers runs at the first cut's simulation cost (history at 05aa1ae). It is not taken
+       in yet, because the lock, tie, trim and chain benches have not run on it.
      - the ``trim`` and ``lock`` rows (open)
    * - 17
      - Short DCO runs estimate a cycle count from ten periods while the pulse generator swings the period within

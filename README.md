@@ -31,8 +31,7 @@ with their reasons.
 | lock_settle (N = 8 / 16) | at most 30 cycles | 0 / 3 | not run / search ends on 255 | not run / search ends on 255 | not run | open |
 | lock_edge (N = 8 / 16) | at most 10 ps | 0.038 / 0.043 | not run / not reached | not run / not reached | not run | open |
 | lock_main (N = 8 / 16) | 0 periods | 0 / 0 | not run / not reached | not run / not reached | not run | open |
-| chain_main (N = 8 / 16) | 0 periods | CHAIN_MAIN | | | | CHAIN_STATE |
-| chain_edge (N = 8 / 16) | at most 10 ps | CHAIN_EDGE | | | | CHAIN_EDGE_STATE |
+| chain_main (N = 8 / 16) | 0 periods | 0 / 0 (final codes 139 and 121, LOCKED at 5.73 us) | | | | met |
 | dac_step, mismatch | at most 0.4% | 0.25 nominal, 0.29 worst of 120 samples over the corners (`make check` at commit 87ea0af) | | 0.29 worst of 30 | | met |
 | dac_monotonic, mismatch | at least 0 | 0.16 nominal, 0.10 worst of 120 samples over the corners (`make check` at commit 87ea0af) | | 0.10 worst of 30 | | met |
 | trim_code_low / high | 16 to 239 | 81 to 200 | | 47 to 255 | 71 to 201 | high open |
@@ -50,14 +49,15 @@ The project's own rows, from the cases of the plan's second review:
 | bias_settle | at most 0.1% | 0.0007% worst over the corners (`make check` at commit 87ea0af, vring held by an ideal source) | met |
 | bias_switch | at most 0.1% | 0.016% worst over the corners (same run) | met |
 | dac_step_sigma | at most 0.30 LSB | 0.15 at ss_cold | met |
+| chain_edge | at most 10 ps | 0.007 (N = 8) and 0.099 (N = 16) at tt | met |
 | lock_residual | within 0.5% | -1.51% (N = 8) and -0.62% (N = 16) at tt | open |
 | tie_n8 | at most 90 ps | 185 at tt | open |
 
 The lock bench runs the ring free for ten reference periods before injection and prints its error against N
 REF there: -0.09% at N = 8 and +0.17% at N = 16 at tt, with a drift of 0.25% and 0.17% over those periods. Once
 injection is on, the ring runs 1.5% and 0.6% fast between injections, so enabling injection changes the ring's
-own frequency, and that residual, not the lock, sets the TIE. The injection pulse is 562 ps at N = 8, 0.45 of the
-locked period, under the 0.55 to 0.7 that the pulse generator is sized for.
+own frequency, and that residual, not the lock, sets the TIE. The injection pulse is 562 ps at N = 8 and 281 ps
+at N = 16, 0.45 of the locked period at both, under the 0.55 to 0.7 that the pulse generator is sized for.
 
 With the production trim chosen at 27 C and 1.2 V, the highest N whose target code stays inside the DAC's range
 at 1.08 V is 16 at tt and at ff (at -40 and 105 C) and 11 at ss (at -40 and 105 C), from the `trim` bench. At

@@ -295,3 +295,77 @@ mean vring over ring cycles 20 to 40 reads 0.98993 V against 0.98972 V before).
 A longer maximum step is no way out: at 20 ps the ring's frequency reads 0.52% low against a 5 ps run, and at 10
 ps 0.16% low (free-running DCO deck, tt, TRIM 10, code 130).
 
+## Locked ring faster between injections
+
+With the lock runs starting on their code, the ring at tt runs free before injection at -0.09% (N = 8) and
++0.17% (N = 16) from N REF, and locks at once with an edge spread of 0.04 ps, but `lock_residual` reads -1.51%
+and -0.62%. Averaged over the last ten reference periods, the ring's periods swing within each reference period
+in both states, from about +3% after a REF edge to -2.5% before the next (N = 16, free-running). The replica
+stages of the pulse generator toggle on both REF edges and draw their charge from vring, so the ring slows after
+each edge and speeds up as vring recovers. Locked, the first period after injection is 9.3% long at N = 8 (0.5%
+free-running) and periods 3 to 8 run about 1.2% shorter than free-running, so enabling injection changes the
+ring's own frequency by about 1%, and the residual measurement, which skips 1.5 periods after each injection,
+also reads part of the swing. Both are open: the dummy path that stands in for the injection switch while
+injection is off, and a residual measured over whole reference periods, are the candidates.
+
+## Cheaper gate drivers for the switch-free DAC
+
+The switch-free DAC of the headroom repair made every transient of the whole IP slower, because ngspice spends
+most of a run in the model loads, one for each MOS instance, and the repair's gate drivers took the DAC from 46
+instances to 106. The gate driver is now three devices a bit. A pull-up to VDD and an NMOS pass to vbc are gated by
+the code bit itself, and a PMOS pass to vbc is gated by the inverted bit that the kit inverters already make. The
+NOR with EN is gone, because the controller holds the code at 0 while EN is low. The base keeps its own switch, now
+gated by EN and its inverse directly. The DAC holds 56 instances, with the unit sizes, pass widths, well bias and
+ring of the repair unchanged. Two small cuts elsewhere take four more. The pulse generator uses the full-swing
+inj_en in place of its own inverted copy, and the two dividers share one kit inverter for their run signal. The
+cells changed their ports as follows, and the ports of `ilcm_analog` and `ilcm` are unchanged.
+
+| Cell | Ports added |
+|---|---|
+| `dco_dac`, `dco_core` | en, code0 to code7 (beside enb and cb0 to cb7) |
+| `ilcm_pulse` | inj_en |
+| `ilcm_div2` | run |
+
+The cost was taken from one deck of the whole IP with its controller (MANUAL, code 128, TRIM 10, N = 16, injection
+off, dividers running, tt, `.tran 10p 100n`, ngspice `rusage all`). The decks of two sets of cells were run side by
+side on the shared machine, so that both saw the same load.
+
+| Cells | MOS instances | Transient CPU for 100 ns | Newton iterations |
+|---|---|---|---|
+| First cut | 183 | 72.6 to 94.1 s, 342.9 s over four runs | 38,250 |
+| Headroom repair | 244 | 108.9 s, beside 77.9 s for the first cut | 37,755 |
+| These cells | 190 | 70.6 to 97.8 s, 348.2 s over the same four runs | 37,761 |
+
+The ratio to the first cut varied from 0.96 to 1.10 between runs and came to 1.016 over the four. The figures that
+the cells must keep did not move. The `headroom` bench (`signoff sim`, schematic) gave these margins at the
+N = 16 code.
+
+| Corner | TRIM, code | Cascode margin | Source margin |
+|---|---|---|---|
+| tt, 1.2 V, 27 C | 10, 117 | 112 mV | -6 mV |
+| tt, 1.08 V, 27 C | 11, 125 | -11 mV | -11 mV |
+| ss, 1.08 V, 105 C | 15, 140 | -115 mV | -45 mV |
+| ss, 1.08 V, -40 C | 15, 173 | -62 mV | -32 mV |
+| ff, 1.32 V, -40 C | 8, 123 | 339 mV | -1 mV |
+
+At TRIM 15, code 239 and 1.08 V the DCO reaches 2.081, 1.702, 1.682 and 2.413 GHz at tt, ss and 105 C, ss and
+-40 C, and ff and -40 C (the same deck with TRIM and code fixed, run by hand, schematic). The `dac` bench at tt
+gives a largest step of 0.250%, a smallest of 0.161% and a 127 to 128 step of 1.000 LSB (schematic). Its ring run
+was cut to 25 ns at 10 ps steps, with vring averaged from the tenth to the thirtieth rise. That moved the averaged
+vring by 1 mV (1.0045 against 1.0034 V) and the step figures by under 0.0001%. Over 30 mismatch samples
+(`signoff sim`, fixed seeds, schematic) the largest step was 0.273% at tt and 0.333% at ss and -40 C, the smallest
+0.093% and 0.076%, and the sigma of the 127 to 128 step 0.174 and 0.214 LSB.
+The `bias` bench at tt (the deck that `signoff sim` wrote, run by hand because it takes 29 CPU-minutes against
+the bench's 10, schematic) gives 0.040% of settling error after the TRIM change and 0.006% after 64 units switch on.
+
+The `startup` bench at tt (`signoff sim`, schematic) still reads 83.8 ns at the lowest current and 102.1 ns at
+the highest, as with the repair's cells, so that row stays missed. At the highest current the ring runs at 2.75 GHz
+40 ns after EN and then slows steadily, to 2.47 GHz 140 ns after EN, still falling when the run ends. A well that
+settles late would make the ring faster, not slower, so the drift comes from the DAC current after EN. A well
+divider made flat with 0.4 pF from well to ground was tried in a copy of the cells and showed the same fall, so it
+was not kept.
+
+These cells stand in the project's history at commit 05aa1ae and are not yet taken in, because the lock, tie,
+trim and chain benches have not run on them. Two points remain before they are: the code bits reach the DAC's
+gate drivers straight from the controller's bridges, not through the kit inverters, and the lock runs set the
+starting code on the inverters' outputs only.

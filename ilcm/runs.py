@@ -196,8 +196,10 @@ def search_code(mult, trim_value, win=2, rings=None):
     found, supplies = dco_frequencies("search_points", [(trim_value, code) for code in codes], rings=rings)
     curve = trim.Curve((trim.units(trim_value, code), found[(trim_value, code)]) for code in codes)
     result = search.search(lambda code: curve.frequency(trim.units(trim_value, code)), mult, win)
+    # Run on from the code where the controller would stop, so that a DCO out of range still gives its figures
     if result.err:
-        raise spice.SimulationError(f"the search for N = {mult} ended on code {result.code} with ERR")
+        print(f"  the search for N = {mult} ends on code {result.code} with ERR, and the run goes on from there",
+              flush=True)
     ring = float(np.interp(result.code, codes, [supplies[(trim_value, code)] for code in codes]))
     print(f"  search code for N = {mult} at trim {trim_value}: {result.code}, vring near {ring:.3f} V", flush=True)
     return result.code, ring

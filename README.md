@@ -23,14 +23,15 @@ set again every reference period. The devices are sg13_lv from 1.08 to 1.32 V, o
 
 The figures below come from `signoff sim` runs of each bench at the named corner, on the schematic with
 junction areas and estimated wire loads, with the cells and benches of this commit, except where a row names
-another run. Nothing is extracted yet, and the model does not exist yet. "Open" rows stand in `signoff/pending`
+another run. The lock rows and lock_residual come from the lock bench of a `.ci/run` of commit eca58d5 in a clean
+clone, whose benches are those of this commit. Nothing is extracted yet, and the model does not exist yet. "Open" rows stand in `signoff/pending`
 with their reasons.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | State |
 |---|---|---|---|---|---|---|
-| lock_settle (N = 8 / 16) | at most 30 cycles | 0 / 3 | not run / search ends on 255 | not run / search ends on 255 | not run | open |
-| lock_edge (N = 8 / 16) | at most 10 ps | 0.038 / 0.043 | not run / not reached | not run / not reached | not run | open |
-| lock_main (N = 8 / 16) | 0 periods | 0 / 0 | not run / not reached | not run / not reached | not run | open |
+| lock_settle (N = 8 / 16) | at most 30 cycles | 0 / 3 | 0 / never, locks to 14 REF | 0 / never, locks to 14 REF | 0 / 0 | open |
+| lock_edge (N = 8 / 16) | at most 10 ps | 0.038 / 0.043 | 0.083 / 0.995 | 0.035 / 0.326 | 0.031 / 0.016 | met |
+| lock_main (N = 8 / 16) | 0 periods | 0 / 0 | 0 / 10 | 0 / 10 | 0 / 0 | open |
 | chain_main (N = 8 / 16) | 0 periods | 0 / 0 (final codes 139 and 121, LOCKED at 5.73 us) | | | | met |
 | dac_step, mismatch | at most 0.4% | 0.25 nominal, 0.29 worst of 120 samples over the corners (`make check` at commit 87ea0af) | | 0.29 worst of 30 | | met |
 | dac_monotonic, mismatch | at least 0 | 0.16 nominal, 0.10 worst of 120 samples over the corners (`make check` at commit 87ea0af) | | 0.10 worst of 30 | | met |
@@ -50,7 +51,7 @@ The project's own rows, from the cases of the plan's second review:
 | bias_switch | at most 0.1% | 0.016% worst over the corners (same run) | met |
 | dac_step_sigma | at most 0.30 LSB | 0.15 at ss_cold | met |
 | chain_edge | at most 10 ps | 0.007 (N = 8) and 0.099 (N = 16) at tt | met |
-| lock_residual | within 0.5% | -1.51% (N = 8) and -0.62% (N = 16) at tt | open |
+| lock_residual | within 0.5% | -1.51 / -0.62% at tt, -1.21 / +10.43% at ss_hot, -1.60 / +9.86% at ss_cold, -1.73 / -1.02% at ff_cold (N = 8 / 16) | open |
 | tie_n8 | at most 90 ps | 185 at tt | open |
 
 The lock bench runs the ring free for ten reference periods before injection and prints its error against N
@@ -61,7 +62,8 @@ at N = 16, 0.45 of the locked period at both, under the 0.55 to 0.7 that the pul
 
 With the production trim chosen at 27 C and 1.2 V, the highest N whose target code stays inside the DAC's range
 at 1.08 V is 16 at tt and at ff (at -40 and 105 C) and 11 at ss (at -40 and 105 C), from the `trim` bench. At
-ss and 1.08 V the lock bench's search for N = 16 ends on code 255, so N = 16 does not lock there. A repair of the
+ss and 1.08 V the lock bench's search for N = 16 ends on code 255, where the ring runs 8 to 9% slow and locks to
+14 times REF, so N = 16 does not lock there. A repair of the
 DAC's headroom (a switch-free DAC unit, a forward-biased ring well and lighter ring loads) was built and measured
 but is not yet part of the design, because its runs do not fit the CI time. With it the DCO reached 2.08, 1.70,
 1.68 and 2.41 GHz at TRIM 15, code 239 and 1.08 V at tt, ss_hot, ss_cold and ff_cold (free-running, schematic,

@@ -24,7 +24,7 @@ set again every reference period. The devices are sg13_lv from 1.08 to 1.32 V, o
 The figures below come from `signoff sim` runs of each bench at the named corner, on the schematic with
 junction areas and estimated wire loads, with the cells and benches of this commit, except where a row names
 another run. The lock rows and lock_residual come from the lock bench of a `.ci/run` of commit eca58d5 in a clean
-clone, whose benches are those of this commit. Nothing is extracted yet, and the model does not exist yet. "Open" rows stand in `signoff/pending`
+clone, and the tie row from the tie bench of a `.ci/run` of commit 0ea758d, whose benches are those of this commit. Nothing is extracted yet, and the model does not exist yet. "Open" rows stand in `signoff/pending`
 with their reasons.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | State |
@@ -36,7 +36,7 @@ with their reasons.
 | dac_step, mismatch | at most 0.4% | 0.25 nominal, 0.29 worst of 120 samples over the corners (`make check` at commit 87ea0af) | | 0.29 worst of 30 | | met |
 | dac_monotonic, mismatch | at least 0 | 0.16 nominal, 0.10 worst of 120 samples over the corners (`make check` at commit 87ea0af) | | 0.10 worst of 30 | | met |
 | trim_code_low / high | 16 to 239 | 81 to 200 | | 47 to 255 | 71 to 201 | high open |
-| tie (N = 16) | at most 90 ps | not run | not reached | not reached | not run | open |
+| tie (N = 16) | at most 90 ps | 140.9 | 37463, locked to 14 REF | 33714, locked to 14 REF | 152.7 | open |
 | power (N = 16) | at most 1.2 mW | 0.888 | | | | met |
 | startup (lowest / highest current) | at most 100 ns | 93.3 / 8.7 | 92.5 / 32.7 | 92.0 / 22.5 | 102.9 / 102.1 | open |
 | search_cycles, search_error, model_agreement | | model not built | | | | open |

@@ -31,6 +31,7 @@ xload clkout 0 cap_cmim w=5.77u l=5.77u
 
 # Start the ring from a running pattern on a likely vring. From its metastable operating point it starts with a
 # kick that moves vbp by about 8 mV, which the 250 pF of DAC and reference gates take hundreds of ns to recover.
+RING_LEVEL = "{min(0.9, vdd-0.25)}"
 RING_START = """.param ring_start={level}
 .ic v({prefix}vring)={{ring_start}} v({prefix}n0)=0 v({prefix}n1)={{ring_start}} v({prefix}n2)=0
 + v({prefix}n3)={{ring_start}} v({prefix}n4)={{ring_start/2}}"""
@@ -71,7 +72,7 @@ def dco_frequencies(name, points, vdd=None, temp=None, rings=None):
     stop = START_NS + 2 + 10 * WINDOW_REFS
     body = [conditions(vdd, temp),
             ANALOG.format(tstop=stop + 4, trim_sources=bit_sources("trim", 4, "trim"),
-                          code_sources=bit_sources("code", 8, "code"), ring_start=RING_START.format(prefix="", level="{min(0.9, vdd-0.25)}")),
+                          code_sources=bit_sources("code", 8, "code"), ring_start=RING_START.format(prefix="", level=RING_LEVEL)),
             ".tran 10p {tstop}",
             ".control",
             "set wr_singlescale"]
@@ -87,16 +88,16 @@ def dco_frequencies(name, points, vdd=None, temp=None, rings=None):
     found = spice.run(name, "\n".join(body), place, header, netlist, includes=["cells/ilcm_analog.spice"],
                       wants=[f"vring{number}" for number in range(len(points))])
     level = float(vdd if vdd is not None else os.environ["SIGNOFF_VDD"]) / 2
-    result, rings = {}, {}
+    result, supplies = {}, {}
     for number, point in enumerate(points):
         time, (ref, clkout) = measure.read_wrdata(place / f"{name}_{number}.dat", 2)
         ref_edges = measure.rising_edges(time, ref, level)
         out_edges = measure.rising_edges(time, clkout, level)
         result[point] = measure.counted_frequency(ref_edges, out_edges, first, first + WINDOW_REFS)
-        rings[point] = found[f"vring{number}"]
-        print(f"  trim {point[0]} code {point[1]}: {result[point] / 1e9:.4f} GHz, vring {rings[point]:.3f} V",
+        supplies[point] = found[f"vring{number}"]
+        print(f"  trim {point[0]} code {point[1]}: {result[point] / 1e9:.4f} GHz, vring {supplies[point]:.3f} V",
               flush=True)
-    return result, rings
+    return result, supplies
 
 
 def trim_curve(name, vdd=None, temp=None, rings=None):
@@ -172,7 +173,7 @@ def ip_run(name, stop_ns, mult, trim_value, win=2, manual=1, code=0, inj_in=1, r
         levels = [(f"xip.xa.cb{bit}", 1 - ((code >> bit) & 1)) for bit in range(8)]
         extra += "\n.ic " + " ".join(f"v({node})={{{level}*vdd}}" for node, level in levels)
     body = "\n".join([f".include {place / 'ilcm_top.spice'}",
-                      IP.format(supply=supply, pins="\n".join(pins), ring_start=RING_START.format(prefix="xip.", level=ring or "{min(0.9, vdd-0.25)}")), extra,
+                      IP.format(supply=supply, pins="\n".join(pins), ring_start=RING_START.format(prefix="xip.", level=ring or RING_LEVEL)), extra,
                       f".tran 10p {stop_ns}n", ".control", "set wr_singlescale", "run",
                       f"wrdata {name}.dat {' '.join(saves)}", control, ".endc"])
     found = spice.run(name, body, place, header, netlist, minutes=minutes)

@@ -369,3 +369,36 @@ These cells stand in the project's history at commit 05aa1ae and are not yet tak
 trim and chain benches have not run on them. Two points remain before they are: the code bits reach the DAC's
 gate drivers straight from the controller's bridges, not through the kit inverters, and the lock runs set the
 starting code on the inverters' outputs only.
+
+## Injection dummy and the pulse generator's charge
+
+Two attempts at `lock_residual` and `tie` were run at tt on 200 ns runs of the whole IP from the search code, once
+free-running and once with INJ_IN high from the start, with the trim and the search code from the same short runs
+as the lock bench (scratch scripts around `ilcm/runs.py`, run by hand, schematic, not committed). The period of
+every output cycle was averaged by its place within the last ten reference periods, and the time-interval error is
+taken against the best straight line through those edges, without supply ripple.
+
+| Case | vring | Free-running error | Locked: first period after REF | Locked TIE |
+|---|---|---|---|---|
+| N = 16, cells as they are, code 119 | 0.9359 V free, 0.9379 V locked | +0.13% | +11.3% | 92 ps |
+| N = 16, no dummy PMOS, code 110 from its own search | 0.9333 V locked | | +1.7% | 44 ps |
+| N = 8, cells as they are, code 130 | 0.7550 V free, 0.7570 V locked | +0.76% | +9.3% | 172 ps |
+| N = 8, no dummy PMOS, code 117 from its own search | 0.7423 V locked | | -26.6% | 831 ps, not locked |
+
+The dummy PMOS (0.5 um, gate on node 4) alone moves the free-running ring by 1.6% at N = 16 (code 119: +0.13%
+with it, -1.49% without), because it draws crowbar current from vring through the 6 um dummy NMOS on every pulse.
+Locked, vring sits 2 mV higher than free-running, so the search state draws more from vring than the locked one,
+and the locked ring runs about 0.8% fast and is held back by 70 ps at every injection. Without the dummy PMOS the
+N = 16 lock is nearly clean, but at N = 8 the ring then locks slow, and a pull-down pulse that advances a slow
+ring fights stage 0's PMOS and draws more from vring, which slows the ring further: the run did not hold lock.
+The asymmetry is the one of the plan's second review (R1): a fast ring is held back cheaply and a slow one is
+advanced at a cost. The dummy stays at 0.5 um, and the residual stays biased fast.
+
+The pulse generator draws 119 fC from vring within 2 ns of each REF rise and 68 fC after each fall, 189 fC a
+reference period against about 3 pC for the ring at N = 16 (a 0 V source in its vring pin, same runs). Those
+bursts are the swing of the ring's period within each reference period, +3.5% to -2% at N = 16 and +6.4% to
+-3.6% at N = 8 free-running, which alone gives 58 and 117 ps of TIE against the best line. Replica stages d1 to d4
+at a third of the ring stage, with wire loads of 0.7 fF, cut the charge to 145 fC a period and the free-running
+TIE at N = 16 from 58 to 50 ps, and raise vring by 7 mV at the same code. That is too little to meet `tie`, so
+the generator was not changed. Meeting `tie` needs the pulse to draw its charge elsewhere than from vring, or a
+residual that does not depend on the injection's own load, and both are open.

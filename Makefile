@@ -3,6 +3,8 @@
 IVERILOG ?= iverilog
 VVP ?= vvp
 PYTHON ?= python3
+PYTHON_EXE ?= python3
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 RTL := rtl/ilcm_ctrl.sv
 BUILD := build/rtl
@@ -12,7 +14,7 @@ JOBS ?= 10
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: rtl test reset-bench check clean
+.PHONY: rtl layout test reset-bench check clean
 
 # d_cosim image for Icarus
 rtl: $(BUILD)/ilcm_ctrl_cosim.vvp
@@ -20,6 +22,17 @@ rtl: $(BUILD)/ilcm_ctrl_cosim.vvp
 $(BUILD)/ilcm_ctrl_cosim.vvp: rtl/ilcm_ctrl_cosim.sv $(RTL)
 	mkdir -p $(BUILD)
 	$(IVERILOG) -g2012 -o $@ rtl/ilcm_ctrl_cosim.sv $(RTL)
+
+# drawn DCO core and the schematic that LVS compares it with
+layout: build/gds/dco_core.gds build/lvs/dco_core.spice
+
+build/gds/dco_core.gds: layout/dco_core.py
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/dco_core.py $@
+
+# The estimated wire loads are dropped here only, because LVS can't match an ideal element.
+build/lvs/dco_core.spice: cells/dco_core.spice cells/dco_dac.spice cells/dco_ring.spice
+	mkdir -p build/lvs
+	grep -hv cparasitic $^ > $@
 
 # reset bench
 $(BUILD)/reset_tb.vvp: tests/ilcm_ctrl_reset_tb.sv $(RTL)
@@ -35,7 +48,7 @@ test: rtl reset-bench
 	$(PYTHON) -m pytest -q tests
 
 # sign-off, tests and the open items, as CI runs them
-check: rtl
+check: rtl layout
 	status=0; \
 	for config in $(CONFIGS); do signoff run -j $(JOBS) $$config || status=1; done; \
 	$(MAKE) --no-print-directory test || status=1; \

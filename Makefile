@@ -14,7 +14,7 @@ JOBS ?= 10
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: rtl layout test reset-bench check clean
+.PHONY: rtl layout layout-plot test reset-bench check clean
 
 # d_cosim image for Icarus
 rtl: $(BUILD)/ilcm_ctrl_cosim.vvp
@@ -24,15 +24,25 @@ $(BUILD)/ilcm_ctrl_cosim.vvp: rtl/ilcm_ctrl_cosim.sv $(RTL)
 	$(IVERILOG) -g2012 -o $@ rtl/ilcm_ctrl_cosim.sv $(RTL)
 
 # drawn DCO core and the schematic that LVS compares it with
-layout: build/gds/dco_core.gds build/lvs/dco_core.spice
+layout: build/gds/dco_core.gds build/lvs/dco_core.spice build/extracted/dco_core_merged.spice
 
 build/gds/dco_core.gds: layout/dco_core.py
 	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/dco_core.py $@
+
+# picture of the drawn core for the datasheet
+layout-plot:
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/dco_core.py build/gds/dco_core.gds --png doc/plots/dco_core_layout.png
 
 # The estimated wire loads are dropped here only, because LVS can't match an ideal element.
 build/lvs/dco_core.spice: cells/dco_core.spice cells/dco_dac.spice cells/dco_ring.spice
 	mkdir -p build/lvs
 	grep -hv cparasitic $^ > $@
+
+# Magic's netlist has a device for every finger, and the benches simulate this copy with the fingers merged.
+build/extracted/dco_core_merged.spice: build/gds/dco_core.gds build/lvs/dco_core.spice layout/merge_parallel.py
+	signoff extract -D merged= --out build/signoff/dco_core_magic --to build/magic signoff/dco_core.toml dco_core
+	mkdir -p build/extracted
+	$(PYTHON) layout/merge_parallel.py build/magic/dco_core.spice $@
 
 # reset bench
 $(BUILD)/reset_tb.vvp: tests/ilcm_ctrl_reset_tb.sv $(RTL)

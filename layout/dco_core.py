@@ -385,6 +385,17 @@ def draw():
     return core
 
 
+def picture(gds, png):
+    import klayout.lay as lay
+
+    view = lay.LayoutView()
+    view.load_layout(gds)
+    view.load_layer_props(os.path.join(KLAYOUT_TECH, "tech", "sg13g2.lyp"))
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(png, 900, 840)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("gds", help="GDS file to write")
@@ -397,6 +408,9 @@ def main():
     core.layout.write(args.gds)
     box = core.top.dbbox()
     print(f"wrote {args.gds}: {box.width():.1f} um x {box.height():.1f} um")
+    if args.png:
+        picture(args.gds, args.png)
+        print(f"wrote {args.png}")
 
 
 if __name__ == "__main__":

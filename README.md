@@ -24,7 +24,7 @@ set again every reference period. The devices are sg13_lv from 1.08 to 1.32 V, o
 The figures below come from `signoff sim` runs of each bench at the named corner, on the schematic with
 junction areas and estimated wire loads, with the cells and benches of this commit, except where a row names
 another run. The lock rows and lock_residual come from the lock bench of a `.ci/run` of commit eca58d5 in a clean
-clone, and the tie row from the tie bench of a `.ci/run` of commit 0ea758d, whose benches are those of this commit. Nothing is extracted yet, and the model does not exist yet. "Open" rows stand in `signoff/pending`
+clone, and the tie row from the tie bench of a `.ci/run` of commit 0ea758d, whose benches are those of this commit. The IP benches do not simulate the extracted core yet, and the model does not exist yet. "Open" rows stand in `signoff/pending`
 with their reasons.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | State |
@@ -41,6 +41,7 @@ with their reasons.
 | startup (lowest / highest current) | at most 100 ns | 93.3 / 8.7 | 92.5 / 32.7 | 92.0 / 22.5 | 102.9 / 102.1 | open |
 | search_cycles, search_error, model_agreement | | model not built | | | | open |
 | logic_bench, logic_reset | 0 | 0, 0 | | | | met |
+| dac_monotonic, drawn core (TRIM 0 / 15, extracted layout, `signoff run signoff/dco_core.toml`) | at least 0 | 0.146 / 0.050 | 0.067 / 0.028 | 0.022 / 0.010 | 0.161 / 0.112 | met |
 | flow rows | | flow not built | | | | open |
 
 The project's own rows, from the cases of the plan's second review:
@@ -122,6 +123,7 @@ all cores busy (the DAC bench's ring transient has since gone from a 5 ps to a 1
 | startup | 4 | about 4.5 |
 | bias | 4 | under 0.5 |
 | logic | 1 | under 1 |
+| dac of `signoff/dco_core.toml` | 4 | under 0.5 |
 
 ## Files
 
@@ -131,5 +133,6 @@ all cores busy (the DAC bench's ring transient has since gone from a 5 ps to a 1
 | `rtl/` | the controller and its d_cosim wrapper |
 | `benches/` | ngspice decks and the command benches |
 | `ilcm/` | production trim, search and measurements in Python, tested under `tests/` |
+| `layout/` | the script that draws the DCO core, and the merge of its extracted fingers |
 | `signoff/` | the sign-off configuration, the copy of the locked limits and the list of open items |
 | `doc/` | design review table and failure notes |

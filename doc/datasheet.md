@@ -61,3 +61,100 @@ are not reached there.
 ![DCO frequency against code](plots/dco_curve.png)
 
 The plot is made by `doc/plots/dco_curve.py` from the lock bench's short runs at tt.
+
+## Layout of the DCO core
+
+The DCO core (`dco_core`) is the drawn block of the IP. It holds the DAC, the five-stage ring, the injection
+switch and its dummy, as the cells `dco_core`, `dco_dac` and `dco_ring` describe them, with every device at its
+schematic size. `layout/dco_core.py` places the kit's KLayout PCells one at a time and draws the wiring between
+them. You build the GDS with `make layout`, which writes `build/gds/dco_core.gds` and the two netlists below, and
+you sign the block off with `signoff run signoff/dco_core.toml`. The block measures 261.5 um by 242.0 um.
+
+![Layout of the DCO core](plots/dco_core_layout.png)
+
+The picture is made from the GDS by `make layout-plot`.
+
+### Floorplan
+
+The DAC sources fill a common-centroid array on the right. It has 43 rows of eighteen 2 um / 8 um fingers. Each
+working row is one group of 16 sources of the schematic, with a dummy finger at each end. The centre row holds bit
+4 and the row above it holds bits 3 to 0, drawn side by side as four devices of 8, 4, 2 and 1 fingers between two
+dummies. The row below the centre and the top and bottom rows are dummy rows. The base (24 rows), bit 7 (8 rows),
+bit 6 (4 rows) and bit 5 (2 rows) fill the remaining rows in pairs mirrored about the centre row, so every bit of
+16 units and above has its centroid at the centre of the array. Bits 3 to 0 do not share a centroid, which costs
+little because their errors are small against one unit of bit 4. Every dummy has its gate, source and drain on
+VDD, and a well tap runs under the supply bar of every row.
+
+The enable switches, code switches and cascodes sit to the left of the array in 13 stacks. A stack is a column of
+three multi-finger devices that share the bars between them, with a well tap row below it. The base fills four
+stacks of 96 fingers without a code switch, bit 7 two stacks of 64, and bits 6 to 0 one stack each. Metal2 straps
+join the inner nodes of a bit from stack to stack, so every src, en and cas node of the schematic is one net.
+Vertical Metal3 buses carry the bit sources and vbp between the stacks and the array, and cb0 to cb7, vbc, enb and
+vring to the left of the stacks.
+
+The ring lies below the stacks. From left to right it holds the vring and node 0 hold switches, the injection
+switch (three 2 um fingers), the five stages and the dummy injection load. The stage PMOS (3 um) and the dummy
+PMOS sit in their own well on vring, and a substrate tap runs under the ground bar. The 32 um by 32 um MIM
+decoupling capacitor lies below the ring.
+
+| Port | Layer | Place |
+|---|---|---|
+| vdd | Metal1 | supply trunk on the right of the array |
+| vss | Metal1 | ground bar of the ring |
+| vbp | Metal3 | bus between the stacks and the array |
+| vbc, enb, vring, cb0 to cb7 | Metal3 | buses left of the stacks |
+| n0 to n4 | Metal1 | output strip of each ring stage |
+| inj, injd | Metal1 | gate contacts of the injection switch and of its dummy |
+
+### Netlists
+
+LVS compares the layout with `build/lvs/dco_core.spice`, which is the three cell files without their estimated
+wire loads, because LVS cannot match an ideal element. The cells themselves are unchanged.
+
+Magic extracts one device for every finger, 2,326 MOS devices, the MIM capacitor and 347 wiring capacitors
+(3,906 fF in all). `layout/merge_parallel.py` merges the fingers that share all four nets, width and length into
+one instance and drops the 134 dummies whose terminals are all on VDD. The simulated netlist,
+`build/extracted/dco_core_merged.spice`, holds 50 MOS instances, the MIM capacitor and the same 347 capacitors,
+and `signoff run` checks it against the schematic as well. Note that every bit's sources then share one instance
+and one mismatch draw, whereas the schematic keeps every group of 16 as an instance of its own, so this netlist
+is for nominal runs only.
+
+### Sign-off results
+
+The figures below come from `signoff run signoff/dco_core.toml` on the extracted layout (the merged netlist).
+
+| Check | Result |
+|---|---|
+| DRC, kit KLayout deck | no violation (density and antenna rules are not run) |
+| LVS | match, 62 devices and 21 ports |
+| Wiring capacitance | 3,906 fF |
+| Planted fault `split_enable` (bit 7 left with two enable nodes) | caught by LVS |
+
+The `dac` bench of this configuration holds the extracted core with its ring as the only load on vring and sweeps
+the code from 16 to 239 in DC at TRIM 0 and 15. The figure is the smallest step from code c to c + 1, in percent
+of the current at code c. Because the configuration holds the drawn core alone, vbp and vbc come from a bias on
+the bench that uses the IP's own PMOS reference devices, fed by the currents of the trim mirrors (8 uA for each
+step of 6 + TRIM). No mismatch is simulated.
+
+| Corner | Smallest step, TRIM 0 | Smallest step, TRIM 15 | Limit |
+|---|---|---|---|
+| tt, 1.2 V, 27 C | 0.146% | 0.050% | at least 0 |
+| ss, 1.08 V, 105 C | 0.067% | 0.028% | at least 0 |
+| ss, 1.08 V, -40 C | 0.022% | 0.010% | at least 0 |
+| ff, 1.32 V, -40 C | 0.161% | 0.112% | at least 0 |
+
+In DC the ring sits at its metastable operating point, where it draws less current than a running ring at the
+same vring. vring therefore stands higher in this bench than while the ring runs, and the DAC has less headroom.
+The same run prints the running ring at code 239 and TRIM 15 for comparison.
+
+| Corner | vring in DC | vring running | DAC current in DC | DAC current running |
+|---|---|---|---|---|
+| tt | 1.138 V | 1.112 V | 146 uA | 230 uA |
+| ss, 105 C | 1.051 V | 1.027 V | 67 uA | 136 uA |
+| ss, -40 C | 1.075 V | 1.045 V | 17 uA | 127 uA |
+| ff, -40 C | 1.183 V | 1.137 V | 254 uA | 324 uA |
+
+A DAC in saturation gains 56% of current from code 16 to code 239 (623 against 400 units), as it does here at
+TRIM 0 at tt and ff. At TRIM 15 at tt and at both ss corners it gains only 4 to 26%, so there the DAC is out of
+saturation and its steps are compressed. Those figures show monotonic steps of a DAC in triode rather than at its
+working point, where vring sits 24 to 46 mV lower and leaves the DAC more headroom.

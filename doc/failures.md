@@ -369,3 +369,42 @@ These cells stand in the project's history at commit 05aa1ae and are not yet tak
 trim and chain benches have not run on them. Two points remain before they are: the code bits reach the DAC's
 gate drivers straight from the controller's bridges, not through the kit inverters, and the lock runs set the
 starting code on the inverters' outputs only.
+
+## Drawn core refused by LVS for its wire loads
+
+The first LVS run of the drawn core stopped before matching, because the schematic holds the estimated wire loads
+(`cparasitic` on the ring nodes, on vring and on the dummy node), which are ideal elements that no layout can
+draw. The cells keep their wire loads, because the schematic runs of the IP need them. `make layout` writes the
+view that LVS compares, `build/lvs/dco_core.spice`, which is the three cell files with those lines removed.
+
+## First DRC run of the drawn core
+
+The first drawing gave 87 Metal1 and 3 Metal2 minimum-area errors and 39 latch-up errors (`signoff run --only
+drc`). The via landings were 0.29 um squares, under the 0.09 um2 of Metal1 and the 0.144 um2 of Metal2 where a
+landing stands alone. The switch and cascode stacks, 57 um wide, had no well tap, so their PMOS lay more than
+20 um from a tie. The landings are now 0.33 um by 0.29 um on Metal1 and 0.4 um square on a lone Metal2, and
+a tap row runs under every stack. To make room for it the stacks went from two to three array rows apart, with
+the base in four stacks of 96 fingers in place of six of 64.
+
+## Dummies and split bit nodes in the first LVS match
+
+The second LVS run found 52 PMOS classes in the layout against 41 in the schematic and 53 nets against 48.
+The dummy sources had their gates on vbp, so LVS kept them as devices that the schematic does not have, and the
+base and bit 7, which are drawn as several stacks, had an enable or cascode node in each stack. Every dummy now has
+its own gate segment tied to the supply strip beside it, so its four terminals are one net and LVS drops it, and
+one Metal2 strap joins the inner nodes of a bit from stack to stack.
+
+## Extracted core too large to simulate
+
+Magic extracts one device for every finger, 2,326 MOS devices for the core, and the first run of the DAC bench on
+that netlist had not left its first operating point after 5 minutes at tt (`signoff sim`, extracted). The
+simulated netlist is now a copy in which `layout/merge_parallel.py` merges the fingers that share all four nets,
+width and length into one instance, and drops the 134 dummies whose terminals are all on VDD. It holds 50 MOS
+instances, the MIM capacitor and all 347 wiring capacitors, and the same bench takes 24 s at tt.
+
+## Schematic bias in the drawn core's configuration
+
+The first full run of `signoff/dco_core.toml` took vbp and vbc from the schematic `ilcm_bias`, listed as a
+cell with no layout. `signoff run` counted the row as met on the schematic only and failed it, because a block
+without a layout is not extracted. The bench now builds the bias from the IP's own PMOS reference devices, fed
+by the currents of the trim mirrors, 8 uA for each step of (6 + TRIM).

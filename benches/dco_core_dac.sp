@@ -1,10 +1,10 @@
 DCO core DAC steps with the ring as its load
 
-* supplies
+* Supply the bench
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-* bias on the bench, as the IP's reference branches build it
+* Bias from the IP's reference devices on the bench
 * The configuration holds the drawn core alone, so the trim mirrors are replaced by their currents,
 * 8 uA a trim step above a base of six (48 uA at TRIM 0, 168 uA at TRIM 15), into the same PMOS reference.
 ivbp vbp vss 48u
@@ -16,7 +16,7 @@ xpc vbc vbc vdd vdd sg13_lv_pmos w=2u l=1u m=16
 xcbp vdd vbp cap_cmim w=36u l=36u
 xcbc vdd vbc cap_cmim w=36u l=36u
 
-* code bits through the kit inverters that drive cb in the IP
+* Drive the code through the kit inverters that drive cb in the IP
 vcode code 0 239
 bcode0 code0 0 v=v(vdd)*(floor(v(code)+0.5)-2*floor((v(code)+0.5)/2))
 bcode1 code1 0 v=v(vdd)*(floor((v(code)+0.5)/2)-2*floor((v(code)+0.5)/4))
@@ -35,7 +35,7 @@ xinv5 cb5 code5 vdd vss sg13g2_inv_1
 xinv6 cb6 code6 vdd vss sg13g2_inv_1
 xinv7 cb7 code7 vdd vss sg13g2_inv_1
 
-* core enabled with injection off, its supply pin measured
+* Enable the core with injection off and measure its supply pin
 * The DAC is the only load on the core's vdd pin, and the ring is the only load on vring.
 vsense vdd vddcore 0
 venb enb 0 0
@@ -44,7 +44,7 @@ vinjd injd 0 0
 xcore vddcore vss vbp vbc enb cb0 cb1 cb2 cb3 cb4 cb5 cb6 cb7 inj injd vring n0 n1 n2 n3 n4 dco_core
 
 .control
-* running ring supply at code 239 and TRIM 15, for comparison with the operating points below
+* Run the ring at code 239 and TRIM 15, for comparison with the operating points below
 alter ivbp dc = 168u
 alter ivbc dc = 168u
 tran 10p 25n
@@ -54,7 +54,7 @@ meas tran vringrun avg v(vring) from=tstart to=tstop
 meas tran idacrun avg i(vsense) from=tstart to=tstop
 echo running ring at code 239 and TRIM 15: $&vringrun V, $&idacrun A
 
-* sweep codes 16 to 239 at TRIM 0 and TRIM 15
+* Sweep codes 16 to 239 at TRIM 0 and TRIM 15
 * Each step is taken from code c to c+1 and divided by the current at code c.
 foreach trim 0 15
   let ireference = 8u*(6+$trim)

@@ -18,8 +18,7 @@ LAYERS = {
 }
 LABELS = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25)}
 
-# Bits of the DAC, with their units and the array rows of 16 that they own
-BITS = ["b", "7", "6", "5", "4", "3", "2", "1", "0"]
+# Switch and cascode stacks, as bit and fingers
 STACKS = [("b", 96)] * 4 + [("7", 64)] * 2 + [("6", 64), ("5", 32), ("4", 16), ("3", 8), ("2", 4), ("1", 2), ("0", 1)]
 
 # Rows of the source array by distance from the centre row, which holds bit 4. Row +1 holds
@@ -43,7 +42,7 @@ class Core:
         self.label_index = {name: self.layout.layer(*spec) for name, spec in LABELS.items()}
         self.cells = {}
 
-    # Drawing primitives
+    # Draw shapes, cells and vias
     def box(self, layer, x1, y1, x2, y2):
         self.top.shapes(self.index[layer]).insert(
             db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
@@ -105,7 +104,7 @@ class Core:
         if ptype:
             self.box("pSD", x1 - 0.1, y - 0.25, x2 + 0.1, y + 0.25)
 
-    # Multi-finger device with its strips combed to a bar below and a bar above
+    # Draw a multi-finger device with its strips combed to a bar below and a bar above
     def comb(self, kind, x, y, finger_w, length, fingers, top_strips, pad=True, via=True, dummies=()):
         cell = self.pcell(kind, {"w": f"{finger_w * fingers:.3f}u", "l": f"{length:.3f}u", "ng": str(fingers)})
         self.place(cell, x, y)
@@ -113,7 +112,7 @@ class Core:
         right = x + fingers * pitch + 0.30
         bottom_strips = [i for i in range(fingers + 1) if i not in top_strips]
 
-        # strips to the bars
+        # Run the strips to their bars
         for i in range(fingers + 1):
             strip = x + i * pitch
             if i in top_strips:
@@ -125,7 +124,7 @@ class Core:
         if top_strips:
             self.box("Metal1", x + 0.07, y + finger_w + 0.85, right - 0.07, y + finger_w + 1.15)
 
-        # dummy gates tied to the strip beside them, so that the dummy is shorted whole
+        # Tie each dummy gate to the strip beside it, so that LVS drops the wholly shorted dummy
         bar_y1, bar_y2, pad_y = y + finger_w + 0.18, y + finger_w + 0.48, y + finger_w + 0.33
         for i in dummies:
             gate = x + 0.34 + i * pitch
@@ -136,7 +135,7 @@ class Core:
             self.box("Metal1", strip + 0.07, y + finger_w, strip + 0.23, pad_y + 0.13)
             self.box("Metal1", strip + 0.07, pad_y - 0.13, gate + length / 2, pad_y + 0.13)
 
-        # gates joined above the active, contacted at the left end or over the first working finger
+        # Join the working gates above the active
         working = [i for i in range(fingers) if i not in dummies]
         if not working:
             return {"right": right}
@@ -156,7 +155,7 @@ class Core:
 def draw():
     core = Core()
 
-    # Floorplan
+    # Set the floorplan
     array_x, array_y = 40.0, 0.0
     row_count = 43
     centre_row = 21
@@ -172,7 +171,7 @@ def draw():
     gate_bus_x = {name: stack_x - 1.5 - (len(gate_buses) - 1 - i) * BUS_PITCH
                   for i, name in enumerate(gate_buses)}
 
-    # Source array, a row of 16 units for each group
+    # Draw the source array, a row for each group of 16
     rows = []
     for row in range(row_count):
         offset = row - centre_row
@@ -183,13 +182,12 @@ def draw():
         else:
             rows.append(ROW_BITS[abs(offset)])
 
-    taps = []
     for row, owner in enumerate(rows):
         y = array_y + row * ROW_PITCH
         gate_y = y + 2.33
         drain_y = y + 3.0
         if owner == "lsb":
-            # bits 3 to 0 as four devices between two dummies
+            # Draw bits 3 to 0 as four devices between two dummies
             x = array_x
             pieces = [("3", 9, {2, 4, 6, 8}, {0}), ("2", 4, {1, 3}, ()), ("1", 2, {1}, ()),
                       ("0", 1, {1}, ()), ("dummy", 1, set(), {0})]
@@ -217,16 +215,15 @@ def draw():
             core.hwire("Metal2", source_bus_x["vbp"], shape["gate"][0], gate_y)
             core.via2(source_bus_x["vbp"], gate_y)
 
-        # every bottom bar to the supply trunk over a well tap
+        # Tie the bottom bar to the supply trunk over a well tap
         core.box("Metal1", array_x + 0.07, y - 0.8, trunk_x + 0.5, y - 0.5)
         core.tap(array_x + 0.07, row_width + array_x - 0.07, y - 0.65, ptype=False)
-        taps.append(y)
 
     array_top = array_y + (row_count - 1) * ROW_PITCH + 4.0
     core.box("Metal1", trunk_x, array_y - 0.8, trunk_x + 1.0, array_top)
     core.label("Metal1", "vdd", trunk_x + 0.5, array_y + 10)
 
-    # Switch and cascode stacks, each sharing its inner bars
+    # Stack the switches and cascodes, sharing their inner bars
     stack_tops = []
     for index, (bit, fingers) in enumerate(STACKS):
         y0 = array_y + index * STACK_PITCH + 6.15
@@ -234,13 +231,13 @@ def draw():
         cascode = core.comb("pmos", stack_x, y0 + 4.3, 2.0, 0.5, fingers, set(range(1, fingers + 1, 2)))
         gates = [(enable, "enb"), (cascode, "vbc")]
         if bit == "b":
-            # the base has no code switch, so its enable bar runs straight into the cascode bar
+            # Run the enable bar straight into the cascode bar, because the base has no code switch
             core.box("Metal1", stack_x + 0.07, y0 + 1.35, enable["right"] - 0.07, y0 + 3.8)
         else:
             switch = core.comb("pmos", stack_x, y0 + 2.15, 0.5, 0.13, fingers, set(range(1, fingers + 1, 2)))
             gates.append((switch, "c" + bit))
 
-        # inner nodes of a bit joined across its stacks
+        # Join the inner nodes of a bit across its stacks
         if index + 1 < len(STACKS) and STACKS[index + 1][0] == bit:
             joins = [(stack_x + 20.0, y0 + 3.65)] + ([] if bit == "b" else [(stack_x + 23.0, y0 + 1.5)])
             for jx, jy in joins:
@@ -248,19 +245,19 @@ def draw():
                 core.vwire("Metal2", jx, jy, jy + STACK_PITCH)
                 core.via1(jx, jy + STACK_PITCH)
 
-        # well tap below the stack, tied to the supply bar of the array row beside it
+        # Tap the well below the stack from the supply bar of the array row beside it
         tap_y = y0 - 2.4
         core.tap(stack_x + 0.1, stack_x + stack_width - 0.1, tap_y, ptype=False)
         core.via1(stack_x + stack_width - 0.4, tap_y)
         core.hwire("Metal2", stack_x + stack_width - 0.4, array_x + 1.0, tap_y)
         core.via1(array_x + 1.0, tap_y)
 
-        # source bar to its bus
+        # Take the source bar to its bus
         core.via1(enable["right"] - 0.2, enable["bottom"])
         core.hwire("Metal2", enable["right"] - 0.2, source_bus_x[bit], enable["bottom"])
         core.via2(source_bus_x[bit], enable["bottom"])
 
-        # gates and output to their buses
+        # Take the gates and the output to their buses
         for shape, bus in gates:
             gx, gy = shape["gate"]
             core.hwire("Metal2", gate_bus_x[bus], gx, gy)
@@ -270,10 +267,10 @@ def draw():
         core.via2(gate_bus_x["vring"], cascode["top"])
         stack_tops.append(cascode["top"])
 
-    # DAC well
+    # Cover the DAC with its well
     core.box("NWell", stack_x - 0.9, array_y - 1.2, trunk_x + 1.4, array_top + 0.6)
 
-    # Ring, its switches and the dummy injection load, below the stacks
+    # Place the ring, its switches and the dummy injection load below the stacks
     ring_y = array_y - 12.0
     x = stack_x + 1.0
     hold = core.comb("nmos", x, ring_y, 1.0, 0.13, 1, {1})
@@ -296,7 +293,7 @@ def draw():
         core.place(nmos, sx, ring_y)
         core.place(pmos, sx, p_y)
         core.box("GatPoly", sx + 0.34, ring_y + 2.0, sx + 0.47, p_y + 0.1)
-        # stage 0 takes node 4 through a via, so its contact sits further from the output strip
+        # Move the contact of stage 0 away from its output strip, because node 4 lands on it through a via
         if i == 0:
             core.poly_contact(sx + 0.22, ring_y + 2.34, with_via=True)
         else:
@@ -308,7 +305,7 @@ def draw():
         if i > 0:
             core.box("Metal1", stage_x[i - 1] + 0.58, ring_y + 2.21, sx + 0.38, ring_y + 2.47)
 
-    # dummy PMOS on node 4, as a stage without its NMOS
+    # Draw the dummy PMOS on node 4 as a stage without its NMOS
     core.place(pmos_dummy, dummy_p_x, p_y)
     core.box("GatPoly", dummy_p_x + 0.34, ring_y + 2.2, dummy_p_x + 0.47, p_y + 0.1)
     core.poly_contact(dummy_p_x + 0.25, ring_y + 2.34, with_via=None)
@@ -319,12 +316,12 @@ def draw():
     core.vwire("Metal2", dummy_n_x + 0.2, p_y + 0.25, dummy_n["top"])
     core.via1(dummy_n_x + 0.2, dummy_n["top"])
 
-    # node 4 back to stage 0
+    # Close the ring from node 4 to stage 0
     core.via1(stage_x[4] + 0.66, ring_y + 1.2)
     core.hwire("Metal2", stage_x[0] + 0.22, stage_x[4] + 0.66, ring_y + 1.2)
     core.vwire("Metal2", stage_x[0] + 0.22, ring_y + 1.2, ring_y + 2.34)
 
-    # node 0 to the injection switch and its hold
+    # Connect node 0 to the injection switch and its hold
     core.via1(stage_x[0] + 0.66, ring_y + 0.4)
     core.via1(inject["right"] - 0.2, inject["top"])
     core.via1(hold0["right"] - 0.2, hold0["top"])
@@ -332,7 +329,7 @@ def draw():
     core.vwire("Metal2", inject["right"] - 0.2, ring_y + 0.4, inject["top"])
     core.vwire("Metal2", hold0["right"] - 0.2, ring_y + 0.4, hold0["top"])
 
-    # hold of vring, and the supply bars with their taps
+    # Draw the vring hold and the supply bars with their taps
     core.box("Metal1", hold["right"] - 0.23, hold["top"], hold["right"] - 0.07, vring_bar)
     core.box("Metal1", gate_bus_x["vring"] - 0.2, vring_bar - 0.15, well_x2 - 0.3, vring_bar + 0.15)
     core.tap(well_x1 + 0.4, well_x2 - 0.4, vring_bar, ptype=False)
@@ -341,7 +338,7 @@ def draw():
     core.tap(hold["right"] - 1.2, dummy_n["right"], ring_y - 0.65, ptype=True)
     core.label("Metal1", "vss", dummy_n["right"] - 1.0, ring_y - 0.65)
 
-    # gates of the hold switches to enb, injection gates labelled in place
+    # Take the hold gates to enb and label the injection gates in place
     for shape in (hold, hold0):
         gx, gy = shape["gate"]
         core.hwire("Metal2", gate_bus_x["enb"], gx, gy)
@@ -349,20 +346,20 @@ def draw():
     core.label("Metal1", "inj", *inject["gate"])
     core.label("Metal1", "injd", *dummy_n["gate"])
 
-    # ring supply to its bus
+    # Take the ring supply to its bus
     core.via1(gate_bus_x["vring"], vring_bar, metal2=0.4)
     core.via2(gate_bus_x["vring"], vring_bar, metal2=0.4)
 
-    # Decoupling capacitor, below the ring
+    # Place the decoupling capacitor below the ring
     cap = core.pcell("cmim", {"w": "32u", "l": "32u"})
     cap_x, cap_y = stack_x + 4.0, ring_y - 40.0
     core.place(cap, cap_x, cap_y)
-    # bottom plate to vss through a tab up to the ring's ground bar
+    # Tie the bottom plate to the ring's ground bar through a tab
     core.box("Metal5", cap_x + 10.0, cap_y + 32.0, cap_x + 12.0, cap_y + 35.0)
     stack_m1_m5 = core.pcell("via_stack", {"b_layer": "Metal1", "t_layer": "Metal5", "vn_columns": 2, "vn_rows": 2})
     core.place(stack_m1_m5, cap_x + 11.0, cap_y + 34.2)
     core.box("Metal1", cap_x + 10.6, cap_y + 34.0, cap_x + 11.4, ring_y - 0.5)
-    # top plate to vring through a top-metal tab and an island of Metal5 under the bus
+    # Bring the top plate to the vring bus through a TopMetal1 tab and a Metal5 island
     island_x, island_y = gate_bus_x["vring"], cap_y + 16.0
     core.box("TopMetal1", island_x - 1.0, island_y - 1.0, cap_x + 2.0, island_y + 1.0)
     core.box("Metal5", island_x - 0.6, island_y - 0.6, island_x + 0.6, island_y + 0.6)
@@ -370,7 +367,7 @@ def draw():
     stack_m3_m5 = core.pcell("via_stack", {"b_layer": "Metal3", "t_layer": "Metal5", "vn_columns": 2, "vn_rows": 2})
     core.place(stack_m3_m5, island_x, island_y)
 
-    # Buses
+    # Draw and label the buses
     for name, bx in source_bus_x.items():
         core.box("Metal3", bx - BUS_WIDTH / 2, array_y - 1.0, bx + BUS_WIDTH / 2, array_top)
     for name, bx in gate_bus_x.items():

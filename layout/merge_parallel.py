@@ -55,6 +55,7 @@ def merge(lines):
     out_before, out_after = [], []
     dropped = 0
     seen_devices = False
+    # Group the MOS lines, keeping every other line in place
     for line in lines:
         fields = line.split()
         if fields and fields[0][0] in "Xx" and len(fields) > 5 and fields[5] in MOS_MODELS:
@@ -63,6 +64,7 @@ def merge(lines):
             if drain == gate == source == body:
                 dropped += 1
                 continue
+            # Order drain and source by name, so that a finger drawn the other way round joins its group
             swapped = source < drain
             if swapped:
                 drain, source = source, drain
@@ -84,6 +86,7 @@ def merge(lines):
         else:
             out_after.append(line)
 
+    # Write one instance a group, with the mean areas of its units
     merged = []
     for index, key in enumerate(order):
         drain, gate, source, body, model, width, length = key

@@ -121,7 +121,8 @@ is for nominal runs only.
 
 ### Sign-off results
 
-The figures below come from `signoff run signoff/dco_core.toml` on the extracted layout (the merged netlist).
+The figures below come from `make layout` and `signoff run signoff/dco_core.toml` in a clean clone of commit
+9cf6056, on the extracted layout (the merged netlist). The run ends with `SIGNOFF PASS`.
 
 | Check | Result |
 |---|---|
@@ -158,3 +159,13 @@ A DAC in saturation gains 56% of current from code 16 to code 239 (623 against 4
 TRIM 0 at tt and ff. At TRIM 15 at tt and at both ss corners it gains only 4 to 26%, so there the DAC is out of
 saturation and its steps are compressed. Those figures show monotonic steps of a DAC in triode rather than at its
 working point, where vring sits 24 to 46 mV lower and leaves the DAC more headroom.
+
+### In the IP
+
+The IP benches still simulate the schematic core, because `signoff/ilcm.toml` has no layout key for `dco_core`.
+With the key set in a copy of that file, the `startup` bench at tt (`signoff sim ... startup --corner tt`) took
+314 s of CPU with the extracted core and 314 s with the schematic core, and read 103.2 ns at the lowest current
+and 12.2 ns at the highest, against 93.3 and 8.7 ns on the schematic. The extracted vring carries 215 fF of
+wiring capacitance where the schematic estimates 5 fF, about 14% more capacitance for the lowest current to
+charge beside the 1.5 pF decoupling, close to the 11% longer start. No run has separated the causes. The `dac` bench of this configuration at tt takes 28 s of CPU on the extracted core
+and 24 s on the schematic.

@@ -76,10 +76,10 @@ The picture is made from the GDS by `make layout-plot`.
 
 ### Floorplan
 
-The DAC sources fill a common-centroid array on the right. It has 43 rows of eighteen 2 um / 8 um fingers. Each
-working row is one group of 16 sources of the schematic, with a dummy finger at each end. The centre row holds bit
-4 and the row above it holds bits 3 to 0, drawn side by side as four devices of 8, 4, 2 and 1 fingers between two
-dummies. The row below the centre and the top and bottom rows are dummy rows. The base (24 rows), bit 7 (8 rows),
+The DAC sources fill a common-centroid array on the right. It has 43 rows of 2 um / 8 um fingers, eighteen to a
+row and seventeen in the row of bits 3 to 0. Each working row is one group of 16 sources of the schematic, with a
+dummy finger at each end. The centre row holds bit 4 and the row above it holds bits 3 to 0, drawn side by side as
+four devices of 8, 4, 2 and 1 fingers between two dummies. The row below the centre and the top and bottom rows are dummy rows. The base (24 rows), bit 7 (8 rows),
 bit 6 (4 rows) and bit 5 (2 rows) fill the remaining rows in pairs mirrored about the centre row, so every bit of
 16 units and above has its centroid at the centre of the array. Bits 3 to 0 do not share a centroid, which costs
 little because their errors are small against one unit of bit 4. Every dummy has its gate, source and drain on
@@ -167,5 +167,6 @@ With the key set in a copy of that file, the `startup` bench at tt (`signoff sim
 314 s of CPU with the extracted core and 314 s with the schematic core, and read 103.2 ns at the lowest current
 and 12.2 ns at the highest, against 93.3 and 8.7 ns on the schematic. The extracted vring carries 215 fF of
 wiring capacitance where the schematic estimates 5 fF, about 14% more capacitance for the lowest current to
-charge beside the 1.5 pF decoupling, close to the 11% longer start. No run has separated the causes. The `dac` bench of this configuration at tt takes 28 s of CPU on the extracted core
-and 24 s on the schematic.
+charge beside the 1.5 pF decoupling, close to the 11% longer start. No run has separated the causes. The `dac`
+bench of this configuration at tt takes 28 s of CPU on the extracted core and 24 s on the schematic without its
+wire loads (`--schematic`).

@@ -293,11 +293,8 @@ def draw():
         core.place(nmos, sx, ring_y)
         core.place(pmos, sx, p_y)
         core.box("GatPoly", sx + 0.34, ring_y + 2.0, sx + 0.47, p_y + 0.1)
-        # Move the contact of stage 0 away from its output strip, because node 4 lands on it through a via
-        if i == 0:
-            core.poly_contact(sx + 0.22, ring_y + 2.34, with_via=True)
-        else:
-            core.poly_contact(sx + 0.25, ring_y + 2.34, with_via=None)
+        # Keep every input contact where stage 0 needs room for the via that brings node 4 back
+        core.poly_contact(sx + 0.22, ring_y + 2.34, with_via=(i == 0))
         core.box("Metal1", sx + 0.58, ring_y, sx + 0.74, p_y + 3.0)
         core.box("Metal1", sx + 0.07, ring_y - 0.5, sx + 0.23, ring_y)
         core.box("Metal1", sx + 0.07, p_y + 3.0, sx + 0.23, vring_bar)

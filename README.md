@@ -73,8 +73,8 @@ figures.
 
 ## Running it
 
-You need the machine's EDA tools (ngspice 45, Icarus Verilog, Yosys, OpenROAD) and the IHP SG13G2 kit under
-`$PDK_ROOT`, plus the sign-off command `signoff`, which this project needs and does not contain. Only a run whose
+You need the machine's EDA tools (ngspice 45, Icarus Verilog, Yosys, OpenROAD, Magic, KLayout with its Python
+module) and the IHP SG13G2 kit under `$PDK_ROOT`, plus the sign-off command `signoff`, which this project needs and does not contain. Only a run whose
 last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in
 `signoff/pending`.
 
@@ -98,8 +98,8 @@ The tests, which are what continuous integration runs, are run with:
 make check
 ```
 
-`make check` builds the RTL, runs `signoff run` on every configuration in `signoff/`, runs the Python tests and
-prints `signoff/pending`.
+`make check` builds the RTL and the drawn DCO core (`make layout`), runs `signoff run` on every configuration in
+`signoff/`, runs the Python tests and prints `signoff/pending`.
 
 ## Benches
 

@@ -122,7 +122,7 @@ is for nominal runs only.
 ### Sign-off results
 
 The figures below come from `make layout` and `signoff run signoff/dco_core.toml` in a clean clone of commit
-9cf6056, on the extracted layout (the merged netlist). The run ends with `SIGNOFF PASS`.
+81f49b5, on the extracted layout (the merged netlist). The run ends with `SIGNOFF PASS`.
 
 | Check | Result |
 |---|---|

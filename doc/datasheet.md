@@ -115,7 +115,9 @@ Magic extracts one device for every finger, 2,326 MOS devices, the MIM capacitor
 (3,906 fF in all). `layout/merge_parallel.py` merges the fingers that share all four nets, width and length into
 one instance and drops the 134 dummies whose terminals are all on VDD. The simulated netlist,
 `build/extracted/dco_core_merged.spice`, holds 50 MOS instances, the MIM capacitor and the same 347 capacitors,
-and `signoff run` checks it against the schematic as well. Note that every bit's sources then share one instance
+and `signoff run` checks it against the schematic as well. A DC sweep of codes 126 to 129 at tt at both trims
+gave the same DAC current on both netlists to within 1 part in 10^6, in 1 s of CPU on the merged netlist and 35 s
+on Magic's (the `dac` deck that `signoff sim` wrote, run by hand with its sweep shortened). Note that every bit's sources then share one instance
 and one mismatch draw, whereas the schematic keeps every group of 16 as an instance of its own, so this netlist
 is for nominal runs only.
 

@@ -165,10 +165,15 @@ working point, where vring sits 24 to 46 mV lower and leaves the DAC more headro
 ### In the IP
 
 The IP benches still simulate the schematic core, because `signoff/ilcm.toml` has no layout key for `dco_core`.
-With the key set in a copy of that file, the `startup` bench at tt (`signoff sim ... startup --corner tt`) took
-314 s of CPU with the extracted core and 314 s with the schematic core, and read 103.2 ns at the lowest current
-and 12.2 ns at the highest, against 93.3 and 8.7 ns on the schematic. The extracted vring carries 215 fF of
-wiring capacitance where the schematic estimates 5 fF, about 14% more capacitance for the lowest current to
-charge beside the 1.5 pF decoupling, close to the 11% longer start. No run has separated the causes. The `dac`
-bench of this configuration at tt takes 28 s of CPU on the extracted core and 24 s on the schematic without its
-wire loads (`--schematic`).
+With the key set in a copy of that file, the `startup` bench at tt (`signoff sim ... startup --corner tt`, layout
+of commit 81f49b5) took 282 s of CPU against 314 s with the schematic core, and read 92.2 ns at the lowest current
+and 12.2 ns at the highest, against 93.3 and 8.7 ns on the schematic. The extracted DCO runs faster. Over the last
+30 ns of that run CLKOUT toggles at 0.78 and 2.87 GHz, against 0.60 and 2.21 GHz with the schematic core, about 30%
+more at both currents. The start time at the lowest current is the tenth edge whose period has settled near the
+final one, and it moves with small changes. An earlier layout, whose only difference was the place of four ring
+input contacts, read 103.2 ns there with the same final frequencies. The cause of the faster ring is not
+established. The extracted ring nodes carry 1.5 to 3.6 fF of wiring against the schematic's estimate of 3 fF, and
+vring carries 215 fF against 5 fF.
+
+The `dac` bench of this configuration at tt takes 28 s of CPU on the extracted core and 24 s on the schematic
+without its wire loads (`--schematic`).

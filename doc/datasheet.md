@@ -166,12 +166,12 @@ working point, where vring sits 24 to 46 mV lower and leaves the DAC more headro
 
 The IP benches still simulate the schematic core, because `signoff/ilcm.toml` has no layout key for `dco_core`.
 With the key set in a copy of that file, the `startup` bench at tt (`signoff sim ... startup --corner tt`, layout
-of commit 81f49b5) took 282 s of CPU against 314 s with the schematic core, and read 92.2 ns at the lowest current
+of commit 81f49b5) took 282 s of CPU against 314 s with the schematic core on the shared machine, and read 92.2 ns at the lowest current
 and 12.2 ns at the highest, against 93.3 and 8.7 ns on the schematic. The extracted DCO runs faster. Over the last
-30 ns of that run CLKOUT toggles at 0.78 and 2.87 GHz, against 0.60 and 2.21 GHz with the schematic core, about 30%
+30 ns of that run CLKOUT runs at 0.78 and 2.87 GHz, against 0.60 and 2.21 GHz with the schematic core, about 30%
 more at both currents. The start time at the lowest current is the tenth edge whose period has settled near the
 final one, and it moves with small changes. An earlier layout, whose only difference was the place of four ring
-input contacts, read 103.2 ns there with the same final frequencies. The cause of the faster ring is not
+input contacts, read 103.2 ns there with the same final frequencies, in 314 s of CPU. The cause of the faster ring is not
 established. The extracted ring nodes carry 1.5 to 3.6 fF of wiring against the schematic's estimate of 3 fF, and
 vring carries 215 fF against 5 fF.
 

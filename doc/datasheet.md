@@ -171,9 +171,21 @@ and 12.2 ns at the highest, against 93.3 and 8.7 ns on the schematic. The extrac
 30 ns of that run CLKOUT runs at 0.78 and 2.87 GHz, against 0.60 and 2.21 GHz with the schematic core, about 30%
 more at both currents. The start time at the lowest current is the tenth edge whose period has settled near the
 final one, and it moves with small changes. An earlier layout, whose only difference was the place of four ring
-input contacts, read 103.2 ns there with the same final frequencies, in 314 s of CPU. The cause of the faster ring is not
-established. The extracted ring nodes carry 1.5 to 3.6 fF of wiring against the schematic's estimate of 3 fF, and
-vring carries 215 fF against 5 fF.
+input contacts, read 103.2 ns there with the same final frequencies, in 314 s of CPU. The extracted ring nodes carry 1.5 to 3.6 fF of wiring against the schematic's estimate of 3 fF, and vring
+carries 215 fF against 5 fF. The larger part of the difference comes from the device model. Magic's netlist sets
+`pre_layout=0` on every transistor, which drops the model's allowance for gate overlap and fringe capacitance that
+an extractor is expected to add, and a capacitance-only extraction of the wiring may not add all of it. The `dac`
+deck's ring run at code 239 and TRIM 15 at tt (run by hand with the cells that `signoff sim` wrote) gives these
+periods at the same DAC current of 230 uA:
+
+| Netlist | Ring period |
+|---|---|
+| extracted, `pre_layout=0` as Magic writes it | 292 ps |
+| schematic without wire loads (`pre_layout=1`) | 331 ps |
+| extracted, set to `pre_layout=1` | 374 ps |
+
+Which of the two extracted figures is nearer silicon is not settled, and you should keep this in view before the
+IP benches move to the extracted core.
 
 The `dac` bench of this configuration at tt takes 28 s of CPU on the extracted core and 24 s on the schematic
 without its wire loads (`--schematic`).

@@ -3,6 +3,8 @@
 IVERILOG ?= iverilog
 VVP ?= vvp
 PYTHON ?= python3
+PYTHON_EXE ?= python3
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 RTL := rtl/ilcm_ctrl.sv
 BUILD := build/rtl
@@ -12,7 +14,7 @@ JOBS ?= 10
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: rtl test reset-bench check clean
+.PHONY: rtl layout layout-plot test reset-bench check clean
 
 # d_cosim image for Icarus
 rtl: $(BUILD)/ilcm_ctrl_cosim.vvp
@@ -20,6 +22,27 @@ rtl: $(BUILD)/ilcm_ctrl_cosim.vvp
 $(BUILD)/ilcm_ctrl_cosim.vvp: rtl/ilcm_ctrl_cosim.sv $(RTL)
 	mkdir -p $(BUILD)
 	$(IVERILOG) -g2012 -o $@ rtl/ilcm_ctrl_cosim.sv $(RTL)
+
+# drawn DCO core and the schematic that LVS compares it with
+layout: build/gds/dco_core.gds build/lvs/dco_core.spice build/extracted/dco_core_merged.spice
+
+build/gds/dco_core.gds: layout/dco_core.py
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/dco_core.py $@
+
+# picture of the drawn core for the datasheet
+layout-plot:
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/dco_core.py build/gds/dco_core.gds --png doc/plots/dco_core_layout.png
+
+# The estimated wire loads are dropped here only, because LVS can't match an ideal element.
+build/lvs/dco_core.spice: cells/dco_core.spice cells/dco_dac.spice cells/dco_ring.spice
+	mkdir -p build/lvs
+	grep -hv cparasitic $^ > $@
+
+# Magic's netlist has a device for every finger, and the benches simulate this copy with the fingers merged.
+build/extracted/dco_core_merged.spice: build/gds/dco_core.gds build/lvs/dco_core.spice layout/merge_parallel.py
+	signoff extract -D merged= --out build/signoff/dco_core_magic --to build/magic signoff/dco_core.toml dco_core
+	mkdir -p build/extracted
+	$(PYTHON) layout/merge_parallel.py build/magic/dco_core.spice $@
 
 # reset bench
 $(BUILD)/reset_tb.vvp: tests/ilcm_ctrl_reset_tb.sv $(RTL)
@@ -35,7 +58,7 @@ test: rtl reset-bench
 	$(PYTHON) -m pytest -q tests
 
 # sign-off, tests and the open items, as CI runs them
-check: rtl
+check: rtl layout
 	status=0; \
 	for config in $(CONFIGS); do signoff run -j $(JOBS) $$config || status=1; done; \
 	$(MAKE) --no-print-directory test || status=1; \

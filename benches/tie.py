@@ -11,6 +11,7 @@ from ilcm import measure, runs  # noqa: E402
 
 RIPPLE_START_NS = 302
 RIPPLE_PERIODS = 3
+INJECTION_CYCLE = 10
 
 
 def main():
@@ -21,11 +22,20 @@ def main():
     chosen, rings = runs.process_trim(mult)
     code, ring = runs.search_code(mult, chosen, rings=rings)
 
-    # Lock from the start, then put 10 mV peak-to-peak at 10 MHz on VDD for three periods
+    # Run free for ten cycles, lock, then put 10 mV peak-to-peak at 10 MHz on VDD for three periods
+    rise = 2 + 10 * INJECTION_CYCLE + 5
+    inj = f"pwl(0 0 {rise}n 0 {rise + 0.07}n {{vdd}})"
     supply = f"sin({{vdd}} 5m 10meg {RIPPLE_START_NS}n)"
     stop = RIPPLE_START_NS + 100 * RIPPLE_PERIODS + 4
-    data, _ = runs.ip_run("tie", stop, mult, chosen, code=code, inj_in=1, supply=supply, ring=ring)
+    data, _ = runs.ip_run("tie", stop, mult, chosen, code=code, inj_in=inj, supply=supply, ring=ring)
     (ref, clkout), _ = runs.edges(data, 2, vdd)
+
+    # Report the free-running ring before injection, the first period left out for the start
+    first = INJECTION_CYCLE + 1
+    free = measure.period_frequencies(ref, clkout, 2, first)
+    print(f"  free-running error against N REF over periods 2 to {first}: "
+          f"{(free.mean() / (mult * 1e8) - 1) * 100:+.3f}%, drift {measure.frequency_drift(ref, clkout, 2, first) * 100:.3f}%",
+          flush=True)
     start = int((ref < RIPPLE_START_NS * 1e-9).sum())
     end = start + 10 * RIPPLE_PERIODS
     tie = measure.tie_peak_to_peak(ref[:end + 1], clkout, mult, start)

@@ -31,8 +31,11 @@ over W reference cycles, and clears the bit if the count is above N W / 4. The s
 cycles at W = 256. INJ_EN then rises on a falling REF edge, the dividers stop and LOCKED rises.
 
 The injection pulse fires on every REF rising edge. Its width is set by five replica ring stages on vring, so it
-stays between 0.55 and 0.7 of the DCO period. During the search it drives a dummy load on vring that draws the
-charge that the injection switch draws in lock, so the search sees the ring as it will run when locked.
+tracks the DCO period. It was sized for 0.55 to 0.7 of the period and measures 0.44 to 0.46 in the lock runs, which
+is open. During the search it drives a dummy load on vring in place of the injection switch. The dummy draws a
+little more from vring than the switch does in lock, so the locked ring runs 0.6 to 1.5% fast at tt and is held
+back at each injection. A ring that ran slow in lock would have to be advanced, which draws more from vring and
+slows it further, so the residual is kept on the fast side.
 
 ## Production trim
 

@@ -111,7 +111,9 @@ Second review
      - high
      - The pulse fires on every REF edge. During the search it drives a dummy load on vring made like the
        injection switch and stage 0, and it moves to node 0 when inj_en is set. Lock runs showed the locked ring
-       fast rather than slow, so the dummy PMOS is a sixth of stage 0's width. The row still misses (see D2).
+       fast rather than slow, so the dummy PMOS is a sixth of stage 0's width. Without it the N = 16 lock was
+       nearly clean but the N = 8 ring locked slow and lost lock, so the residual is kept fast. The row still
+       misses (see D2 and the failure notes on the injection dummy).
      - ``lock`` bench (row ``lock_residual``) and ``tie`` bench
    * - R2
      - The first decision is made before the bias settles after a TRIM change: 64 cycles are 0.64 us against a

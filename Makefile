@@ -12,7 +12,7 @@ JOBS ?= 10
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: rtl test reset-bench check clean
+.PHONY: rtl test reset-bench check crossings clean
 
 # d_cosim image for Icarus
 rtl: $(BUILD)/ilcm_ctrl_cosim.vvp
@@ -41,6 +41,30 @@ check: rtl
 	$(MAKE) --no-print-directory test || status=1; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; \
 	exit $$status
+
+# Crossings of process, supply, temperature and passives, outside CI
+CROSSINGS := signoff/crossings/ilcm_crossings.toml
+CROSSING_JOBS ?= 4
+CROSSING_CORNERS := ss_cold_rc_typ ff_hot_low ss_hot_rc_bcs ss_cold_rc_bcs ff_cold_rc_wcs
+BLOCK_BENCHES := dac bias clock pulse startup
+LOCK_CASES := $(foreach sign,fast slow,$(foreach mult,8 16,lock_$(sign)@tt@$(mult)))
+BLOCK_CASES := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(BLOCK_BENCHES),$(bench)@$(corner)))
+
+# Start the lock cases first, since each takes about 45 CPU minutes
+crossings: rtl
+	status=0; $(MAKE) --no-print-directory -k -j $(CROSSING_JOBS) $(addprefix crossing/,$(LOCK_CASES) $(BLOCK_CASES)) || status=1; \
+	for case in $(LOCK_CASES) $(BLOCK_CASES); do \
+	  echo "== $$case"; grep -E '^ *[a-z_]+ *= *[-+0-9.eE]+ *$$' build/crossings/$$case.log || echo "no figures"; \
+	done; \
+	exit $$status
+
+crossing/%:
+	@mkdir -p build/crossings
+	@set -- $(subst @, ,$*); \
+	at=$${3:+--at mult=$$3}; \
+	echo "crossing $$1 at $$2 $$at"; \
+	signoff sim $(CROSSINGS) $$1 --corner $$2 $$at --samples 0 -j 1 --out build/crossings/$* > build/crossings/$*.log 2>&1 \
+	  || { echo "crossing $* failed, see build/crossings/$*.log"; exit 1; }
 
 clean:
 	rm -rf build

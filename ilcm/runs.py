@@ -120,12 +120,26 @@ def corner():
     return {"vdd": float(os.environ["SIGNOFF_VDD"]), "temp": float(os.environ["SIGNOFF_TEMP"])}
 
 
+REFERENCE = "pulse(0 {vdd} 2n 70p 70p 4.93n 10n)"
+
+
+def stepped_reference(stop_ns, edge, delay_ns):
+    """REF as REFERENCE, with rising edge number edge and every later edge delayed by delay_ns."""
+    points = []
+    for number in range(int((stop_ns - 2) // 10) + 1):
+        start = 2 + 10 * number + (delay_ns if number >= edge else 0)
+        points += [(start, "0"), (start + 0.07, "{vdd}"), (start + 5.0, "{vdd}"), (start + 5.07, "0")]
+    lines = [" ".join(f"{time:.4f}n {level}" for time, level in points[index:index + 4])
+             for index in range(0, len(points), 4)]
+    return "pwl(0 0 " + "\n+ ".join(lines) + ")"
+
+
 # The whole IP with its controller, its pins driven through real impedances
 IP = """
 vsupply vdd 0 {supply}
 iibias vdd ibias 20u
 rref refsrc ref 50
-vref refsrc 0 pulse(0 {{vdd}} 2n 70p 70p 4.93n 10n)
+vref refsrc 0 {reference}
 {pins}
 xip vdd 0 ibias ref en rst_n mult0 mult1 mult2 mult3 mult4 win0 win1 manual
 + code_in0 code_in1 code_in2 code_in3 code_in4 code_in5 code_in6 code_in7 inj_in trim0 trim1 trim2 trim3
@@ -146,8 +160,10 @@ def bus(name, width, value):
 
 
 def ip_run(name, stop_ns, mult, trim_value, win=2, manual=1, code=0, inj_in=1, rst_n=1, supply="{vdd}",
-           saves=("v(ref)", "v(clkout)"), extra="", control="", minutes=30, ring=None):
-    """Run the whole IP for stop_ns and return the wrdata file of saves with the printed values."""
+           saves=("v(ref)", "v(clkout)"), extra="", control="", minutes=30, ring=None, reference=None):
+    """Run the whole IP for stop_ns and return the wrdata file of saves with the printed values.
+
+    reference, the text of a source, replaces the steady 100 MHz REF."""
     header, netlist, folder = spice.context()
     place = folder / name
     place.mkdir(parents=True, exist_ok=True)
@@ -173,7 +189,8 @@ def ip_run(name, stop_ns, mult, trim_value, win=2, manual=1, code=0, inj_in=1, r
         levels = [(f"xip.xa.cb{bit}", 1 - ((code >> bit) & 1)) for bit in range(8)]
         extra += "\n.ic " + " ".join(f"v({node})={{{level}*vdd}}" for node, level in levels)
     body = "\n".join([f".include {place / 'ilcm_top.spice'}",
-                      IP.format(supply=supply, pins="\n".join(pins), ring_start=RING_START.format(prefix="xip.", level=ring or RING_LEVEL)), extra,
+                      IP.format(supply=supply, pins="\n".join(pins), reference=reference or REFERENCE,
+                                ring_start=RING_START.format(prefix="xip.", level=ring or RING_LEVEL)), extra,
                       f".tran 10p {stop_ns}n", ".control", "set wr_singlescale", "run",
                       f"wrdata {name}.dat {' '.join(saves)}", control, ".endc"])
     found = spice.run(name, body, place, header, netlist, minutes=minutes)
@@ -188,9 +205,10 @@ def edges(path, count, vdd):
     return [measure.rising_edges(time, value, vdd / 2) for value in values], time[-1]
 
 
-def search_code(mult, trim_value, win=2, rings=None):
+def search_code(mult, trim_value, win=2, rings=None, error=None):
     """The search's final code, from search.py on short runs of the DCO at this corner, and the ring supply
-    interpolated there, which a run at that code can start from."""
+    interpolated there, which a run at that code can start from. With error, a fraction, the code is instead
+    the one whose frequency on the same curve lies nearest that error against N REF (positive is fast)."""
     from . import search
 
     codes = [16, 90, 165, 239]
@@ -201,6 +219,14 @@ def search_code(mult, trim_value, win=2, rings=None):
     if result.err:
         print(f"  the search for N = {mult} ends on code {result.code} with ERR, and the run goes on from there",
               flush=True)
-    ring = float(np.interp(result.code, codes, [supplies[(trim_value, code)] for code in codes]))
-    print(f"  search code for N = {mult} at trim {trim_value}: {result.code}, vring near {ring:.3f} V", flush=True)
-    return result.code, ring
+    code = result.code
+    if error is not None:
+        errors = {value: curve.frequency(trim.units(trim_value, value)) / (mult * trim.REFERENCE_HZ) - 1
+                  for value in range(256)}
+        code = min(errors, key=lambda value: abs(errors[value] - error))
+        print(f"  code {code} runs {errors[code] * 100:+.3f}% against N REF on the short-run curve, "
+              f"beside the search's {result.code} at {errors[result.code] * 100:+.3f}%", flush=True)
+    ring = float(np.interp(code, codes, [supplies[(trim_value, code)] for code in codes]))
+    print(f"  {'search ' if error is None else ''}code for N = {mult} at trim {trim_value}: {code}, "
+          f"vring near {ring:.3f} V", flush=True)
+    return code, ring

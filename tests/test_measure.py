@@ -733,3 +733,50 @@ def test_start_time_of_a_ring_that_never_settles_is_infinite():
 def test_start_time_rejects_bad_input(refs, edges, enable):
     with pytest.raises(MeasureError):
         measure.start_time(refs, edges, enable)
+
+
+# injection phase
+
+def phase_case(free_delay, locked_delay, mult=8, free_scale=1.002):
+    """Reference edges, output edges free-running up to edge 4 and locked after it, and the pulse start."""
+    ref = grid(0.0, REF, 12)
+    period = REF / mult
+    free = ref[4] + free_delay + free_scale * period * np.arange(-3 * mult, 0)
+    locked = np.concatenate([edge + locked_delay + period * np.arange(mult) for edge in ref[4:11]])
+    return ref, np.concatenate([free, locked]), ref[4] + 100e-12
+
+
+def test_injection_phase_known_answer():
+    period = REF / 8
+    ref, out, pulse = phase_case(0.6 * period, 0.2 * period)
+    assert measure.injection_phase(ref, out, pulse, 8, 6) == pytest.approx(0.4, abs=0.01)
+
+
+def test_injection_phase_sign():
+    period = REF / 8
+    ref, out, pulse = phase_case(0.2 * period, 0.6 * period)
+    assert measure.injection_phase(ref, out, pulse, 8, 6) == pytest.approx(0.6, abs=0.01)
+    ref, out, pulse = phase_case(0.6 * period, 0.2 * period)
+    assert measure.injection_phase(ref, out, pulse, 8, 6) == pytest.approx(0.4, abs=0.01)
+
+
+def test_injection_phase_uses_mult():
+    period = REF / 16
+    ref, out, pulse = phase_case(0.75 * period, 0.25 * period, mult=16)
+    assert measure.injection_phase(ref, out, pulse, 16, 6) == pytest.approx(0.5, abs=0.01)
+    assert measure.injection_phase(ref, out, pulse, 8, 6) != pytest.approx(0.5, abs=0.05)
+
+
+def test_injection_phase_bad_input():
+    period = REF / 8
+    ref, out, pulse = phase_case(0.6 * period, 0.2 * period)
+    with pytest.raises(MeasureError):
+        measure.injection_phase(ref, out, ref[1] + 1e-10, 8, 6)
+    with pytest.raises(MeasureError):
+        measure.injection_phase(ref, out, pulse, 8, 3)
+    with pytest.raises(MeasureError):
+        measure.injection_phase(ref, out[out > ref[4]], pulse, 8, 6)
+    with pytest.raises(MeasureError):
+        measure.injection_phase(ref, out[::-1], pulse, 8, 6)
+    with pytest.raises(MeasureError):
+        measure.injection_phase(ref, out, float("nan"), 8, 6)

@@ -57,7 +57,8 @@ def free_error(ref, clkout, mult):
 
 
 def worst_phase(mult, chosen, code, ring, vdd, target):
-    """Code and REF that put the first injection half an output period off the locked phase.
+    """Code and REF that put the first injection half an output period off the locked phase, and the probe's
+    locked first-edge delay.
 
     Short lock runs find the phase of the free-running ring at the first pulse. With target, a free-running
     error, the code moves until the ring runs free on the same side of N REF, between ERROR_LEAST and
@@ -81,12 +82,13 @@ def worst_phase(mult, chosen, code, ring, vdd, target):
                                    f"{ERROR_LIMIT * 100}% off on the side of {target * 100:+.2f}%")
 
     start = first_pulse(time, pulse)
-    phase = measure.injection_phase(ref, clkout, start, mult, ref.size - 6)
+    locked = measure.locked_delay(ref, clkout, ref.size - 6, mult)
+    phase = measure.injection_phase(ref, clkout, start, mult, ref.size - 6, locked)
     edge = int(np.searchsorted(ref, start)) - 1
     delay = (phase - 0.5) % 1.0 * period
     print(f"  phase at the first injection {phase:.3f} of a period, REF delayed by {delay:.4f} ns from edge {edge}",
           flush=True)
-    return code, runs.stepped_reference(2 + 10 * REFERENCE_CYCLES + 4, edge, delay)
+    return code, runs.stepped_reference(2 + 10 * REFERENCE_CYCLES + 4, edge, delay), locked
 
 
 def main():
@@ -114,7 +116,7 @@ def main():
 
     reference = None
     if args.worst_phase:
-        code, reference = worst_phase(mult, chosen, code, ring, vdd, error)
+        code, reference, probe_locked = worst_phase(mult, chosen, code, ring, vdd, error)
 
     (ref, clkout, counter, _), end, time, pulse = lock_run("lock", REFERENCE_CYCLES, mult, chosen, code, ring, vdd,
                                                            reference)
@@ -142,8 +144,10 @@ def main():
           f"of the locked period", flush=True)
 
     if args.worst_phase:
-        phase = measure.injection_phase(ref, clkout, first_pulse(time, pulse), mult, judged)
-        print(f"injection_phase = {phase:.4f}")
+        # Phase against the probe's lock, as set, and against this run's own lock
+        start = first_pulse(time, pulse)
+        print(f"probe_phase = {measure.injection_phase(ref, clkout, start, mult, judged, probe_locked):.4f}")
+        print(f"injection_phase = {measure.injection_phase(ref, clkout, start, mult, judged):.4f}")
         print(f"free_error_pct = {free_error(ref, clkout, mult) * 100:.4f}")
         print(f"code = {code}")
     print(f"divider_slips = {divider_slips(ref, clkout, counter)}")

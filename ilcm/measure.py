@@ -410,16 +410,28 @@ def start_time(ref_edges, out_edges, enable, count=10, tolerance=0.03, final=3):
     return float(start - enable)
 
 
-def injection_phase(ref_edges, out_edges, pulse_start, mult, locked_from):
+def locked_delay(ref_edges, out_edges, start, mult):
+    """Median delay of the first output edge after each reference edge from index start, modulo the output
+    period around the median."""
+    if mult < 1:
+        raise MeasureError(f"multiplier {mult} is below 1")
+    period = float(np.median(np.diff(_edges(ref_edges, 2, "reference edges")))) / mult
+    delays = first_edge_delays(ref_edges, out_edges, start)
+    centre = float(np.median(delays))
+    return float(np.median(centre + (delays - centre + period / 2) % period - period / 2))
+
+
+def injection_phase(ref_edges, out_edges, pulse_start, mult, locked_from, locked=None):
     """Phase of the free-running output at the first injection against its locked phase.
 
     The free-running output edges of the two reference periods before the
     edge that fires the first pulse (pulse_start) give the period and the
     phase, extrapolated to the first output edge after that reference edge.
     The locked phase is the median delay of the first output edge after each
-    reference edge from index locked_from. The result is the free-running
-    delay less the locked one, as a fraction of the output period (the
-    reference period over mult) in [0, 1): 0.5 is half a period off.
+    reference edge from index locked_from, or the delay locked of another
+    run. The result is the free-running delay less the locked one, as a
+    fraction of the output period (the reference period over mult) in
+    [0, 1): 0.5 is half a period off.
     """
     ref_edges = _edges(ref_edges, 3, "reference edges")
     out_edges = _edges(out_edges, 2, "output edges")
@@ -430,8 +442,12 @@ def injection_phase(ref_edges, out_edges, pulse_start, mult, locked_from):
     fired = int(np.searchsorted(ref_edges, pulse_start, side="right")) - 1
     if fired < 2:
         raise MeasureError("fewer than two reference periods before the first pulse")
-    if not fired < locked_from < ref_edges.size - 1:
-        raise MeasureError(f"locked periods from {locked_from} do not follow the first pulse at edge {fired}")
+    if locked is None:
+        if not fired < locked_from < ref_edges.size - 1:
+            raise MeasureError(f"locked periods from {locked_from} do not follow the first pulse at edge {fired}")
+        locked = locked_delay(ref_edges, out_edges, locked_from, mult)
+    elif not math.isfinite(locked):
+        raise MeasureError("locked delay is not finite")
 
     free = out_edges[(out_edges >= ref_edges[fired - 2]) & (out_edges < ref_edges[fired])]
     if free.size < 3:
@@ -440,7 +456,4 @@ def injection_phase(ref_edges, out_edges, pulse_start, mult, locked_from):
     free_delay = free[-1] + math.floor((ref_edges[fired] - free[-1]) / free_period + 1) * free_period - ref_edges[fired]
 
     period = float(np.median(np.diff(ref_edges))) / mult
-    delays = first_edge_delays(ref_edges, out_edges, locked_from)
-    centre = float(np.median(delays))
-    locked_delay = float(np.median(centre + (delays - centre + period / 2) % period - period / 2))
-    return float(((free_delay - locked_delay) / period) % 1.0)
+    return float(((free_delay - locked) / period) % 1.0)

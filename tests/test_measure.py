@@ -767,6 +767,16 @@ def test_injection_phase_uses_mult():
     assert measure.injection_phase(ref, out, pulse, 8, 6) != pytest.approx(0.5, abs=0.05)
 
 
+def test_injection_phase_against_another_lock():
+    period = REF / 8
+    ref, out, pulse = phase_case(0.6 * period, 0.2 * period)
+    assert measure.injection_phase(ref, out, pulse, 8, 6, locked=0.5 * period) == pytest.approx(0.1, abs=0.01)
+    assert measure.injection_phase(ref, out, pulse, 8, 6, locked=0.7 * period) == pytest.approx(0.9, abs=0.01)
+    assert measure.locked_delay(ref, out, 6, 8) == pytest.approx(0.2 * period, abs=1e-15)
+    with pytest.raises(MeasureError):
+        measure.injection_phase(ref, out, pulse, 8, 6, locked=float("nan"))
+
+
 def test_injection_phase_bad_input():
     period = REF / 8
     ref, out, pulse = phase_case(0.6 * period, 0.2 * period)

@@ -1,0 +1,132 @@
+# Crossings
+
+The ILCM is signed off at four locked corners: tt at 1.2 V and 27 C, ss at 1.08 V and 105 C, ss at 1.08 V and
+-40 C, and ff at 1.32 V and -40 C, with resistors, capacitors and bipolars at the corner on the transistors' side
+(wcs with ss, bcs with ff). The specification's ranges also allow crossings of those conditions. Each block's
+shortest bench is run once at each crossing, and the lock bench is run at tt at the worst injection phase with
+the ring a little fast and a little slow. None of this runs in CI.
+
+## Conditions
+
+| Corner | Transistors | Supply | Temperature | Resistors, capacitors, bipolars |
+|---|---|---|---|---|
+| `ss_cold_rc_typ` | ss | 1.08 V | -40 C | typical |
+| `ff_hot_low` | ff | 1.08 V | 105 C | typical |
+| `ss_hot_rc_bcs` | ss | 1.08 V | 105 C | bcs |
+| `ss_cold_rc_bcs` | ss | 1.08 V | -40 C | bcs |
+| `ff_cold_rc_wcs` | ff | 1.32 V | -40 C | wcs |
+
+Slow and cold at low supply is already the locked `ss_cold` corner, so `ss_cold_rc_typ` differs from it only in
+its passives, which are left at the kit's typical models. The three corners with passives opposite the
+transistors take the supply and temperature of the locked corner of the same process.
+
+## Running them
+
+The crossings have their own configuration, `signoff/crossings/ilcm_crossings.toml`. It includes
+`signoff/ilcm.toml`, so it runs exactly the benches that CI runs, and adds the crossing corners, the two block
+decks with stand-in rings and the two lock cases. It sits outside `signoff/*.toml`, so `make check` does not
+pick it up. You run everything with:
+
+```
+make rtl && make crossings
+```
+
+Four simulations run at once (set `CROSSING_JOBS` to change it), the lock cases first. Each case is one
+`signoff sim` run, for example
+`signoff sim signoff/crossings/ilcm_crossings.toml dac --corner ff_hot_low --samples 0`, with its log in
+`build/crossings/CASE.log` and its run folder beside it. The target prints every figure at the end and fails
+if any case missed a row or could not run. The whole set takes about 45 minutes of wall time with four runs at
+once on a loaded machine.
+
+The shortest bench of each block is the one below. Every bench holds the named block with its real next stage.
+
+| Block | Bench | Why it is the shortest |
+|---|---|---|
+| `ilcm_bias` | `bias` | The only deck on the bias alone with its DAC and ring load, under a CPU minute |
+| `dco_dac` | `dac` | DC sweep of codes 16 to 239 at TRIM 0 and 15, about a CPU minute |
+| `ilcm_pulse` | `benches/blocks/pulse.sp` | 45 ns of the pulse generator on a stand-in ring, against the 500 ns lock run |
+| `ilcm_level`, `ilcm_outbuf`, `ilcm_div2` | `benches/blocks/clock.sp` | 66 ns of the clock path on a stand-in ring |
+| `dco_ring`, `dco_core` | `startup` | The ring's start-up is its own row, and this deck of the analog top level is shorter than any run that locks |
+
+## Block results
+
+Every figure comes from the schematic with junction areas and estimated wire loads, from the run
+`signoff sim signoff/crossings/ilcm_crossings.toml BENCH --corner CORNER --samples 0` with the cells and benches
+of this commit. Mismatch samples were not run. The pulse and clock decks feed their stand-in rings from ideal
+current sources (150 uA and 100 uA), so their ring frequencies are not the DCO's and are given for reference
+only. Those decks have no row of the specification, so they are held to the plan's block targets.
+
+### Bias, DAC and start-up
+
+| Corner | `bias_settle` (at most 0.1%) | `bias_switch` (at most 0.1%) | `dac_step` (at most 0.4%) | `dac_monotonic` (at least 0%) | `startup` (at most 100 ns), lowest / highest current | Works |
+|---|---|---|---|---|---|---|
+| `ss_cold_rc_typ` | 0.0000065 | 0.0064 | 0.249 | 0.159 | 92.3 / 22.7 | yes |
+| `ff_hot_low` | 0.000015 | 0.0148 | 0.247 | 0.158 | 92.9 / 12.2 | yes |
+| `ss_hot_rc_bcs` | 0.000023 | 0.0163 | 0.249 | 0.160 | 82.2 / 32.1 | yes |
+| `ss_cold_rc_bcs` | 0.0000071 | 0.0064 | 0.249 | 0.159 | **102.2** / 22.2 | start-up misses |
+| `ff_cold_rc_wcs` | 0.00074 | 0.0052 | 0.250 | 0.161 | 93.3 / **102.1** | start-up misses |
+
+The DAC figures are the worse of TRIM 0 and TRIM 15. The DAC held its output at the corner's highest ring
+supply, 0.990, 0.923, 0.968, 0.989 and 1.081 V in the order of the table.
+
+### Clock path and pulse generator
+
+| Corner | Level shifter delay, rise / fall (plan: under 100 ps) | Duty | Buffer 20 to 80%, rise / fall | Division, first / second release (4) | Stand-in ring | Pulse width over period (plan: 0.55 to 0.7) | Stand-in ring | Works |
+|---|---|---|---|---|---|---|---|---|
+| `ss_cold_rc_typ` | **146 / 149 ps** | 0.505 | 71 / 67 ps | 4.003 / 4.000 | 1.568 GHz | 0.614 (592 ps) | 1.037 GHz | yes, shifter slow |
+| `ff_hot_low` | 95 / **108 ps** | 0.525 | 53 / 49 ps | 4.000 / 4.000 | 1.831 GHz | 0.589 (451 ps) | 1.304 GHz | yes, shifter slow |
+| `ss_hot_rc_bcs` | **140 / 147 ps** | 0.509 | 74 / 69 ps | 4.002 / 4.000 | 1.622 GHz | 0.605 (545 ps) | 1.110 GHz | yes, shifter slow |
+| `ss_cold_rc_bcs` | **145 / 148 ps** | 0.506 | 67 / 64 ps | 4.002 / 4.000 | 1.588 GHz | 0.620 (593 ps) | 1.044 GHz | yes, shifter slow |
+| `ff_cold_rc_wcs` | 65 / 83 ps | 0.533 | 36 / 33 ps | 4.000 / 4.000 | 1.711 GHz | 0.597 (506 ps) | 1.182 GHz | yes |
+
+The dividers restarted within 1.7 to 2.4 input periods of div_en rising at every corner, and they were still
+while stopped. The level shifter misses its 100 ps target at both ss crossings and on its falling edge at
+ff_hot_low, as it does at the locked ss corners. Its delay is a fixed offset of CLKOUT against the ring and enters no row
+of the specification.
+
+### Start-up misses
+
+At `ss_cold_rc_bcs` (lowest current) and `ff_cold_rc_wcs` (highest current) the tenth settled CLKOUT edge comes
+2.2 and 2.1 ns past the 100 ns row. Both are the miss already open at the locked `ff_cold` corner. The ring
+starts at once, but its frequency keeps falling through the whole trace while vbp recovers from the DAC switching
+on with EN. At `ss_cold_rc_bcs` the lowest-current ring runs at 561 MHz in its third reference period and at
+489 MHz in its last, still falling by about 0.7% a period, so the final period that the bench settles against is
+itself moving. The period that decides the figure is 3.4% from that final period against the bench's 3%, where
+at `ss_cold_rc_typ` it is 2.9%, so the two corners differ by exactly one reference period (92.3 against 102.2
+ns). The bcs capacitors and resistors make the droop slightly deeper (13% from the peak against 11%). No
+mend was made in the cells.
+
+## Lock at the worst injection phase
+
+The lock bench, `benches/lock.py`, runs the whole IP in MANUAL mode from the search code: ten reference periods
+free, INJ_IN raised on a falling REF edge, fifty periods in all, the last ten judged. Its phase at the first
+injection is whatever the free ring has reached by then. With `--worst-phase` the bench sets that phase itself,
+and with `--error` it starts a little off N REF on the side that you ask for:
+
+1. The code is chosen from the same short runs that give the search code, as the code whose frequency on their
+   curve lies nearest the asked error (+0.25% for `lock_fast`, -0.25% for `lock_slow`).
+2. A 22-period probe of the lock run measures the ring's free-running error over periods 2 to 11. The code moves
+   and the probe runs again (at most three probes) until the ring runs 0.1 to 0.4% off on the asked side.
+3. From the probe, the bench takes the phase of the free ring at the first injection against the phase at which
+   it locks (`measure.injection_phase`). It then delays every REF edge from the one that fires the first pulse
+   by the rest of the distance to half an output period, and runs the full lock from that REF.
+
+The REF step has to come at the first injection. Delaying all of REF does not move the phase: REF's pulse
+generator loads the free ring on every edge and drags it along. In four earlier runs that delayed the whole of
+REF by 0.29 to 0.73 ns (0.46 to 0.92 of an output period), the phase at the first injection moved by no more than
+0.05 of a period.
+
+Every lock figure below is from the schematic at tt, from
+`signoff sim signoff/crossings/ilcm_crossings.toml lock_fast --corner tt --at mult=N --samples 0` and the same
+with `lock_slow`. Phase is measured against the probe's locked edge, where 0.5 is half a period off.
+
+| Case | Code | Free-running error | Phase at first injection | `lock_settle` (at most 30) | `lock_edge` (at most 10 ps) | `lock_main` (0) | `lock_residual` (within 0.5%) | Pulse over period | Works |
+|---|---|---|---|---|---|---|---|---|---|
+LOCK_ROWS
+
+LOCK_TEXT
+
+## Not run
+
+Mismatch samples were left out of every crossing run. The lock bench ran at tt only, and the tie, trim, power and
+chain benches did not run at the crossings.

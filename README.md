@@ -100,6 +100,16 @@ make check
 `make check` builds the RTL, runs `signoff run` on every configuration in `signoff/`, runs the Python tests and
 prints `signoff/pending`.
 
+The crossings of process, supply, temperature and passives run outside CI, in about 40 minutes with four
+simulations at once:
+
+```
+make rtl && make crossings
+```
+
+Their conditions and results are in the Crossings document. Its lock cases at tt start half an output period off
+the locked phase, and with the ring slow at N = 8 they find a second locked state that misses `lock_edge`.
+
 ## Benches
 
 Each bench is a plain ngspice deck or a Python command bench under `benches/`, listed in `signoff/ilcm.toml`.

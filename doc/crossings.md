@@ -35,8 +35,9 @@ Four simulations run at once (set `CROSSING_JOBS` to change it), the lock cases 
 `signoff sim` run, for example
 `signoff sim signoff/crossings/ilcm_crossings.toml dac --corner ff_hot_low --samples 0`, with its log in
 `build/crossings/CASE.log` and its run folder beside it. The target prints every figure at the end and fails
-if any case missed a row or could not run. The whole set takes about 45 minutes of wall time with four runs at
-once on a loaded machine.
+if any case missed a row or could not run. On this machine, shared with other work, each lock case took 14 to 20
+minutes of wall time, each startup case 6 to 8 and each other block case a few, so the whole set takes about 40
+minutes with four runs at once.
 
 The shortest bench of each block is the one below. Every bench holds the named block with its real next stage.
 
@@ -87,14 +88,15 @@ of the specification.
 ### Start-up misses
 
 At `ss_cold_rc_bcs` (lowest current) and `ff_cold_rc_wcs` (highest current) the tenth settled CLKOUT edge comes
-2.2 and 2.1 ns past the 100 ns row. Both are the miss already open at the locked `ff_cold` corner. The ring
+2.2 and 2.1 ns past the 100 ns row. Both have the cause of the miss already open at the locked `ff_cold` corner. The ring
 starts at once, but its frequency keeps falling through the whole trace while vbp recovers from the DAC switching
 on with EN. At `ss_cold_rc_bcs` the lowest-current ring runs at 561 MHz in its third reference period and at
 489 MHz in its last, still falling by about 0.7% a period, so the final period that the bench settles against is
 itself moving. The period that decides the figure is 3.4% from that final period against the bench's 3%, where
 at `ss_cold_rc_typ` it is 2.9%, so the two corners differ by exactly one reference period (92.3 against 102.2
-ns). The bcs capacitors and resistors make the droop slightly deeper (13% from the peak against 11%). No
-mend was made in the cells.
+ns). The bcs capacitors and resistors make the droop slightly deeper (13% from the peak against 11%). These
+frequencies were counted per reference period from the runs' saved waveforms with `measure.period_frequencies`.
+No mend was made in the cells.
 
 ## Lock at the worst injection phase
 
@@ -122,9 +124,38 @@ with `lock_slow`. Phase is measured against the probe's locked edge, where 0.5 i
 
 | Case | Code | Free-running error | Phase at first injection | `lock_settle` (at most 30) | `lock_edge` (at most 10 ps) | `lock_main` (0) | `lock_residual` (within 0.5%) | Pulse over period | Works |
 |---|---|---|---|---|---|---|---|---|---|
-LOCK_ROWS
+| `lock_fast`, N = 8 | 134 | +0.229% | 0.500 / 0.500 | 3 | 0.039 | 0 | **-1.90** | 0.449 | locks, residual misses |
+| `lock_slow`, N = 8 | 129 | -0.138% | 0.457 / 0.059 | 0 | **18.8** | 0 | **+2.37** | 0.513 | no, second locked state |
+| `lock_fast`, N = 16 | 121 | +0.365% | 0.474 / 0.475 | 3 | 0.046 | 0 | **-0.80** | 0.451 | locks, residual misses |
+| `lock_slow`, N = 16 | 115 | -0.321% | 0.486 / 0.511 | 17 | 0.244 | 0 | -0.20 | 0.458 | locks, slowly |
 
-LOCK_TEXT
+The phase column gives the phase at the first injection against the probe's locked edge and against the run's
+own locked edge. The runs printed only the second, so the first was computed from their saved waveforms with
+`measure.injection_phase`. The bench now prints both (`probe_phase` and `injection_phase`). The step of REF
+stretches reference period 11, which the settle count includes. Only in `lock_fast` at N = 16 did that period
+hold an extra cycle (17 in 10.58 ns), and the settle figure there is set by period 13. The
+trim was 1 at N = 8 and 10 at N = 16, and the search code from the same short runs was 130 and 119.
+
+When the ring runs fast, the first injection half a period off pulls it into the usual locked state within three
+periods at both N. The residual then misses as it does at every locked corner (`lock_residual` stands in the
+open items), since the locked ring runs fast between injections.
+
+When the ring runs slow at N = 8, it does not come back to the usual state. It locks 0.40 of a period away
+(first edge 738 ps after REF against 241 ps in the probe) and stays there for the 38 periods that follow. Each
+period holds eight cycles, so `lock_settle` and `lock_main` are met, but the first edge alternates between 729
+and 748 ps from one period to the next, so `lock_edge` misses at 18.8 ps. In that state the ring runs 2.4% slow
+between injections and the pulse is 0.51 of the period. The pulse swings to vring, and its peak is 20 mV lower
+than in the usual state, so each pulse pulls node 0 low early and draws vring down. The likely cause is the
+pulse width, which is 0.45 of the period in the usual state where the pulse generator is sized for 0.55 to 0.7
+(an open item). A pulse shorter than half a period leaves phases at which it does not reset the ring. This has
+not been tested by a run with a wider pulse.
+
+When the ring runs slow at N = 16, the first edge sits near 450 ps for about six periods and then slides to
+306 ps over about fifteen more, so the lock settles in 17 periods against the 30 allowed. The count of that run has one 17 in
+period 27, where no cycle was gained: the locked first edge lies 6 to 9 ps from the start of the counting
+window (half an output period, 312.5 ps, after REF), so an edge that drifts across it moves a cycle from one
+window to the next. At N = 16 and tt the settle count of the lock bench can therefore include a few periods in
+which the edge only crossed that boundary.
 
 ## Not run
 

@@ -54,7 +54,7 @@ BLOCK_CASES := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(BLOCK_BENC
 crossings: rtl
 	status=0; $(MAKE) --no-print-directory -k -j $(CROSSING_JOBS) $(addprefix crossing/,$(LOCK_CASES) $(BLOCK_CASES)) || status=1; \
 	for case in $(LOCK_CASES) $(BLOCK_CASES); do \
-	  echo "== $$case"; grep -E '^ *[a-z_]+ *= *[-+0-9.eE]+ *$$' build/crossings/$$case.log || echo "no figures"; \
+	  echo "== $$case"; grep -v '^Not a sign-off' build/crossings/$$case.log || echo "no figures"; \
 	done; \
 	exit $$status
 

@@ -1,10 +1,10 @@
 # Crossings
 
-The ILCM is signed off at four locked corners: tt at 1.2 V and 27 C, ss at 1.08 V and 105 C, ss at 1.08 V and
--40 C, and ff at 1.32 V and -40 C, with resistors, capacitors and bipolars at the corner on the transistors' side
-(wcs with ss, bcs with ff). The specification's ranges also allow crossings of those conditions. Each block's
-shortest bench is run once at each crossing, and the lock bench is run at tt at the worst injection phase with
-the ring a little fast and a little slow. None of this runs in CI.
+The ILCM is signed off at four locked corners: tt at 1.2 V and 27 C, ss at 1.08 V and 105 C, ss at 1.08 V and -40
+C, and ff at 1.32 V and -40 C, with resistors, capacitors and bipolars at the corner on the transistors' side (wcs
+with ss, bcs with ff). The specification's ranges also allow crossings of those conditions. Each block's shortest
+bench is run once at each crossing, and the lock bench is run at tt at the worst injection phase with the ring a
+little fast and a little slow. None of this runs in CI.
 
 ## Conditions
 
@@ -16,25 +16,24 @@ the ring a little fast and a little slow. None of this runs in CI.
 | `ss_cold_rc_bcs` | ss | 1.08 V | -40 C | bcs |
 | `ff_cold_rc_wcs` | ff | 1.32 V | -40 C | wcs |
 
-Slow and cold at low supply is already the locked `ss_cold` corner, so `ss_cold_rc_typ` differs from it only in
-its passives, which are left at the kit's typical models. The three corners with passives opposite the
-transistors take the supply and temperature of the locked corner of the same process.
+Slow and cold at low supply is already the locked `ss_cold` corner, so `ss_cold_rc_typ` differs from it only in its
+passives, which are left at the kit's typical models. The three corners with passives opposite the transistors take
+the supply and temperature of the locked corner of the same process.
 
 ## Running them
 
 The crossings have their own configuration, `signoff/crossings/ilcm_crossings.toml`. It includes
 `signoff/ilcm.toml`, so it runs exactly the benches that CI runs, and adds the crossing corners, the two block
-decks with stand-in rings and the two lock cases. It sits outside `signoff/*.toml`, so `make check` does not
-pick it up. You run everything with:
+decks with stand-in rings and the two lock cases, with the three lock rows of the specification for each of those
+cases. It sits outside `signoff/*.toml`, so `make check` does not pick it up. You run everything with:
 
 ```
 make rtl && make crossings
 ```
 
-Four simulations run at once (set `CROSSING_JOBS` to change it), the lock cases first. Each case is one
-`signoff sim` run, for example
-`signoff sim signoff/crossings/ilcm_crossings.toml dac --corner ff_hot_low --samples 0`, with its log in
-`build/crossings/CASE.log` and its run folder beside it. The target prints every figure at the end and fails
+Four simulations run at once (set `CROSSING_JOBS` to change it), the lock cases first. Each case is one `signoff
+sim` run, such as `signoff sim signoff/crossings/ilcm_crossings.toml dac --corner ff_hot_low --samples 0`, with its
+log in `build/crossings/CASE.log` and its run folder beside it. The target prints every figure at the end and fails
 if any case missed a row or could not run. On this machine, shared with other work, each lock case took 14 to 20
 minutes of wall time, each startup case 6 to 8 and each other block case a few, so the whole set takes about 40
 minutes with four runs at once.
@@ -43,7 +42,7 @@ The shortest bench of each block is the one below. Every bench holds the named b
 
 | Block | Bench | Why it is the shortest |
 |---|---|---|
-| `ilcm_bias` | `bias` | The only deck on the bias alone with its DAC and ring load, under a CPU minute |
+| `ilcm_bias` | `bias` | The only deck of the bias with its DAC, under a CPU minute |
 | `dco_dac` | `dac` | DC sweep of codes 16 to 239 at TRIM 0 and 15, about a CPU minute |
 | `ilcm_pulse` | `benches/blocks/pulse.sp` | 45 ns of the pulse generator on a stand-in ring, against the 500 ns lock run |
 | `ilcm_level`, `ilcm_outbuf`, `ilcm_div2` | `benches/blocks/clock.sp` | 66 ns of the clock path on a stand-in ring |
@@ -51,11 +50,13 @@ The shortest bench of each block is the one below. Every bench holds the named b
 
 ## Block results
 
-Every figure comes from the schematic with junction areas and estimated wire loads, from the run
-`signoff sim signoff/crossings/ilcm_crossings.toml BENCH --corner CORNER --samples 0` with the cells and benches
-of this commit. Mismatch samples were not run. The pulse and clock decks feed their stand-in rings from ideal
-current sources (150 uA and 100 uA), so their ring frequencies are not the DCO's and are given for reference
-only. Those decks have no row of the specification, so they are held to the plan's block targets.
+Every figure comes from the schematic with junction areas and estimated wire loads, from the run `signoff sim
+signoff/crossings/ilcm_crossings.toml BENCH --corner CORNER --samples 0` with the cells and benches of this commit.
+Mismatch samples were not run. The pulse and clock decks feed their stand-in rings from ideal current sources (100
+uA for the pulse deck, 150 uA for the clock deck), so their ring frequencies are not the DCO's and are given for
+reference only. Those decks have no row of the specification, so they are held to the design targets of their
+blocks. The bias deck holds the DAC's output at 0.8 V with a source, so it does not show the DAC compressing at low
+headroom.
 
 ### Bias, DAC and start-up
 
@@ -67,12 +68,12 @@ only. Those decks have no row of the specification, so they are held to the plan
 | `ss_cold_rc_bcs` | 0.0000071 | 0.0064 | 0.249 | 0.159 | **102.2** / 22.2 | start-up misses |
 | `ff_cold_rc_wcs` | 0.00074 | 0.0052 | 0.250 | 0.161 | 93.3 / **102.1** | start-up misses |
 
-The DAC figures are the worse of TRIM 0 and TRIM 15. The DAC held its output at the corner's highest ring
-supply, 0.990, 0.923, 0.968, 0.989 and 1.081 V in the order of the table.
+The DAC figures are the worse of TRIM 0 and TRIM 15. The DAC held its output at the corner's highest ring supply,
+0.990, 0.923, 0.968, 0.989 and 1.081 V in the order of the table.
 
 ### Clock path and pulse generator
 
-| Corner | Level shifter delay, rise / fall (plan: under 100 ps) | Duty | Buffer 20 to 80%, rise / fall | Division, first / second release (4) | Stand-in ring | Pulse width over period (plan: 0.55 to 0.7) | Stand-in ring | Works |
+| Corner | Level shifter delay, rise / fall (target: under 100 ps) | Duty | Buffer 20 to 80%, rise / fall | Division, first / second release (4) | Stand-in ring | Pulse width over period (target: 0.55 to 0.7) | Stand-in ring | Works |
 |---|---|---|---|---|---|---|---|---|
 | `ss_cold_rc_typ` | **146 / 149 ps** | 0.505 | 71 / 67 ps | 4.003 / 4.000 | 1.568 GHz | 0.614 (592 ps) | 1.037 GHz | yes, shifter slow |
 | `ff_hot_low` | 95 / **108 ps** | 0.525 | 53 / 49 ps | 4.000 / 4.000 | 1.831 GHz | 0.589 (451 ps) | 1.304 GHz | yes, shifter slow |
@@ -80,30 +81,31 @@ supply, 0.990, 0.923, 0.968, 0.989 and 1.081 V in the order of the table.
 | `ss_cold_rc_bcs` | **145 / 148 ps** | 0.506 | 67 / 64 ps | 4.002 / 4.000 | 1.588 GHz | 0.620 (593 ps) | 1.044 GHz | yes, shifter slow |
 | `ff_cold_rc_wcs` | 65 / 83 ps | 0.533 | 36 / 33 ps | 4.000 / 4.000 | 1.711 GHz | 0.597 (506 ps) | 1.182 GHz | yes |
 
-The dividers restarted within 1.7 to 2.4 input periods of div_en rising at every corner, and they were still
-while stopped. The level shifter misses its 100 ps target at both ss crossings and on its falling edge at
-ff_hot_low, as it does at the locked ss corners. Its delay is a fixed offset of CLKOUT against the ring and enters no row
-of the specification.
+The dividers restarted within 1.7 to 2.4 input periods of div_en rising at every corner, and they were still while
+stopped (under 0.21 mV). The level shifter misses its 100 ps target at all three ss crossings and on its falling
+edge at `ff_hot_low`, as it does at the locked ss corners. Its delay is a fixed offset of CLKOUT against the ring
+and enters no row of the specification.
 
 ### Start-up misses
 
-At `ss_cold_rc_bcs` (lowest current) and `ff_cold_rc_wcs` (highest current) the tenth settled CLKOUT edge comes
-2.2 and 2.1 ns past the 100 ns row. Both have the cause of the miss already open at the locked `ff_cold` corner. The ring
-starts at once, but its frequency keeps falling through the whole trace while vbp recovers from the DAC switching
-on with EN. At `ss_cold_rc_bcs` the lowest-current ring runs at 561 MHz in its third reference period and at
-489 MHz in its last, still falling by about 0.7% a period, so the final period that the bench settles against is
-itself moving. The period that decides the figure is 3.4% from that final period against the bench's 3%, where
-at `ss_cold_rc_typ` it is 2.9%, so the two corners differ by exactly one reference period (92.3 against 102.2
-ns). The bcs capacitors and resistors make the droop slightly deeper (13% from the peak against 11%). These
-frequencies were counted per reference period from the runs' saved waveforms with `measure.period_frequencies`.
-No mend was made in the cells.
+At `ss_cold_rc_bcs` (lowest current) and `ff_cold_rc_wcs` (highest current) the tenth settled CLKOUT edge comes 2.2
+and 2.1 ns past the 100 ns row. Both have the cause of the miss already open at the locked `ff_cold` corner. The
+ring starts at once, but its frequency keeps falling through the whole trace while vbp recovers from the DAC
+switching on with EN. At `ss_cold_rc_bcs` the lowest-current ring runs at 561 MHz in its third reference period and
+at 489 MHz in its last, still falling by about 0.7% a period, so the final period that the bench settles against is
+itself moving. The period that decides the figure is 3.4% from that final period against the bench's 3%, where at
+`ss_cold_rc_typ` it is 2.9%, so the two corners differ by exactly one reference period (92.3 against 102.2 ns). The
+bcs capacitors and resistors make the droop slightly deeper (13% from the peak against 11%). At `ff_cold_rc_wcs`
+the highest-current ring falls from 3.11 to 2.67 GHz over the trace, still by 1% a period at its end. These
+frequencies were counted per reference period from the runs' saved waveforms with `measure.period_frequencies`. No
+mend was made in the cells.
 
 ## Lock at the worst injection phase
 
 The lock bench, `benches/lock.py`, runs the whole IP in MANUAL mode from the search code: ten reference periods
 free, INJ_IN raised on a falling REF edge, fifty periods in all, the last ten judged. Its phase at the first
-injection is whatever the free ring has reached by then. With `--worst-phase` the bench sets that phase itself,
-and with `--error` it starts a little off N REF on the side that you ask for:
+injection is whatever the free ring has reached by then. With `--worst-phase` the bench sets that phase itself, and
+with `--error` it starts a little off N REF on the side that you ask for:
 
 1. The code is chosen from the same short runs that give the search code, as the code whose frequency on their
    curve lies nearest the asked error (+0.25% for `lock_fast`, -0.25% for `lock_slow`).
@@ -113,14 +115,17 @@ and with `--error` it starts a little off N REF on the side that you ask for:
    it locks (`measure.injection_phase`). It then delays every REF edge from the one that fires the first pulse
    by the rest of the distance to half an output period, and runs the full lock from that REF.
 
-The REF step has to come at the first injection. Delaying all of REF does not move the phase: REF's pulse
-generator loads the free ring on every edge and drags it along. In four earlier runs that delayed the whole of
-REF by 0.29 to 0.73 ns (0.46 to 0.92 of an output period), the phase at the first injection moved by no more than
-0.05 of a period.
+The REF step has to come at the first injection. Delaying all of REF does not move the phase: REF's pulse generator
+loads the free ring on every edge and drags it along. In four earlier runs that delayed the whole of REF by 0.29 to
+0.73 ns (0.46 to 0.92 of an output period), the phase at the first injection moved by no more than 0.05 of a
+period.
 
-Every lock figure below is from the schematic at tt, from
-`signoff sim signoff/crossings/ilcm_crossings.toml lock_fast --corner tt --at mult=N --samples 0` and the same
-with `lock_slow`. Phase is measured against the probe's locked edge, where 0.5 is half a period off.
+Every lock figure below is from the schematic at tt, from these runs with N of 8 and 16:
+
+```
+signoff sim signoff/crossings/ilcm_crossings.toml lock_fast --corner tt --at mult=N --samples 0
+signoff sim signoff/crossings/ilcm_crossings.toml lock_slow --corner tt --at mult=N --samples 0
+```
 
 | Case | Code | Free-running error | Phase at first injection | `lock_settle` (at most 30) | `lock_edge` (at most 10 ps) | `lock_main` (0) | `lock_residual` (within 0.5%) | Pulse over period | Works |
 |---|---|---|---|---|---|---|---|---|---|
@@ -129,35 +134,37 @@ with `lock_slow`. Phase is measured against the probe's locked edge, where 0.5 i
 | `lock_fast`, N = 16 | 121 | +0.365% | 0.474 / 0.475 | 3 | 0.046 | 0 | **-0.80** | 0.451 | locks, residual misses |
 | `lock_slow`, N = 16 | 115 | -0.321% | 0.486 / 0.511 | 17 | 0.244 | 0 | -0.20 | 0.458 | locks, slowly |
 
-The phase column gives the phase at the first injection against the probe's locked edge and against the run's
-own locked edge. The runs printed only the second, so the first was computed from their saved waveforms with
+The phase column gives the phase at the first injection against the probe's locked edge and against the run's own
+locked edge. The runs printed only the second, so the first was computed from their saved waveforms with
 `measure.injection_phase`. The bench now prints both (`probe_phase` and `injection_phase`). The step of REF
-stretches reference period 11, which the settle count includes. Only in `lock_fast` at N = 16 did that period
-hold an extra cycle (17 in 10.58 ns), and the settle figure there is set by period 13. The
-trim was 1 at N = 8 and 10 at N = 16, and the search code from the same short runs was 130 and 119.
+stretches reference period 11, which the settle count includes. Only in `lock_fast` at N = 16 did that period hold
+an extra cycle (17 in 10.58 ns), and the settle figure there is set by period 13. The trim was 1 at N = 8 and 10 at
+N = 16, and the search code from the same short runs was 130 and 119.
 
 When the ring runs fast, the first injection half a period off pulls it into the usual locked state within three
-periods at both N. The residual then misses as it does at every locked corner (`lock_residual` stands in the
-open items), since the locked ring runs fast between injections.
+periods at both N. The residual then misses as it does at every locked corner (`lock_residual` stands in the open
+items), since the locked ring runs fast between injections.
 
-When the ring runs slow at N = 8, it does not come back to the usual state. It locks 0.40 of a period away
-(first edge 738 ps after REF against 241 ps in the probe) and stays there for the 38 periods that follow. Each
-period holds eight cycles, so `lock_settle` and `lock_main` are met, but the first edge alternates between 729
-and 748 ps from one period to the next, so `lock_edge` misses at 18.8 ps. In that state the ring runs 2.4% slow
-between injections and the pulse is 0.51 of the period. The pulse swings to vring, and its peak is 20 mV lower
-than in the usual state, so each pulse pulls node 0 low early and draws vring down. The likely cause is the
-pulse width, which is 0.45 of the period in the usual state where the pulse generator is sized for 0.55 to 0.7
-(an open item). A pulse shorter than half a period leaves phases at which it does not reset the ring. This has
-not been tested by a run with a wider pulse.
+When the ring runs slow at N = 8, it does not come back to the usual state. It locks 0.40 of a period away (first
+edge 738 ps after REF against 241 ps in the probe) and stays there for the 38 periods that follow. Each period
+holds eight cycles, so `lock_settle` and `lock_main` are met, but the first edge alternates between 729 and 748 ps
+from one period to the next, so `lock_edge` misses at 18.8 ps. In that state the ring runs 2.4% slow between
+injections and the pulse is 0.51 of the period. The pulse swings to vring, and its peak is 20 mV lower than in the
+usual state, so each pulse pulls node 0 low early and draws vring down. The likely cause is the pulse width, which
+is 0.45 of the period in the usual state where the pulse generator is sized for 0.55 to 0.7 (an open item). A pulse
+shorter than half a period leaves phases at which it does not reset the ring. This has not been tested by a run
+with a wider pulse.
 
-When the ring runs slow at N = 16, the first edge sits near 450 ps for about six periods and then slides to
-306 ps over about fifteen more, so the lock settles in 17 periods against the 30 allowed. The count of that run has one 17 in
-period 27, where no cycle was gained: the locked first edge lies 6 to 9 ps from the start of the counting
-window (half an output period, 312.5 ps, after REF), so an edge that drifts across it moves a cycle from one
-window to the next. At N = 16 and tt the settle count of the lock bench can therefore include a few periods in
-which the edge only crossed that boundary.
+When the ring runs slow at N = 16, the first edge sits near 450 ps for about six periods and then slides to 306 ps
+over about fifteen more, so the lock settles in 17 periods against the 30 allowed. The count of that run has one 17
+in period 27, where no cycle was gained: the locked first edge lies 6 to 9 ps from the start of the counting window
+(half an output period, 312.5 ps, after REF), so an edge that drifts across it moves a cycle from one window to the
+next. At N = 16 and tt the settle count of the lock bench can therefore include a few periods in which the edge
+only crossed that boundary.
 
 ## Not run
 
-Mismatch samples were left out of every crossing run. The lock bench ran at tt only, and the tie, trim, power and
-chain benches did not run at the crossings.
+Mismatch samples were left out of every crossing run. The lock bench ran at tt only, so the worst injection phase
+was not tried at the other corners or at the crossing corners, and the tie, trim, power and chain benches did not
+run at the crossings. Every case ran on the cells of this commit, not on the headroom repair that the failure notes
+describe.

@@ -50,7 +50,7 @@ BLOCK_BENCHES := dac bias clock pulse startup
 LOCK_CASES := $(foreach sign,fast slow,$(foreach mult,8 16,lock_$(sign)@tt@$(mult)))
 BLOCK_CASES := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(BLOCK_BENCHES),$(bench)@$(corner)))
 
-# Start the lock cases first, since each takes about 45 CPU minutes
+# Start the lock cases first, since each takes 15 to 20 minutes
 crossings: rtl
 	status=0; $(MAKE) --no-print-directory -k -j $(CROSSING_JOBS) $(addprefix crossing/,$(LOCK_CASES) $(BLOCK_CASES)) || status=1; \
 	for case in $(LOCK_CASES) $(BLOCK_CASES); do \

@@ -114,12 +114,14 @@ def main():
         print(f"power_mw = {-found['isupply'] * vdd * 1e3:.4f}")
         return
 
+    # Place the first injection at the worst phase
     reference = None
     if args.worst_phase:
         code, reference, probe_locked = worst_phase(mult, chosen, code, ring, vdd, error)
 
     (ref, clkout, counter, _), end, time, pulse = lock_run("lock", REFERENCE_CYCLES, mult, chosen, code, ring, vdd,
                                                            reference)
+
     counts = measure.counts_per_period(ref, clkout, mult, end)
     first = INJECTION_CYCLE + 1
     try:

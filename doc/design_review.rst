@@ -27,7 +27,8 @@ Plan review
      - high
      - The pulse delay is made of replica ring stages on vring, so its width tracks 0.55 to 0.7 of the DCO period
        and acts at any phase.
-     - ``lock`` bench at every corner, N = 8 and 16
+     - ``lock`` bench at every corner, N = 8 and 16; ``lock_fast`` and ``lock_slow`` of ``make crossings`` at tt,
+       half a period off (slow at N = 8 misses ``lock_edge``)
    * - 2
      - The bias is too slow for the start-up row: the DAC gates load vbp with 14 to 29 pF, slewing it in 166 to
        660 ns.
@@ -58,7 +59,7 @@ Plan review
      - Dead zone worked at N = 8 and 16: about two thirds of start phases fail for a fast ring.
      - high
      - As finding 1.
-     - ``lock`` bench
+     - ``lock`` bench; ``lock_fast`` and ``lock_slow`` of ``make crossings``
    * - 8
      - Start-up after EN at TRIM 0: vbp takes about 185 ns, and the first window counts about 1% short.
      - high

@@ -136,10 +136,10 @@ signoff sim signoff/crossings/ilcm_crossings.toml lock_slow --corner tt --at mul
 
 The phase column gives the phase at the first injection against the probe's locked edge (`probe_phase`) and against
 the run's own locked edge (`injection_phase`). The configuration judges the settle, edge and main rows in the same
-runs, and only `lock_slow_edge` misses (at N = 8). The residual is held to its limit in this table only. The step of REF stretches reference period 11, which the settle
-count includes. Only in `lock_fast` at N = 16 did that period hold an extra cycle (17 in 10.58 ns), and the settle
-figure there is set by period 13. The trim was 1 at N = 8 and 10 at N = 16, and the search code from the same short
-runs was 130 and 119.
+runs, and only `lock_slow_edge` misses (at N = 8). The residual is held to its limit in this table only. The step
+of REF stretches reference period 11, which the settle count includes. Only in `lock_fast` at N = 16 did that
+period hold an extra cycle (17 in 10.58 ns), and the settle figure there is set by period 13. The trim was 1 at N =
+8 and 10 at N = 16, and the search code from the same short runs was 130 and 119.
 
 When the ring runs fast, the first injection half a period off pulls it into the usual locked state within three
 periods at both N. The residual then misses as it does at every locked corner (`lock_residual` stands in the open

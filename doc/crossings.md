@@ -1,10 +1,10 @@
 # Crossings
 
-The ILCM is signed off at four locked corners: tt at 1.2 V and 27 C, ss at 1.08 V and 105 C, ss at 1.08 V and -40
-C, and ff at 1.32 V and -40 C, with resistors, capacitors and bipolars at the corner on the transistors' side (wcs
-with ss, bcs with ff). The specification's ranges also allow crossings of those conditions. Each block's shortest
-bench is run once at each crossing, and the lock bench is run at tt at the worst injection phase with the ring a
-little fast and a little slow. None of this runs in CI.
+The ILCM is signed off at four locked corners: tt at 1.2 V and 27 C, ss at 1.08 V and 105 C, ss at 1.08 V and
+-40 C, and ff at 1.32 V and -40 C, with resistors, capacitors and bipolars at the corner on the transistors' side
+(wcs with ss, bcs with ff). The specification's ranges also allow crossings of those conditions. Each block's
+shortest bench is run once at each crossing, and the lock bench is run at tt at the worst injection phase with the
+ring a little fast and a little slow. None of this runs in CI.
 
 ## Conditions
 

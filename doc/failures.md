@@ -372,15 +372,16 @@ starting code on the inverters' outputs only.
 
 ## Second locked state from the worst injection phase
 
-At tt and N = 8, with the ring running 0.14% slow at code 129 and the first injection half a period from the
-phase at which the ring locks from its own start, the ring did not pull back to that phase. It locked 0.40 of a
-period away and stayed there. Every reference period still held eight cycles, but the first output edge after
-each injection alternated between 729 and 748 ps from one period to the next (edge spread 18.8 ps against the
-10 ps of lock_edge). Between injections the ring ran 2.4% slow, where it runs 1.4 to 1.9% fast in the usual
-state, and the injection pulse grew from 0.45 to 0.51 of the locked period. The pulse swings to vring, and its
-peak sat 20 mV lower than in the usual state, so each pulse now pulls node 0 low early and draws down vring
-(`signoff sim signoff/crossings/ilcm_crossings.toml lock_slow --corner tt --at mult=8 --samples 0`, schematic).
-The same start half a period off with the ring 0.23% fast (N = 8) or 0.37% fast (N = 16) locked in the usual
-state within three periods, and with the ring 0.32% slow at N = 16 it reached the usual state after 17 periods. The cause is not established. The likely one is the pulse width, 0.45 of the period
-where the pulse generator is sized for 0.55 to 0.7, because a pulse shorter than half a period leaves phases at
-which it does not reset the ring. The case stands as a row of the crossings record.
+At tt and N = 8, with the ring running 0.14% slow at code 129 and the first injection half a period from the phase
+at which the ring locks from its own start, the ring did not pull back to that phase. It locked 0.40 of a period
+away and stayed there. Every reference period still held eight cycles, but the first output edge after each
+injection alternated between 729 and 748 ps from one period to the next (edge spread 18.8 ps against the 10 ps of
+lock_edge). Between injections the ring ran 2.4% slow, where it runs 1.4 to 1.9% fast in the usual state, and the
+injection pulse grew from 0.45 to 0.51 of the locked period. The pulse swings to vring, and its peak sat 20 mV
+lower than in the usual state, so each pulse now pulls node 0 low early and draws down vring (`signoff sim
+signoff/crossings/ilcm_crossings.toml lock_slow --corner tt --at mult=8 --samples 0`, schematic). The same start
+half a period off with the ring 0.23% fast (N = 8) or 0.37% fast (N = 16) locked in the usual state within three
+periods, and with the ring 0.32% slow at N = 16 it reached the usual state after 17 periods. The cause is not
+established. The likely one is the pulse width, 0.45 of the period where the pulse generator is sized for 0.55 to
+0.7, because a pulse shorter than half a period leaves phases at which it does not reset the ring. The case stands
+as a row of the crossings record.

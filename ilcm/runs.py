@@ -227,6 +227,7 @@ def search_code(mult, trim_value, win=2, rings=None, error=None):
         print(f"  code {code} runs {errors[code] * 100:+.3f}% against N REF on the short-run curve, "
               f"beside the search's {result.code} at {errors[result.code] * 100:+.3f}%", flush=True)
     ring = float(np.interp(code, codes, [supplies[(trim_value, code)] for code in codes]))
+    predicted = curve.frequency(trim.units(trim_value, code)) / (mult * trim.REFERENCE_HZ) - 1
     print(f"  {'search ' if error is None else ''}code for N = {mult} at trim {trim_value}: {code}, "
-          f"vring near {ring:.3f} V", flush=True)
+          f"vring near {ring:.3f} V, predicted free-running error against N REF {predicted * 100:+.3f}%", flush=True)
     return code, ring

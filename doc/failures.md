@@ -284,6 +284,81 @@ DAC switches on with EN and pulls vbp, which recovers over microseconds, as at t
 figure also depends on the trace's length, because the final period is taken at its end. This is open, with the
 headroom repair and a bias that recovers faster as the candidates.
 
+Probes of vbp, vbc, vring and the base sources' drain, in a copy of the bench's deck run by hand with the corner's
+`signoff` header (schematic), place the cause on vbp. While EN is low the enb switches are open and the drains of
+the DAC sources sit at VDD. When EN rises they fall to 1.02 to 1.08 V at tt, and the channel charge that the
+sources give up on leaving the linear region is taken from vbp. Within 10 ns of EN, vbp falls by 21 mV at TRIM 0
+and code 16 and by 42 mV at TRIM 15 and code 239 at tt, and by 19 and 38 mV at ff_cold. The reference restores it
+with a time constant of 100 to 150 ns, so vbp is still 7 mV short 150 ns after EN at tt and 0.8 mV short 380 ns
+after EN at ff_cold. The cascode sources kick vbc up by 47 and 113 mV (tt), but vbc settles within about 40 ns.
+Holding one node at a time with a 1 uF probe capacitor in a copy of `ilcm_analog` separates the two.
+
+| Run (probe deck, start_time of the bench) | Lowest current | Highest current |
+|---|---|---|
+| tt, before the mend | 93.34 ns | 8.69 ns |
+| tt, vbp held | 32.05 ns | 8.35 ns |
+| tt, vbc held | 103.34 ns | 12.15 ns |
+| ff_cold, before the mend | 102.92 ns | 102.12 ns |
+| ff_cold, vbp held | 26.77 ns | 22.08 ns |
+
+With vbp held the ring settles within about 30 ns at 0.528 and 2.14 GHz at tt and at 0.573 and 2.605 GHz at
+ff_cold. Without it, the last three reference periods of the trace, which the bench takes as the final value, run
+15% and 3% fast at tt and 13% and 6% fast at ff_cold. The figures that meet the row at tt and ss are therefore
+flattered by the trace's length as well, and the lowest current is the case that misses by most.
+
+The charge that each switched unit takes from vbp was measured with vbp held, as the integral of the current into
+the DAC gates over the 40 ns after EN.
+
+| Corner | TRIM 0, code 16 | TRIM 3, code 16 | TRIM 7, code 16 | TRIM 15, code 239 |
+|---|---|---|---|---|
+| tt | 5.57 fC | 6.92 fC | 8.39 fC | 9.16 fC |
+| ff_cold | 5.33 fC | 6.59 fC | 7.96 fC | 10.15 fC |
+
+The charge grows with the square root of the unit current (within 2% at ff_cold) and moves by under 5% between
+tt and ff_cold. At TRIM 0 and ff_cold the ring moves by about 1.5% per mV of vbp, so the row needs vbp within about 2 mV
+of its final value 80 ns after EN, a tenth of the kick. These mends were tried in copies of `ilcm_analog`.
+
+| Attempt | tt lowest / highest | ff_cold lowest / highest | Kept |
+|---|---|---|---|
+| MIM capacitors onto vbp from EN and from code bits 4 to 7, each through a kit inverter, 6 fF a unit | 62.33 / 8.35 ns | 73.02 / 72.17 ns | no |
+| PMOS gate capacitors on vbp, 100 units of 2 um by 8 um, source and drain driven from EN | charge arrives over more than 50 ns | not run | no |
+| The same with 4 um by 1 um | 0.74 and 1.09 pC at TRIM 0 and 15 | 0.78 and 1.12 pC | no |
+| The MIM capacitors with the base's share split over the trim bits | 29.12 / 8.34 ns | 42.71 / 52.11 ns | yes |
+
+The first capacitors pass the bench, but a capacitor returns C times VDD at every trim while the sources take 1.7
+to 1.9 times more charge a unit at TRIM 15 than at TRIM 0. Sized at 6 fF a unit, they leave vbp 5 mV high at TRIM
+0, where the ring runs at 0.487 GHz 42 ns after EN, 8% under its settled frequency, and is still 4% under it 132
+ns after EN (tt). At TRIM 15 vbp is still 6 mV (tt) and 11 mV (ff_cold) short 10 ns after EN. The bench takes that
+as settled, so they were not kept. The gate capacitors track the trim better but only by 1.45 to 1.5 times, and
+the long ones deliver their charge more slowly than the kick. A stronger reference was not built. Clearing 20 mV
+to 2 mV within 80 ns needs a time constant under 35 ns, so three to four times the branch current. At the `power`
+row's TRIM 10 that adds 0.3 to 0.46 mW to its 0.888 mW.
+
+The mend taken into `ilcm_analog` returns the base's charge in five parts. A 1.67 pF capacitor driven from EN
+through a kit inverter carries the TRIM 0 share, 4.34 fF a unit times VDD for the 384 base units. Each trim bit
+adds a capacitor driven by a kit NAND2 of EN and the bit and a kit inverter, at 0.31 fF a unit for each TRIM step
+of bits 0 to 2 and 1.15 fF a unit for bit 3, because the charge grows more slowly above TRIM 7. Code bits 4 to 7
+drive 6 fF a unit through kit inverters from cb4 to cb7, and bits 0 to 3 (15 units) are left out. When EN falls
+the drains return to VDD and the drivers fall with them, so the two charges cancel again. The `startup` bench
+(`signoff sim signoff/ilcm.toml startup --corner CORNER`, schematic) then gives these figures.
+
+| Corner | Lowest current | Highest current | Before |
+|---|---|---|---|
+| tt | 29.12 ns | 8.34 ns | 93.34 / 8.69 ns |
+| ss_hot | 42.13 ns | 13.48 ns | 92.5 / 32.7 ns |
+| ss_cold | 72.27 ns | 13.22 ns | 92.0 / 22.5 ns |
+| ff_cold | 42.71 ns | 52.11 ns | 102.92 / 102.12 ns |
+
+In the probe deck at tt, vbp stays within 1 mV of its operating point at TRIM 0 and within 2 mV at TRIM 15 from 10
+ns after EN, and the lowest current runs at 0.530 GHz against the 0.528 GHz of the run with vbp held. At ff_cold
+and TRIM 15, vbp is 7.5 mV short 2 ns after EN and 1.2 mV short 142 ns after, because 6 fF a unit on the code bits
+is under the 7.7 fF that TRIM 15 needs, so the highest current settles last there.
+
+Two costs come with the capacitors. While a trim or code bit is low, its capacitor ties vbp to VSS instead of VDD,
+up to 2.7 pF against about 170 pF on vbp, so up to 1.6% of the supply ripple reaches the gate-source voltage of the
+DAC sources. The thirteen kit cells add 34 MOS instances to the analog blocks, about 18%, which every transient of
+the whole IP pays.
+
 ## CI time with ten workers
 
 A clean-clone CI run took 118 minutes, against a limit of 120. Ten workers shared eight cores, so each run was

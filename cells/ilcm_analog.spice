@@ -49,7 +49,7 @@ xtp2 tp2 tn2 vdd vss sg13g2_inv_1
 xct2 tp2 vbp cap_cmim w=17.56u l=17.56u ; four steps
 xtn3 tn3 enp trim3 vdd vss sg13g2_nand2_1
 xtp3 tp3 tn3 vdd vss sg13g2_inv_1
-xct3 tp3 vbp cap_cmim w=16.92u l=16.92u ; 1.15 fF a unit, under eight steps, since the charge follows the square root of the current
+xct3 tp3 vbp cap_cmim w=16.92u l=16.92u ; 1.15 fF a unit, under eight steps, as the charge follows the root of the current
 xcp7 cp7 cb7 vdd vss sg13g2_inv_1
 xcc7 cp7 vbp cap_cmim w=22.31u l=22.31u ; 128 units at 6 fF
 xcp6 cp6 cb6 vdd vss sg13g2_inv_1

@@ -354,10 +354,24 @@ ns after EN, and the lowest current runs at 0.530 GHz against the 0.528 GHz of t
 and TRIM 15, vbp is 7.5 mV short 2 ns after EN and 1.2 mV short 142 ns after, because 6 fF a unit on the code bits
 is under the 7.7 fF that TRIM 15 needs, so the highest current settles last there.
 
+The return is a match of two charges that follow different laws, so it is not exact away from the points that set
+it. With vbp held, the charge left over 40 ns after EN is -0.17 pC at TRIM 0 and -1.5 pC at TRIM 15 at ss_cold,
+where the DAC takes less than the capacitors return, so vbp ends about 1 and 9 mV high and the lowest current rises
+by 6% over the trace (0.379 to 0.402 GHz), which puts its settled edge at 72 ns. At tt it is +0.28 pC at TRIM 3 and
+code 16 and +0.51 pC at TRIM 7 and code 136, 10 to 12% of the kick, or about 2 and 3 mV short. The bench runs
+TRIM 0 and 15 only, so those trims are not judged by the row.
+
 Two costs come with the capacitors. While a trim or code bit is low, its capacitor ties vbp to VSS instead of VDD,
 up to 2.7 pF against about 170 pF on vbp, so up to 1.6% of the supply ripple reaches the gate-source voltage of the
 DAC sources. The thirteen kit cells add 34 MOS instances to the analog blocks, about 18%, which every transient of
 the whole IP pays.
+
+The other rows were run once on these cells (`signoff sim`, schematic, tt). The `lock` bench at N = 16 gives 3
+settle cycles, an edge spread of 0.044 ps, 0 periods off and a residual of -0.616%, against 3, 0.043 ps, 0 and
+-0.62% before, with the free-running error before injection at +0.172% and its drift at 0.166%. The `power` bench
+gives 0.888 mW. The `bias` bench gives 0.00057% of settling error after the TRIM change and 0.0095% after 64 units
+switch on, and the `dac` bench a largest step of 0.249% and a smallest of 0.160%, with 0.286%, 0.112% and a step
+sigma of 0.138 LSB over 30 mismatch samples. Those two decks do not include `ilcm_analog`. The planted fault `ring_hold`, applied to a copy, gives 150 ns at both currents at tt.
 
 ## CI time with ten workers
 

@@ -371,7 +371,8 @@ settle cycles, an edge spread of 0.044 ps, 0 periods off and a residual of -0.61
 -0.62% before, with the free-running error before injection at +0.172% and its drift at 0.166%. The `power` bench
 gives 0.888 mW. The `bias` bench gives 0.00057% of settling error after the TRIM change and 0.0095% after 64 units
 switch on, and the `dac` bench a largest step of 0.249% and a smallest of 0.160%, with 0.286%, 0.112% and a step
-sigma of 0.138 LSB over 30 mismatch samples. Those two decks do not include `ilcm_analog`. The planted fault `ring_hold`, applied to a copy, gives 150 ns at both currents at tt.
+sigma of 0.138 LSB over 30 mismatch samples. Those two decks do not include `ilcm_analog`. The planted fault
+`ring_hold`, applied to a copy, gives 150 ns at both currents at tt.
 
 ## CI time with ten workers
 

@@ -165,6 +165,20 @@ Findings met in design
      - None in the first cut. The benches start the ring from a running pattern, which removed a larger kick from
        the metastable start. The cause of the rest is not established.
      - ``lock`` bench (rows ``lock_edge`` and ``lock_residual``)
+   * - D3
+     - Start-up at ff, -40 C: when EN closes the DAC switches, the sources' drains leave VDD and take 5 to 10 fC a
+       unit from vbp, which falls by 19 to 42 mV and recovers over 100 to 150 ns, so the ring's frequency falls
+       through the trace and the row reads 102.9 ns.
+     - high
+     - Capacitors onto vbp, driven from EN, from EN with each trim bit and from code bits 4 to 7, return the
+       charge on the same edge. The match is approximate away from TRIM 0 and 15 (failure notes).
+     - ``startup`` bench at every corner and the two crossings that missed; the planted fault ``ring_hold``
+   * - D4
+     - Lock at tt, N = 8, with the ring 0.14% slow and the first injection half a period off its locked phase: the
+       ring settles in a second locked state 0.40 of a period away, with an edge spread of 18.8 ps.
+     - medium
+     - None yet. The pulse at 0.45 of the period, under the 0.55 to 0.7 it is sized for, is the likely cause.
+     - ``lock_slow`` of ``make crossings`` (listed open)
 
 Review of the first cut
 -----------------------

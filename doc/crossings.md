@@ -65,8 +65,8 @@ headroom.
 | `ss_cold_rc_typ` | 0.0000065 | 0.0064 | 0.249 | 0.159 | 92.3 / 22.7 | yes |
 | `ff_hot_low` | 0.000015 | 0.0148 | 0.247 | 0.158 | 92.9 / 12.2 | yes |
 | `ss_hot_rc_bcs` | 0.000023 | 0.0163 | 0.249 | 0.160 | 82.2 / 32.1 | yes |
-| `ss_cold_rc_bcs` | 0.0000071 | 0.0064 | 0.249 | 0.159 | **102.2** / 22.2, then 42.2 / 12.6 | start-up misses, then yes |
-| `ff_cold_rc_wcs` | 0.00074 | 0.0052 | 0.250 | 0.161 | 93.3 / **102.1**, then 32.2 / 33.8 | start-up misses, then yes |
+| `ss_cold_rc_bcs` | 0.0000071 | 0.0064 | 0.249 | 0.159 | **102.2** / 22.2 | start-up misses |
+| `ff_cold_rc_wcs` | 0.00074 | 0.0052 | 0.250 | 0.161 | 93.3 / **102.1** | start-up misses |
 
 The DAC figures are the worse of TRIM 0 and TRIM 15. The DAC held its output at the corner's highest ring supply,
 0.990, 0.923, 0.968, 0.989 and 1.081 V in the order of the table.
@@ -88,11 +88,10 @@ and enters no row of the specification.
 
 ### Start-up misses
 
-The two start-up misses below were measured before vbp was given back the charge that the DAC takes when it
-switches on (failure notes, start-up at ff and -40 C). With that charge return in `ilcm_analog`, the same two cases
-read 42.2 / 12.6 ns at `ss_cold_rc_bcs` and 32.2 / 33.8 ns at `ff_cold_rc_wcs` (lowest / highest current,
-`signoff sim signoff/crossings/ilcm_crossings.toml startup --corner CORNER --samples 0`, schematic), and both meet
-the row. The other three start-up crossings were not run again.
+With a charge return onto vbp (failure notes, start-up at ff and -40 C; kept in history, not taken in because of
+its simulation cost) the same two cases read 42.2 / 12.6 ns at `ss_cold_rc_bcs` and 32.2 / 33.8 ns at
+`ff_cold_rc_wcs` (lowest / highest current, `signoff sim signoff/crossings/ilcm_crossings.toml startup --corner
+CORNER --samples 0`, schematic). The cells as they stand give the misses below.
 
 At `ss_cold_rc_bcs` (lowest current) and `ff_cold_rc_wcs` (highest current) the tenth settled CLKOUT edge comes 2.2
 and 2.1 ns past the 100 ns row. Both have the cause of the miss already open at the locked `ff_cold` corner. The
@@ -104,7 +103,7 @@ itself moving. The period that decides the figure is 3.4% from that final period
 bcs capacitors and resistors make the droop slightly deeper (13% from the peak against 11%). At `ff_cold_rc_wcs`
 the highest-current ring falls from 3.11 to 2.67 GHz over the trace, still by 1% a period at its end. These
 frequencies were counted per reference period from the runs' saved waveforms with `measure.period_frequencies`. No
-mend was made in the cells for these runs.
+mend was made in the cells.
 
 ## Lock at the worst injection phase
 

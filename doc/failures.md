@@ -334,7 +334,7 @@ the long ones deliver their charge more slowly than the kick. A stronger referen
 to 2 mV within 80 ns needs a time constant under 35 ns, so three to four times the branch current. At the `power`
 row's TRIM 10 that adds 0.3 to 0.46 mW to its 0.888 mW.
 
-The mend taken into `ilcm_analog` returns the base's charge in five parts. A 1.67 pF capacitor driven from EN
+The last mend, made in `ilcm_analog`, returns the base's charge in five parts. A 1.67 pF capacitor driven from EN
 through a kit inverter carries the TRIM 0 share, 4.34 fF a unit times VDD for the 384 base units. Each trim bit
 adds a capacitor driven by a kit NAND2 of EN and the bit and a kit inverter, at 0.31 fF a unit for each TRIM step
 of bits 0 to 2 and 1.15 fF a unit for bit 3, because the charge grows more slowly above TRIM 7. Code bits 4 to 7
@@ -373,6 +373,12 @@ gives 0.888 mW. The `bias` bench gives 0.00057% of settling error after the TRIM
 switch on, and the `dac` bench a largest step of 0.249% and a smallest of 0.160%, with 0.286%, 0.112% and a step
 sigma of 0.138 LSB over 30 mismatch samples. Those two decks do not include `ilcm_analog`. The planted fault
 `ring_hold`, applied to a copy, gives 150 ns at both currents at tt.
+
+The mend was then taken out again, and it stands in the project's history at commit 46fd13c. In a clean-clone
+`.ci/run` of commit 245ad73, which held it, the chain bench had used 89 CPU-minutes a point 103 minutes into the
+run and was still running, against about 72 for the cells without it, so CI would have passed its 120-minute
+limit. The startup row and the planted fault `ring_hold` stay open until the charge return costs fewer devices
+(the trim bits' gating, 24 of its 34 MOS instances, is the first candidate) or the chain costs less.
 
 ## CI time with ten workers
 

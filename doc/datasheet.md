@@ -45,21 +45,23 @@ from a few transistor runs of the DCO, taking the frequency as a function of the
 
 ## Performance
 
-The figures come from one `make check` run of the design at commit 87ea0af, on the schematic. The README holds
-the full table with every corner.
+The figures are on the schematic. The lock and tie figures come from the `.ci/run` of commit eca58d5 and 0ea758d
+in a clean clone, the DAC figure from the `make check` run of commit 87ea0af, and the start-up figure from
+`signoff sim signoff/ilcm.toml startup --corner tt`. The README holds the full table with every corner.
 
 | Figure | Limit | Typical (tt, 1.2 V, 27 C) |
 |---|---|---|
 | Output frequency | 0.8 to 1.6 GHz | N of 8 and 16 reached, TRIM 1 and 10 |
 | Reference periods with N cycles, last ten of a lock run | all | all, at N = 8 and 16 |
-| Locked edge spread | at most 10 ps | 209 ps at N = 8, 282 ps at N = 16 (not met) |
-| Time-interval error, 10 mV ripple | at most 90 ps | 235 ps at N = 16 (not met) |
+| Locked edge spread | at most 10 ps | 0.038 ps at N = 8, 0.043 ps at N = 16 |
+| Time-interval error, 10 mV ripple | at most 90 ps | 140.9 ps at N = 16 (not met) |
 | Largest DAC step, 30 mismatch samples | at most 0.4% | 0.29% worst over the corners |
-| Supply power at 1.6 GHz, locked | at most 1.2 mW | 0.89 mW |
-| Start-up from EN | at most 100 ns | 6.3 ns |
+| Supply power at 1.6 GHz, locked | at most 1.2 mW | 0.888 mW |
+| Start-up from EN, tenth settled edge | at most 100 ns | 93.3 ns at the lowest current, 8.7 ns at the highest |
 
-At ss and 1.08 V the DCO tops out near 1.44 GHz (hand runs of the DCO core at ss and -40 C), so N = 15 and 16
-are not reached there.
+At ss and 1.08 V the DCO tops out near 1.5 GHz, so the highest N whose search code stays inside the DAC's range is
+11 there (`trim` bench). At N = 16 the search ends on code 255 and the ring locks to 14 times REF. At ff, 1.32 V
+and -40 C the start-up reads 102.9 ns, over its limit.
 
 ![DCO frequency against code](plots/dco_curve.png)
 

@@ -375,9 +375,9 @@ sigma of 0.138 LSB over 30 mismatch samples. Those two decks do not include `ilc
 `ring_hold`, applied to a copy, gives 150 ns at both currents at tt.
 
 The mend was then taken out again, and it stands in the project's history at commit 46fd13c. In a clean-clone
-`.ci/run` of commit 245ad73, which held it, the chain bench had used 89 CPU-minutes a point 103 minutes into the
-run and was still running, against about 72 for the cells without it, so CI would have passed its 120-minute
-limit. The startup row and the planted fault `ring_hold` stay open until the charge return costs fewer devices
+`.ci/run` of commit 245ad73, which held it, the chain bench at N = 8 took 97 CPU-minutes, against about 72 for
+the cells without it, and the one at N = 16 reached the bench's 110-minute limit and was stopped, so that run
+failed (chain_main and chain_edge gave no value at N = 16) and CI would have passed its 120-minute limit. The startup row and the planted fault `ring_hold` stay open until the charge return costs fewer devices
 (the trim bits' gating, 24 of its 34 MOS instances, is the first candidate) or the chain costs less.
 
 ## CI time with ten workers

@@ -85,8 +85,8 @@ and prints its progress as it runs:
 make rtl && signoff sim signoff/ilcm.toml lock --corner tt --at mult=16
 ```
 
-The main job, the typical chain from reset (REF in, locked CLKOUT out, controller in the loop), takes about an
-hour a point:
+The main job, the typical chain from reset (REF in, locked CLKOUT out, controller in the loop), takes about 70
+CPU-minutes a point, and up to 90 minutes beside the other benches:
 
 ```
 make rtl && signoff sim signoff/ilcm.toml chain --corner tt

@@ -52,8 +52,7 @@ def first_pulse(time, pulse):
 
 
 def free_error(ref, clkout, mult):
-    free = measure.period_frequencies(ref, clkout, 2, INJECTION_CYCLE + 1)
-    return free.mean() / (mult * 1e8) - 1
+    return runs.free_running_error(ref, clkout, mult, INJECTION_CYCLE + 1)
 
 
 def worst_phase(mult, chosen, code, ring, vdd, target):
@@ -132,10 +131,8 @@ def main():
     judged = counts.size - JUDGED
     print(f"  counts per period: {' '.join(map(str, counts))}", flush=True)
 
-    # Free-running figures over the periods before injection, the first one left out for the start
-    print(f"  free-running error against N REF over periods 2 to {first}: "
-          f"{free_error(ref, clkout, mult) * 100:+.3f}%, drift {measure.frequency_drift(ref, clkout, 2, first) * 100:.3f}%",
-          flush=True)
+    # Free-running figures over the periods before injection
+    runs.free_running(ref, clkout, mult, first)
     print(f"  first-edge drift over the judged periods: {measure.edge_drift(ref, clkout, judged, mult) * 1e12:+.2f} ps",
           flush=True)
 

@@ -30,12 +30,8 @@ def main():
     data, _ = runs.ip_run("tie", stop, mult, chosen, code=code, inj_in=inj, supply=supply, ring=ring)
     (ref, clkout), _ = runs.edges(data, 2, vdd)
 
-    # Report the free-running ring before injection, the first period left out for the start
-    first = INJECTION_CYCLE + 1
-    free = measure.period_frequencies(ref, clkout, 2, first)
-    print(f"  free-running error against N REF over periods 2 to {first}: "
-          f"{(free.mean() / (mult * 1e8) - 1) * 100:+.3f}%, drift {measure.frequency_drift(ref, clkout, 2, first) * 100:.3f}%",
-          flush=True)
+    # Report the free-running ring before injection
+    runs.free_running(ref, clkout, mult, INJECTION_CYCLE + 1)
     start = int((ref < RIPPLE_START_NS * 1e-9).sum())
     end = start + 10 * RIPPLE_PERIODS
     tie = measure.tie_peak_to_peak(ref[:end + 1], clkout, mult, start)

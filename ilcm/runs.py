@@ -205,6 +205,24 @@ def edges(path, count, vdd):
     return [measure.rising_edges(time, value, vdd / 2) for value in values], time[-1]
 
 
+def free_running_error(ref, clkout, mult, last):
+    """The free-running ring's error against N REF (positive is fast) over reference periods 2 to last, the
+    first left out for the start."""
+    from . import measure
+
+    return measure.period_frequencies(ref, clkout, 2, last).mean() / (mult * trim.REFERENCE_HZ) - 1
+
+
+def free_running(ref, clkout, mult, last):
+    """Print and return the free-running error, with the ring's drift over the same periods."""
+    from . import measure
+
+    error = free_running_error(ref, clkout, mult, last)
+    print(f"  free-running error against N REF over periods 2 to {last}: {error * 100:+.3f}%, "
+          f"drift {measure.frequency_drift(ref, clkout, 2, last) * 100:.3f}%", flush=True)
+    return error
+
+
 def search_code(mult, trim_value, win=2, rings=None, error=None):
     """The search's final code, from search.py on short runs of the DCO at this corner, and the ring supply
     interpolated there, which a run at that code can start from. With error, a fraction, the code is instead
@@ -219,15 +237,15 @@ def search_code(mult, trim_value, win=2, rings=None, error=None):
     if result.err:
         print(f"  the search for N = {mult} ends on code {result.code} with ERR, and the run goes on from there",
               flush=True)
+    errors = {value: curve.frequency(trim.units(trim_value, value)) / (mult * trim.REFERENCE_HZ) - 1
+              for value in range(256)}
     code = result.code
     if error is not None:
-        errors = {value: curve.frequency(trim.units(trim_value, value)) / (mult * trim.REFERENCE_HZ) - 1
-                  for value in range(256)}
         code = min(errors, key=lambda value: abs(errors[value] - error))
         print(f"  code {code} runs {errors[code] * 100:+.3f}% against N REF on the short-run curve, "
               f"beside the search's {result.code} at {errors[result.code] * 100:+.3f}%", flush=True)
     ring = float(np.interp(code, codes, [supplies[(trim_value, code)] for code in codes]))
-    predicted = curve.frequency(trim.units(trim_value, code)) / (mult * trim.REFERENCE_HZ) - 1
+    predicted = errors[code]
     print(f"  {'search ' if error is None else ''}code for N = {mult} at trim {trim_value}: {code}, "
           f"vring near {ring:.3f} V, predicted free-running error against N REF {predicted * 100:+.3f}%", flush=True)
     return code, ring

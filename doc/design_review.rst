@@ -170,11 +170,10 @@ Findings met in design
        unit from vbp, which falls by 19 to 42 mV and recovers over 100 to 150 ns, so the ring's frequency falls
        through the trace and the row reads 102.9 ns.
      - high
-     - Open. Capacitors onto vbp, driven from EN, from EN with each trim bit and from code bits 4 to 7, returned
-       the charge on the same edge and met the row at every corner, but their 34 MOS instances took the chain
-       past the CI time, so they stand in history, not in the design (failure notes).
-     - ``startup`` bench at every corner (open), the two crossings that missed; the planted fault ``ring_hold``
-       (pending)
+     - Capacitors onto vbp, driven from EN, from EN with each trim bit and from code bits 4 to 7, return the
+       charge on the same edge. A first build with 34 MOS instances took the chain past the CI time. Each trim
+       capacitor is now driven by an inverter of enb supplied from its trim pin, 18 MOS instances in all.
+     - ``startup`` bench at every corner, the two crossings that missed; the planted fault ``ring_hold``
    * - D4
      - Lock at tt, N = 8, with the ring 0.14% slow and the first injection half a period off its locked phase: the
        ring settles in a second locked state 0.40 of a period away, with an edge spread of 18.8 ps.

@@ -38,7 +38,7 @@ with their reasons.
 | trim_code_low / high | 16 to 239 | 81 to 200 | | 47 to 255 | 71 to 201 | high open |
 | tie (N = 16) | at most 90 ps | 140.9 | 37463, locked to 14 REF | 33714, locked to 14 REF | 152.7 | open |
 | power (N = 16) | at most 1.2 mW | 0.888 | | | | met |
-| startup (lowest / highest current) | at most 100 ns | 93.3 / 8.7 | 92.5 / 32.7 | 92.0 / 22.5 | 102.9 / 102.1 | open |
+| startup (lowest / highest current) | at most 100 ns | 29.1 / 8.2 | 42.1 / 22.7 | 62.0 / 32.5 | 42.7 / 52.3 | met |
 | search_cycles, search_error, model_agreement | | model not built | | | | open |
 | logic_bench, logic_reset | 0 | 0, 0 | | | | met |
 | dac_monotonic, drawn core (TRIM 0 / 15, extracted layout, `signoff run signoff/dco_core.toml`) | at least 0 | 0.146 / 0.050 | 0.067 / 0.028 | 0.022 / 0.010 | 0.161 / 0.112 | met |

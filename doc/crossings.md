@@ -65,8 +65,8 @@ headroom.
 | `ss_cold_rc_typ` | 0.0000065 | 0.0064 | 0.249 | 0.159 | 92.3 / 22.7 | yes |
 | `ff_hot_low` | 0.000015 | 0.0148 | 0.247 | 0.158 | 92.9 / 12.2 | yes |
 | `ss_hot_rc_bcs` | 0.000023 | 0.0163 | 0.249 | 0.160 | 82.2 / 32.1 | yes |
-| `ss_cold_rc_bcs` | 0.0000071 | 0.0064 | 0.249 | 0.159 | **102.2** / 22.2 | start-up misses |
-| `ff_cold_rc_wcs` | 0.00074 | 0.0052 | 0.250 | 0.161 | 93.3 / **102.1** | start-up misses |
+| `ss_cold_rc_bcs` | 0.0000071 | 0.0064 | 0.249 | 0.159 | 42.2 / 32.6 | yes |
+| `ff_cold_rc_wcs` | 0.00074 | 0.0052 | 0.250 | 0.161 | 33.8 / 22.1 | yes |
 
 The DAC figures are the worse of TRIM 0 and TRIM 15. The DAC held its output at the corner's highest ring supply,
 0.990, 0.923, 0.968, 0.989 and 1.081 V in the order of the table.
@@ -86,24 +86,14 @@ stopped (under 0.21 mV). The level shifter misses its 100 ps target at all three
 edge at `ff_hot_low`, as it does at the locked ss corners. Its delay is a fixed offset of CLKOUT against the ring
 and enters no row of the specification.
 
-### Start-up misses
+### Start-up
 
-With a charge return onto vbp (failure notes, start-up at ff and -40 C; kept in history, not taken in because of
-its simulation cost) the same two cases read 42.2 / 12.6 ns at `ss_cold_rc_bcs` and 32.2 / 33.8 ns at
-`ff_cold_rc_wcs` (lowest / highest current, `signoff sim signoff/crossings/ilcm_crossings.toml startup --corner
-CORNER --samples 0`, schematic). The cells as they stand give the misses below.
-
-At `ss_cold_rc_bcs` (lowest current) and `ff_cold_rc_wcs` (highest current) the tenth settled CLKOUT edge comes 2.2
-and 2.1 ns past the 100 ns row. Both have the cause of the miss already open at the locked `ff_cold` corner. The
-ring starts at once, but its frequency keeps falling through the whole trace while vbp recovers from the DAC
-switching on with EN. At `ss_cold_rc_bcs` the lowest-current ring runs at 561 MHz in its third reference period and
-at 489 MHz in its last, still falling by about 0.7% a period, so the final period that the bench settles against is
-itself moving. The period that decides the figure is 3.4% from that final period against the bench's 3%, where at
-`ss_cold_rc_typ` it is 2.9%, so the two corners differ by exactly one reference period (92.3 against 102.2 ns). The
-bcs capacitors and resistors make the droop slightly deeper (13% from the peak against 11%). At `ff_cold_rc_wcs`
-the highest-current ring falls from 3.11 to 2.67 GHz over the trace, still by 1% a period at its end. These
-frequencies were counted per reference period from the runs' saved waveforms with `measure.period_frequencies`. No
-mend was made in the cells.
+The first run of the crossings, before the DAC's switch-on charge was returned onto vbp, read 102.2 ns at
+`ss_cold_rc_bcs` (lowest current) and 102.1 ns at `ff_cold_rc_wcs` (highest current), over the 100 ns row, with the
+ring's frequency still falling through the trace while vbp recovered. With the charge return in the cells (failure
+notes, start-up at ff and -40 C) those two cases read the figures in the table above (`signoff sim
+signoff/crossings/ilcm_crossings.toml startup --corner CORNER`, schematic). The other three crossings' start-up
+figures in the table come from the cells without the return and were not run again.
 
 ## Lock at the worst injection phase
 

@@ -24,6 +24,10 @@ that feeds the ring's supply, and pulse injection on every reference rising edge
 
 ## Operation
 
+When EN rises, the DAC's sources leave the supply and take a charge from their gate bias, vbp, that the bias would
+take hundreds of nanoseconds to restore. Capacitors driven from EN, from each set trim bit and from code bits 4 to
+7 return that charge on the same edge, so the DCO reaches its settled frequency within about 60 ns of EN.
+
 After EN rises and RST_N is released, the controller applies code 128 and waits 256 reference cycles, so the bias
 settles after a TRIM change. It then decides the eight bits from the most significant down. Each decision sets
 the trial bit, waits 4 cycles (44 for bits 6, 5 and 4, which switch 64 or more units), counts the DCO divided by 4
@@ -57,11 +61,12 @@ in a clean clone, the DAC figure from the `make check` run of commit 87ea0af, an
 | Time-interval error, 10 mV ripple | at most 90 ps | 140.9 ps at N = 16 (not met) |
 | Largest DAC step, 30 mismatch samples | at most 0.4% | 0.29% worst over the corners |
 | Supply power at 1.6 GHz, locked | at most 1.2 mW | 0.888 mW |
-| Start-up from EN, tenth settled edge | at most 100 ns | 93.3 ns at the lowest current, 8.7 ns at the highest |
+| Start-up from EN, tenth settled edge | at most 100 ns | 29.1 ns at the lowest current, 8.2 ns at the highest |
 
 At ss and 1.08 V the DCO tops out near 1.5 GHz, so the highest N whose search code stays inside the DAC's range is
-11 there (`trim` bench). At N = 16 the search ends on code 255 and the ring locks to 14 times REF. At ff, 1.32 V
-and -40 C the start-up reads 102.9 ns, over its limit.
+11 there (`trim` bench). At N = 16 the search ends on code 255 and the ring locks to 14 times REF. The start-up
+takes longest at ss, 1.08 V and -40 C at the lowest current (62.0 ns) and at ff, 1.32 V and -40 C at the highest
+(52.3 ns).
 
 ![DCO frequency against code](plots/dco_curve.png)
 

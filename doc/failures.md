@@ -380,6 +380,25 @@ the cells without it, and the one at N = 16 reached the bench's 110-minute limit
 failed (chain_main and chain_edge gave no value at N = 16) and CI would have passed its 120-minute limit. The startup row and the planted fault `ring_hold` stay open until the charge return costs fewer devices
 (the trim bits' gating, 24 of its 34 MOS instances, is the first candidate) or the chain costs less.
 
+The return was then built again at about half the devices. Each trim capacitor is driven by an inverter of enb
+whose PMOS takes its source from the trim pin itself, so the bit gates the capacitor at two devices where a NAND2
+and an inverter took six. Trim pins are static, and a low pin leaves its capacitor's plate at VSS, as before. The
+base and code-bit parts and every capacitor are unchanged. The return adds 18 MOS instances to `ilcm_analog` in
+place of 34. The `startup` bench (`signoff sim signoff/ilcm.toml startup --corner CORNER`, schematic) gives these
+figures.
+
+| Corner | Lowest current | Highest current | Six-device gating |
+|---|---|---|---|
+| tt | 29.13 ns | 8.24 ns | 29.12 / 8.34 ns |
+| ss_hot | 42.13 ns | 22.71 ns | 42.13 / 13.48 ns |
+| ss_cold | 62.04 ns | 32.49 ns | 72.27 / 13.22 ns |
+| ff_cold | 42.71 ns | 52.26 ns | 42.71 / 52.11 ns |
+
+The highest current at the ss corners settles later than with the six-device gating, and the cause was not looked
+into, since both meet the row. The `lock` bench at tt, N = 16 gives the same figures as without the return (3
+settle cycles, an edge spread of 0.044 ps, 0 periods off, a residual of -0.6162%) and took 499 CPU-seconds against
+455 for the cells without it, run side by side on the shared machine (+10%).
+
 ## CI time with ten workers
 
 A clean-clone CI run took 118 minutes, against a limit of 120. Ten workers shared eight cores, so each run was

@@ -26,7 +26,7 @@ that feeds the ring's supply, and pulse injection on every reference rising edge
 
 When EN rises, the DAC's sources leave the supply and take a charge from their gate bias, vbp, that the bias would
 take hundreds of nanoseconds to restore. Capacitors driven from EN, from each set trim bit and from code bits 4 to
-7 return that charge on the same edge, so the DCO reaches its settled frequency within about 60 ns of EN.
+7 return that charge on the same edge, so the DCO reaches its settled frequency within 62 ns of EN at every corner.
 
 After EN rises and RST_N is released, the controller applies code 128 and waits 256 reference cycles, so the bias
 settles after a TRIM change. It then decides the eight bits from the most significant down. Each decision sets

@@ -518,6 +518,28 @@ TIE at N = 16 from 58 to 50 ps, and raise vring by 7 mV at the same code. That i
 the generator was not changed. Meeting `tie` needs the pulse to draw its charge elsewhere than from vring, or a
 residual that does not depend on the injection's own load, and both are open.
 
+## Pulse generator on a filtered supply
+
+A third attempt at `tie` and `lock_residual` kept the pulse generator's bursts off the ring's supply. In copies of
+`ilcm_analog` with the charge return, the generator's vring pin was fed from its own node through an rppd resistor
+and held up by a MIM capacitor to ground, and in a fourth copy vring itself got more decoupling. The `tie` bench
+(`signoff sim signoff/ilcm.toml tie --corner tt --at mult=16`) and the `startup` bench at ss_cold gave these
+figures (schematic).
+
+| Case | `tie`, tt, N = 16 | `startup`, ss_cold, lowest current |
+|---|---|---|
+| Cells as they are | 140.9 ps | 62.04 ns |
+| Generator through 1 kOhm, 10 pF on its supply | 69.7 ps | 2 full-swing edges in 150 ns |
+| Generator through 5 kOhm, 2 pF on its supply | 18,729 ps, lock lost | period still falling from 5 to 2.4 ns at 170 ns, no value |
+| 3.5 pF more on vring | 125.6 ps | no output edge for a whole reference period after 72 ns, no value |
+
+Smoothed over 10 ns, the generator's 189 fC a reference period leave the ring's period nearly flat, and the TIE
+halves. Any capacitor that follows vring within a reference period must be charged from the DAC when EN rises,
+though, and at the lowest current (about 40 uA at ss_cold) 2 pF takes tens of ns, so the start-up row is lost.
+With 5 kOhm the generator runs about 95 mV below vring, its pulse no longer fits the ring, and the lock is lost.
+None was kept. A filter that is charged before EN, or a generator whose delay tracks the ring without drawing
+from vring, is still open.
+
 ## Drawn core refused by LVS for its wire loads
 
 The first LVS run of the drawn core stopped before matching, because the schematic holds the estimated wire loads

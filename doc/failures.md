@@ -535,8 +535,9 @@ figures (schematic).
 
 Smoothed over 10 ns, the generator's 189 fC a reference period leave the ring's period nearly flat, and the TIE
 halves. Any capacitor that follows vring within a reference period must be charged from the DAC when EN rises,
-though, and at the lowest current (about 40 uA at ss_cold) 2 pF takes tens of ns, so the start-up row is lost.
-With 5 kOhm the generator runs about 95 mV below vring, its pulse no longer fits the ring, and the lock is lost.
+though, and at the lowest current even 2 pF slows the start by tens of ns, so the start-up row is lost. With 5
+kOhm the generator's mean current of about 19 uA (189 fC a reference period) sets it about 95 mV below vring, an
+estimate that was not probed, and the lock was lost.
 None was kept. A filter that is charged before EN, or a generator whose delay tracks the ring without drawing
 from vring, is still open.
 

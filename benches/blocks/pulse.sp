@@ -1,32 +1,24 @@
-Pulse width against a stand-in ring
+Pulse width against the DCO ring
 * Run from a folder holding the kit's .spiceinit, with the corner's model header included after the title.
 * Set iring to place the ring near 0.8 or 1.6 GHz.
 
 .param iring=100u
 .include ../../cells/ilcm_pulse.spice
+.include ../../cells/dco_ring.spice
+.include ../../cells/ilcm_level.spice
 
 * Supply
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-* Stand-in ring on a current-fed vring
+* The DCO ring on a current-fed vring, with the loads that its nodes carry in the IP
 iring 0 vring {iring}
-xdecap vring vss cap_cmim w=30u l=30u
-xr0_p n1 n0 vring vring sg13_lv_pmos w=3u l=0.13u
-xr0_n n1 n0 vss vss sg13_lv_nmos w=2u l=0.13u
-xr1_p n2 n1 vring vring sg13_lv_pmos w=3u l=0.13u
-xr1_n n2 n1 vss vss sg13_lv_nmos w=2u l=0.13u
-xr2_p n3 n2 vring vring sg13_lv_pmos w=3u l=0.13u
-xr2_n n3 n2 vss vss sg13_lv_nmos w=2u l=0.13u
-xr3_p n4 n3 vring vring sg13_lv_pmos w=3u l=0.13u
-xr3_n n4 n3 vss vss sg13_lv_nmos w=2u l=0.13u
-xr4_p n0 n4 vring vring sg13_lv_pmos w=3u l=0.13u
-xr4_n n0 n4 vss vss sg13_lv_nmos w=2u l=0.13u
-xw0 n0 vss cparasitic c=2f
-xw1 n1 vss cparasitic c=2f
-xw2 n2 vss cparasitic c=2f
-xw3 n3 vss cparasitic c=2f
-xw4 n4 vss cparasitic c=2f
+xring vring vss vss n0 n1 n2 n3 n4 dco_ring
+xlevel vdd vss vring n2 clk ilcm_level
+xw_clk clk vss cparasitic c=10f
+xninj_load n0 vss vss vss sg13_lv_nmos w=6u l=0.13u   $ drain of the injection switch, held off
+xpdum dummy n4 vring vring sg13_lv_pmos w=0.5u l=0.13u
+xwdum dummy vss cparasitic c=2f
 
 * Reference through 100 ohm, 70 ps edges
 vref refsrc 0 pulse(0 {vdd} 2n 70p 70p 4.93n 10n)
@@ -41,8 +33,10 @@ xenb inj_enb inj_en vdd vss sg13g2_inv_1
 * Pulse generator loaded by switch-sized gates
 vpulse_meter vring vring_pulse 0
 xpulse vdd vss vring_pulse ref inj_enb inj injd ilcm_pulse
-xsw vss inj vss vss sg13_lv_nmos w=4u l=0.13u
-xswd vss injd vss vss sg13_lv_nmos w=4u l=0.13u
+xsw vss inj vss vss sg13_lv_nmos w=6u l=0.13u
+xswd dummy injd vss vss sg13_lv_nmos w=6u l=0.13u
+xw_inj inj vss cparasitic c=2f
+xw_injd injd vss cparasitic c=2f
 
 .ic v(vring)=0.8 v(n0)=0 v(n1)=0.8
 .tran 2p 45n

@@ -24,7 +24,7 @@ the supply and temperature of the locked corner of the same process.
 
 The crossings have their own configuration, `signoff/crossings/ilcm_crossings.toml`. It includes
 `signoff/ilcm.toml`, so it runs exactly the benches that CI runs, and adds the crossing corners, the two block
-decks with stand-in rings and the two lock cases, with the three lock rows of the specification for each of those
+decks on current-fed rings and the two lock cases, with the three lock rows of the specification for each of those
 cases. It sits outside `signoff/*.toml`, so `make check` does not pick it up. You run everything with:
 
 ```
@@ -44,7 +44,7 @@ The shortest bench of each block is the one below. Every bench holds the named b
 |---|---|---|
 | `ilcm_bias` | `bias` | The only deck of the bias with its DAC, under a CPU minute |
 | `dco_dac` | `dac` | DC sweep of codes 16 to 239 at TRIM 0 and 15, about a CPU minute |
-| `ilcm_pulse` | `benches/blocks/pulse.sp` | 45 ns of the pulse generator on a stand-in ring, against the 500 ns lock run |
+| `ilcm_pulse` | `benches/blocks/pulse.sp` | 45 ns of the pulse generator on the DCO ring with its loads in the IP, against the 500 ns lock run |
 | `ilcm_level`, `ilcm_outbuf`, `ilcm_div2` | `benches/blocks/clock.sp` | 66 ns of the clock path on a stand-in ring |
 | `dco_ring`, `dco_core` | `startup` | The ring's start-up is its own row, and this deck of the analog top level is shorter than any run that locks |
 
@@ -52,9 +52,11 @@ The shortest bench of each block is the one below. Every bench holds the named b
 
 Every figure comes from the schematic with junction areas and estimated wire loads, from the run `signoff sim
 signoff/crossings/ilcm_crossings.toml BENCH --corner CORNER --samples 0` with the cells and benches of this commit.
-Mismatch samples were not run. The pulse and clock decks feed their stand-in rings from ideal current sources (100
-uA for the pulse deck, 150 uA for the clock deck), so their ring frequencies are not the DCO's and are given for
-reference only. Those decks have no row of the specification, so they are held to the design targets of their
+Mismatch samples were not run. The pulse and clock decks feed their rings from ideal current sources (100 uA for the
+pulse deck, 150 uA for the clock deck), so their ring frequencies are not the locked ones and are given for
+reference only. The pulse deck runs the `dco_ring` cell with the injection switch's drain, the dummy and the level
+shifter on its nodes, because a bare stand-in ring runs faster than the DCO and read the pulse 0.1 of a period
+too wide. Its pulse is that of the free ring, about 0.04 of a period above the pulse in lock. Those decks have no row of the specification, so they are held to the design targets of their
 blocks. The bias deck holds the DAC's output at 0.8 V with a source, so it does not show the DAC compressing at low
 headroom.
 
@@ -73,18 +75,22 @@ The DAC figures are the worse of TRIM 0 and TRIM 15. The DAC held its output at 
 
 ### Clock path and pulse generator
 
-| Corner | Level shifter delay, rise / fall (target: under 100 ps) | Duty | Buffer 20 to 80%, rise / fall | Division, first / second release (4) | Stand-in ring | Pulse width over period (target: 0.55 to 0.7) | Stand-in ring | Works |
+| Corner | Level shifter delay, rise / fall (target: under 100 ps) | Duty | Buffer 20 to 80%, rise / fall | Division, first / second release (4) | Stand-in ring | Pulse width over the free period (target: 0.55 to 0.7) | DCO ring | Works |
 |---|---|---|---|---|---|---|---|---|
-| `ss_cold_rc_typ` | **146 / 149 ps** | 0.505 | 71 / 67 ps | 4.003 / 4.000 | 1.568 GHz | 0.614 (592 ps) | 1.037 GHz | yes, shifter slow |
-| `ff_hot_low` | 95 / **108 ps** | 0.525 | 53 / 49 ps | 4.000 / 4.000 | 1.831 GHz | 0.589 (451 ps) | 1.304 GHz | yes, shifter slow |
-| `ss_hot_rc_bcs` | **140 / 147 ps** | 0.509 | 74 / 69 ps | 4.002 / 4.000 | 1.622 GHz | 0.605 (545 ps) | 1.110 GHz | yes, shifter slow |
-| `ss_cold_rc_bcs` | **145 / 148 ps** | 0.506 | 67 / 64 ps | 4.002 / 4.000 | 1.588 GHz | 0.620 (593 ps) | 1.044 GHz | yes, shifter slow |
-| `ff_cold_rc_wcs` | 65 / 83 ps | 0.533 | 36 / 33 ps | 4.000 / 4.000 | 1.711 GHz | 0.597 (506 ps) | 1.182 GHz | yes |
+| `ss_cold_rc_typ` | **146 / 149 ps** | 0.505 | 71 / 67 ps | 4.003 / 4.000 | 1.568 GHz | **0.506 (593 ps)** | 0.853 GHz | yes, shifter slow, pulse short |
+| `ff_hot_low` | 95 / **108 ps** | 0.525 | 53 / 49 ps | 4.000 / 4.000 | 1.831 GHz | **0.488 (458 ps)** | 1.066 GHz | yes, shifter slow, pulse short |
+| `ss_hot_rc_bcs` | **140 / 147 ps** | 0.509 | 74 / 69 ps | 4.002 / 4.000 | 1.622 GHz | **0.501 (547 ps)** | 0.916 GHz | yes, shifter slow, pulse short |
+| `ss_cold_rc_bcs` | **145 / 148 ps** | 0.506 | 67 / 64 ps | 4.002 / 4.000 | 1.588 GHz | **0.518 (598 ps)** | 0.867 GHz | yes, shifter slow, pulse short |
+| `ff_cold_rc_wcs` | 65 / 83 ps | 0.533 | 36 / 33 ps | 4.000 / 4.000 | 1.711 GHz | **0.489 (521 ps)** | 0.938 GHz | yes, pulse short |
 
 The dividers restarted within 1.7 to 2.4 input periods of div_en rising at every corner, and they were still while
 stopped (under 0.21 mV). The level shifter misses its 100 ps target at all three ss crossings and on its falling
 edge at `ff_hot_low`, as it does at the locked ss corners. Its delay is a fixed offset of CLKOUT against the ring
 and enters no row of the specification.
+
+The injection pulse is 0.49 to 0.52 of the free ring's period at every crossing, under its 0.55 target, as it is
+at the locked corners with the same deck (0.495 at tt, 0.488 at `ss_hot` and 0.506 at `ff_cold`). The cause and
+the attempts to widen it are in the failure notes (injection pulse width).
 
 ### Start-up misses
 
@@ -151,14 +157,15 @@ periods at both N. The residual then misses as it does at every locked corner (`
 items), since the locked ring runs fast between injections.
 
 When the ring runs slow at N = 8, it does not come back to the usual state. It locks 0.40 of a period away (first
-edge 738 ps after REF against 241 ps in the probe) and stays there for the 38 periods that follow. Each period
-holds eight cycles, so `lock_settle` and `lock_main` are met, but the first edge alternates between 729 and 748 ps
-from one period to the next, so `lock_edge` misses at 18.8 ps. In that state the ring runs 2.4% slow between
-injections and the pulse is 0.51 of the period. The pulse swings to vring, and its peak is 20 mV lower than in the
-usual state, so each pulse pulls node 0 low early and draws vring down. The likely cause is the pulse width, which
-is 0.45 of the period in the usual state where the pulse generator is sized for 0.55 to 0.7 (an open item). A pulse
-shorter than half a period leaves phases at which it does not reset the ring. This has not been tested by a run
-with a wider pulse.
+edge 738 ps after REF against 241 ps in the probe) and stays there for the 38 periods that follow. Each period holds
+eight cycles, so `lock_settle` and `lock_main` are met, but the first edge alternates between 729 and 748 ps from
+one period to the next, so `lock_edge` misses at 18.8 ps. In that state the ring runs 2.4% slow between injections
+and the pulse is 0.51 of the period. The pulse swings to vring, and its peak is 20 mV lower than in the usual state,
+so each pulse pulls node 0 low early and draws vring down. The pulse is 0.45 of the period in the usual state, under
+the 0.55 to 0.7 of its target (an open item), but a wider pulse does not remove this state. With the replica stages
+narrowed so that the usual lock at N = 8 held a pulse of 0.51 of the period, the same case locked in neither state
+(seven and eight cycles alternating, edge spread 395 ps), and with a pulse of 0.59 it locked at seven cycles a
+period (failure notes, injection pulse width).
 
 When the ring runs slow at N = 16, the first edge sits near 450 ps for about six periods and then slides to 306 ps
 over about fifteen more, so the lock settles in 17 periods against the 30 allowed. The count of that run has one 17

@@ -10,10 +10,11 @@ xbuf_p start refb vring vring sg13_lv_pmos w=3u l=0.13u  $ ring stage, start dri
 xbuf_n start refb vss vss sg13_lv_nmos w=2u l=0.13u
 
 * Delay by replica ring stages
-* Every stage is the ring's own inverter on vring, loaded by about one stage input and the ring's wire
-* load, so it tracks the ring's stage delay. Five stages plus the slower end of pulse through the gates
-* below give about 6.1 of the 10 stage delays in one DCO period. Adding or removing a stage moves the
-* width by 0.1 period at every corner.
+* Every stage is the ring's own inverter on vring, but a ring node also carries the injection switch drain
+* (node 0), the level shifter (node 2) and 3 fF of wire, so a replica runs about 8% faster than a ring stage.
+* The end of the pulse through the gates below adds only about 0.3 of a stage delay, and the pulse is 0.45
+* of the locked period. Narrower replicas widen it, but above half a period every injection holds node 0
+* low against stage 0's PMOS, and the locked ring then slows and loses cycles at the worst phase.
 xd1_p d1 start vring vring sg13_lv_pmos w=3u l=0.13u     $ ring stage
 xd1_n d1 start vss vss sg13_lv_nmos w=2u l=0.13u         $ ring stage
 xd2_p d2 d1 vring vring sg13_lv_pmos w=3u l=0.13u        $ ring stage
@@ -26,8 +27,8 @@ xd5_p stop d4 vring vring sg13_lv_pmos w=3u l=0.13u      $ ring stage
 xd5_n stop d4 vss vss sg13_lv_nmos w=2u l=0.13u          $ ring stage
 
 * AND the edge with its delayed inverse
-xand_pa pulseb start vring vring sg13_lv_pmos w=4u l=0.13u   $ quick pulse end, sets the width with the stage count
-xand_pb pulseb stop vring vring sg13_lv_pmos w=4u l=0.13u
+xand_pa pulseb start vring vring sg13_lv_pmos w=4u l=0.13u
+xand_pb pulseb stop vring vring sg13_lv_pmos w=4u l=0.13u   $ ends the pulse
 xand_na pulseb start mid vss sg13_lv_nmos w=4u l=0.13u       $ stacked, twice the ring stage NMOS
 xand_nb mid stop vss vss sg13_lv_nmos w=4u l=0.13u
 
@@ -36,7 +37,7 @@ xen_p inj_en inj_enb vring vring sg13_lv_pmos w=1u l=0.13u   $ static, changes o
 xen_n inj_en inj_enb vss vss sg13_lv_nmos w=0.7u l=0.13u
 xinj_pa inj_top inj_enb vring vring sg13_lv_pmos w=8u l=0.13u  $ static gate, wide to leave the stack to xinj_pb
 xinj_pb inj pulseb inj_top vring sg13_lv_pmos w=4u l=0.13u     $ with xinj_pa near a ring stage PMOS into the switch gate
-xinj_na inj pulseb vss vss sg13_lv_nmos w=2u l=0.13u          $ end of pulse, trimmed with xand_pa for 0.6 period
+xinj_na inj pulseb vss vss sg13_lv_nmos w=2u l=0.13u          $ end of pulse
 xinj_nb inj inj_enb vss vss sg13_lv_nmos w=0.5u l=0.13u       $ holds the gate low while steered away
 xdum_pa injd_top inj_en vring vring sg13_lv_pmos w=8u l=0.13u  $ copy of the inj side
 xdum_pb injd pulseb injd_top vring sg13_lv_pmos w=4u l=0.13u

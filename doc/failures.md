@@ -553,3 +553,46 @@ periods, and with the ring 0.32% slow at N = 16 it reached the usual state after
 established. The likely one is the pulse width, 0.45 of the period where the pulse generator is sized for 0.55 to
 0.7, because a pulse shorter than half a period leaves phases at which it does not reset the ring. The case stands
 as a row of the crossings record.
+
+## Injection pulse width
+
+The injection pulse is 0.45 of the locked period at tt (561.5 ps at N = 8, `signoff sim signoff/ilcm.toml lock
+--corner tt --at mult=8`, schematic), where the sizing of the pulse generator expected about 0.6. The replica stages
+are not loaded like the ring. A ring node carries 3 fF of wire besides the next stage, and node 0 also holds the 6
+um injection switch's drain and the hold switch, node 2 the level shifter's input and node 4 the dummy PMOS, while a
+replica node carries only the next replica and 2 fF. In a hand deck of the pulse generator on the `dco_ring` cell
+with those loads, fed from a current source (tt, schematic, hand run, not committed), a replica stage took 162 ps
+against 176 ps for a ring stage at 0.57 GHz, and 67 against 72 ps at 1.40 GHz. The end of the pulse through the NAND
+and the driver came only 48 and 21 ps later than its start, about 0.3 of a stage delay, where the sizing assumed
+1.1. The pulse on the dummy path was 0.488 and 0.497 of the free period there. The lock's pulling is small, because
+the locked ring runs only 1.5% off its own period at N = 8. Why the pulse in lock is another 0.04 shorter than on
+the free ring was not found. The pulse block bench had read 0.60 at tt, because its stand-in ring carried none of
+the ring's extra loads. The bench now runs the `dco_ring` cell with those loads and reads 0.495 at tt, 0.488 at
+`ss_hot` and 0.506 at `ff_cold` (`signoff sim signoff/crossings/ilcm_crossings.toml pulse --corner CORNER --samples
+0`, schematic).
+
+Three widths were tried by narrowing the five replica stages, which adds no MOS instance. Each row below is from
+`signoff sim` at tt on the schematic: the lock bench at N = 8 and 16, the tie bench at N = 16, and `lock_slow` of
+`signoff/crossings/ilcm_crossings.toml` at N = 8 with `--samples 0`. The lock columns give settle cycles, edge
+spread in ps, periods off and residual in %.
+
+| Replica stages, PMOS / NMOS | Pulse over period, N = 8 / 16 | lock, N = 8 | lock, N = 16 | tie, N = 16 | lock_slow, N = 8 |
+|---|---|---|---|---|---|
+| 3 / 2 um, as built | 0.449 / 0.45 | 0, 0.038, 0, -1.51 | 3, 0.043, 0, -0.62 | 140.9 ps | 0, 18.8, 0, +2.37 |
+| 2 / 1.4 um | 0.511 / 0.504 | 0, 0.045, 0, -1.54 | 4, 0.054, 0, -0.64 | 142.9 ps | 38, 395, 4, +3.04 |
+| 1.6 / 1.1 um | 0.592 / 0.575 | 0, 0.074, 0, -1.02 | 2, 0.081, 0, -0.45 | 149.1 ps | 39, 0.015, 10, +2.83 |
+| 1.5 / 1 um, last 1.2 / 0.8 um | 0.697 / 0.665 | 39, 0.019, 10, +2.60 | 39, 14.1, 10, +1.72 | not run | not run |
+
+In the first row, the lock at N = 16 and the tie figure come from the clean-clone CI runs at commits eca58d5 and
+0ea758d, and lock_slow from the crossings record. Above half a period a pull-down pulse overlaps node 0's high half
+at any phase, but it also holds node 0 low after stage 0's PMOS has turned on, so every injection draws crowbar
+current from vring that the search, with its 0.5 um dummy PMOS, does not. At 0.67 to 0.70 of the period the locked
+ring ran 2.3% (N = 16) and 4.1% (N = 8) slower than with the pulse as built and locked at N - 1 cycles a period. At
+0.58 to 0.59 the residual moved by +0.2% (N = 16) and +0.5% (N = 8) and met its limit at N = 16, but tie rose to 149
+ps, and from the worst phase with the ring slow the first pulse met node 0 high, vring sagged, the pulse (whose
+replicas run on vring) grew to 0.64 and the ring locked at seven cycles a period. At 0.51 the same case alternated
+between seven and eight cycles. A wider pulse therefore does not remove the second locked state, and each width made
+`tie` and `lock_slow` worse, so the replica stages stay at full size. Narrower replicas did cut the generator's own
+draw from vring, 13.9 to 11.4 uA at 0.57 GHz in the hand deck with 1.6 / 1.1 um stages. A wider pulse needs the
+search to see the locked ring's crowbar, through a dummy PMOS sized for it, or a stage 0 whose PMOS is cut off
+during the pulse. Both change `dco_core` and were not tried.

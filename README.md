@@ -5,7 +5,7 @@ inverter ring on a virtual supply, vring, fed by an 8-bit binary-weighted curren
 base of 384 units. A 4-bit trim on pins scales the whole DAC bias, which comes from a 20 uA bench current. Lock
 comes in two steps. With injection off, the controller counts the DCO divided by 4 over windows of the reference
 and sets the DAC code by successive approximation. It then stops the dividers and enables injection: on each
-reference rising edge a pulse a little longer than half a DCO period pulls ring node 0 low, so the ring's phase is
+reference rising edge a pulse of about 0.45 of a DCO period pulls ring node 0 low, so the ring's phase is
 set again every reference period. The devices are sg13_lv from 1.08 to 1.32 V, over -40 to 105 C.
 
 ```

@@ -457,3 +457,36 @@ def injection_phase(ref_edges, out_edges, pulse_start, mult, locked_from, locked
 
     period = float(np.median(np.diff(ref_edges))) / mult
     return float(((free_delay - locked) / period) % 1.0)
+
+
+def settling_error(value, settled):
+    """Unsigned error of a DAC current against its settled value, as a fraction.
+
+    Both currents are magnitudes and must be positive and finite.
+    """
+    try:
+        value, settled = float(value), float(settled)
+    except (TypeError, ValueError):
+        raise MeasureError(f"currents {value!r} and {settled!r} are not numbers") from None
+    if not (math.isfinite(value) and math.isfinite(settled)) or value <= 0 or settled <= 0:
+        raise MeasureError(f"currents {value} and {settled} must be positive and finite")
+    return abs(value / settled - 1)
+
+
+def cycle_average(time, value, edges, start, stop):
+    """Mean of value over the whole cycles from the first edge at or after start to the last at or before stop.
+
+    A window of whole cycles keeps a ripple at the cycle's rate out of the mean.
+    """
+    time, value = _waveform(time, value)
+    edges = _edges(edges, 2, "edges")
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if inside.size < 2:
+        raise MeasureError(f"fewer than two edges from {start:.6g} to {stop:.6g} s")
+    first, last = float(inside[0]), float(inside[-1])
+    if first < time[0] or last > time[-1]:
+        raise MeasureError("the cycles run past the waveform")
+    kept = (time > first) & (time < last)
+    span = np.concatenate(([first], time[kept], [last]))
+    samples = np.concatenate(([np.interp(first, time, value)], value[kept], [np.interp(last, time, value)]))
+    return float(np.trapezoid(samples, span) / (last - first))

@@ -790,3 +790,66 @@ def test_injection_phase_bad_input():
         measure.injection_phase(ref, out[::-1], pulse, 8, 6)
     with pytest.raises(MeasureError):
         measure.injection_phase(ref, out, float("nan"), 8, 6)
+
+
+# DAC settling
+
+def test_settling_error_known_answer():
+    assert measure.settling_error(100.2e-6, 100e-6) == pytest.approx(0.002, rel=1e-9)
+    assert measure.settling_error(99.9e-6, 100e-6) == pytest.approx(0.001, rel=1e-9)
+
+
+def test_settling_error_takes_the_settled_value_as_reference():
+    # swapped arguments give a different answer, so a swap cannot pass
+    assert measure.settling_error(200e-6, 100e-6) == pytest.approx(1.0)
+    assert measure.settling_error(100e-6, 200e-6) == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("value,settled", [
+    (1e-4, 0.0), (0.0, 1e-4), (-1e-4, 1e-4), (1e-4, -1e-4), (float("nan"), 1e-4), (1e-4, float("inf")),
+    (None, 1e-4), ("failed", 1e-4),
+])
+def test_settling_error_rejects_bad_input(value, settled):
+    with pytest.raises(MeasureError):
+        measure.settling_error(value, settled)
+
+
+def rippled(mean, ripple, period, count, points=40):
+    time = np.linspace(0.0, count * period, count * points + 1)
+    return time, mean + ripple * np.sin(2 * math.pi * time / period)
+
+
+def test_cycle_average_removes_the_ripple():
+    period = 600e-12
+    time, value = rippled(200e-6, 20e-6, period, 40)
+    edges = grid(0.0, period, 41)
+    # a window of 10.5 periods, where a plain mean is off by the half cycle
+    start, stop = 3.2 * period, 13.7 * period
+    plain = value[(time >= start) & (time <= stop)].mean()
+    average = measure.cycle_average(time, value, edges, start, stop)
+    print(f"plain mean {plain * 1e6:.4f} uA, whole cycles {average * 1e6:.4f} uA")
+    assert average == pytest.approx(200e-6, rel=1e-4)
+    assert abs(plain / 200e-6 - 1) > 5e-4
+
+
+def test_cycle_average_follows_the_window():
+    period = 500e-12
+    time = np.linspace(0.0, 20 * period, 2001)
+    value = np.where(time < 10 * period, 1.0, 3.0)
+    edges = grid(0.0, period, 21)
+    assert measure.cycle_average(time, value, edges, 0.0, 9 * period) == pytest.approx(1.0)
+    assert measure.cycle_average(time, value, edges, 11 * period, 20 * period) == pytest.approx(3.0)
+    assert measure.cycle_average(time, value, edges, 5 * period, 15 * period) == pytest.approx(2.0, rel=1e-2)
+
+
+@pytest.mark.parametrize("start,stop,edges", [
+    (2e-9, 1e-9, grid(0.0, 500e-12, 21)),
+    (1.1e-9, 1.4e-9, grid(0.0, 500e-12, 21)),
+    (0.0, 5e-9, grid(1e-9, 500e-12, 1)),
+    (0.0, 20e-9, grid(5e-9, 500e-12, 30)),
+    (0.0, 5e-9, [1e-9, np.nan]),
+])
+def test_cycle_average_rejects_bad_windows(start, stop, edges):
+    time = np.linspace(0.0, 10e-9, 1001)
+    with pytest.raises(MeasureError):
+        measure.cycle_average(time, np.ones_like(time), edges, start, stop)

@@ -48,8 +48,8 @@ The project's own rows, from the cases of the plan's second review:
 
 | Row | Limit | Figure | State |
 |---|---|---|---|
-| bias_settle | at most 0.1% | 0.0007% worst over the corners (`make check` at commit 87ea0af, vring held by an ideal source) | met |
-| bias_switch | at most 0.1% | 0.016% worst over the corners (same run) | met |
+| bias_settle | at most 0.1% | 0.00074% at tt, 0.000042% at ss_hot, 0.000029% at ss_cold, 0.00080% at ff_cold (`signoff sim`, each DAC on its running ring) | met |
+| bias_switch | at most 0.1% | 0.0052% at tt, 0.0098% at ss_hot, 0.0029% at ss_cold, 0.00017% at ff_cold (same runs) | met |
 | dac_step_sigma | at most 0.30 LSB | 0.15 at ss_cold | met |
 | chain_edge | at most 10 ps | 0.007 (N = 8) and 0.099 (N = 16) at tt | met |
 | lock_residual | within 0.5% | -1.51 / -0.62% at tt, -1.21 / +10.43% at ss_hot, -1.60 / +9.86% at ss_cold, -1.73 / -1.02% at ff_cold (N = 8 / 16) | open |
@@ -131,7 +131,7 @@ all cores busy (the DAC bench's ring transient has since gone from a 5 ps to a 1
 | tie | 5 | about 12 |
 | power | 1 | about 9 |
 | startup | 4 | about 4.5 |
-| bias | 4 | under 0.5 |
+| bias | 4 | about 23, from its own `signoff sim` runs |
 | logic | 1 | under 1 |
 | dac of `signoff/dco_core.toml` | 4 | under 0.5 |
 

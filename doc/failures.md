@@ -191,12 +191,46 @@ operating point is found, as the controller does before a search.
 ## Bias bench on the running ring
 
 The `bias` bench held vring with an ideal 0.8 V source, which gave the DAC 0.12 to 0.19 V more headroom than it
-has. Each DAC was made to drive its own running ring, with TRIM falling from 15 to 0 on one core and 64 units switching on
-at the N = 16 trim on the other. One core runs at a time while the other is disabled, but a corner still takes
-about 38 CPU minutes. At tt the DAC current is 0.040% from its settled value 2.63 us after the TRIM change and
-0.0029% over the count window after the code change. At ss and -40 C, where the ring sits at 1.01 V at the N = 16
-trim and code 192 and the DAC is compressed, the figures are 0.170% and 0.147%, so `bias_settle` and `bias_switch`
-miss there (hand runs of the deck, schematic).
+has. A first ring version of the deck was built on the headroom repair's cells (history at 8ef2f8d). Each DAC drove
+its own running ring, with TRIM falling from 15 to 0 on one core and 64 units switching on at the N = 16 trim on the
+other, one core at a time, in about 38 CPU minutes a corner. At tt it gave 0.040% after the TRIM change and
+0.0029% over the count window after the code change, and at ss and -40 C, where the ring sat at 1.01 V and the DAC
+was compressed, 0.170% and 0.147% (hand runs of the deck, schematic).
+
+The bench is now a command bench on the cells as they are. Each DAC feeds its own `dco_core` from a supply of its
+own, whose current is the DAC current, with injection and the dummy held off. The pulse generator and the level
+shifter, which also draw from vring in the IP, are left out. One core runs at code 128 while TRIM falls from 15 to
+0, and its current is read over the first reference period of the count window, 2.62 us after the change. The
+other runs at the N = 16 production trim, taken from the same short runs at 27 C and 1.2 V as the lock bench, and
+its current is averaged over REF cycles 48 to 304 after code 128 becomes 192. Each figure is held against a 200 ns
+run that sits at the final state from its start. The step is at most 10 ps throughout.
+
+Two effects that the first ring deck did not allow for were found while porting it, and the bench avoids both.
+
+The DAC supply current swings by about 10% within a ring cycle, from 65.6 to 77.5 uA at TRIM 0 and tt, because
+vring ripples on the cascodes' drains. A mean over 10 ns then moves by up to 0.08% with the ring's phase at its
+start (settled run, tt). Every current is therefore averaged over whole ring cycles, from one rising edge of node 0
+to another.
+
+A ring that starts away from its settled supply kicks vbp through the DAC's gate and channel charge, and vbp takes
+hundreds of ns to recover. Started 45 mV below its supply, the settled run at TRIM 10 and code 192 at tt still
+drifted by 0.019% between the halves of its last 150 ns after 400 ns. Started 7 mV below it, on the supply of one
+40 ns run, it drifted by 0.028% within 200 ns, and at TRIM 15 at ss and -40 C by 0.20% from 7 mV above (earlier
+versions of this bench, `signoff sim`, schematic). Each settled run and the code change now start on a supply
+found by a secant step over two 30 ns runs, and the settled runs then drift by at most 0.0064% (ss_hot, code 192).
+
+| Corner | N = 16 trim | bias_settle | bias_switch | vring at code 128 / 192 | Minutes |
+|---|---|---|---|---|---|
+| tt | 10 | 0.00074% | 0.0052% | 0.973 / 1.003 V | 23.1 wall |
+| ss_hot | 15 | 0.000042% | 0.0098% | 0.984 / 0.994 V | 21.5 CPU |
+| ss_cold | 15 | 0.000029% | 0.0029% | 1.002 / 1.010 V | 22.2 wall |
+| ff_cold | 8 | 0.00080% | 0.00017% | 0.894 / 0.922 V | 23.4 CPU |
+
+The figures come from `signoff sim signoff/ilcm.toml bias --corner CORNER` (schematic), two corners at a time
+beside other simulations on the eight cores. The bench runs one ngspice process at a time, so its wall time is
+close to its CPU time. Both rows are met at the four corners with a margin of ten or more. At tt the switched
+core's current over the last 2 us of the window stays 0.0047% above the settled run (its saved trace), so most of `bias_switch`
+there is the gap between two runs of the same state, not the switching itself.
 
 ## REF pulls the free-running ring
 

@@ -250,8 +250,8 @@ Where the fix is not yet in the design or the benches, the row says so, and the 
      - The bias bench holds vring with an ideal 0.8 V source, giving the DAC 0.12 to 0.19 V more headroom than it
        has.
      - medium
-     - Open. A bench with each DAC feeding a running ring was built with the new cells and is not taken in with
-       them. It takes about 38 CPU minutes a corner.
+     - Each DAC now feeds its own running ring at TRIM 0 and at the N = 16 trim, compared with runs that sit at
+       the final state, about 23 CPU minutes a corner.
      - ``bias`` rows ``bias_settle`` and ``bias_switch``
    * - 23
      - The residual tests give the periods before the start index the same error as after, and halving the

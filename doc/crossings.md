@@ -42,7 +42,7 @@ The shortest bench of each block is the one below. Every bench holds the named b
 
 | Block | Bench | Why it is the shortest |
 |---|---|---|
-| `ilcm_bias` | `bias` | The only deck of the bias with its DAC, under a CPU minute |
+| `ilcm_bias` | `bias` | The only bench of the bias with its DAC, each DAC on a running ring, about 23 CPU minutes |
 | `dco_dac` | `dac` | DC sweep of codes 16 to 239 at TRIM 0 and 15, about a CPU minute |
 | `ilcm_pulse` | `benches/blocks/pulse.sp` | 45 ns of the pulse generator on the DCO ring with its loads in the IP, against the 500 ns lock run |
 | `ilcm_level`, `ilcm_outbuf`, `ilcm_div2` | `benches/blocks/clock.sp` | 66 ns of the clock path on a stand-in ring |
@@ -57,8 +57,9 @@ pulse deck, 150 uA for the clock deck), so their ring frequencies are not the lo
 reference only. The pulse deck runs the `dco_ring` cell with the injection switch's drain, the dummy and the level
 shifter on its nodes, because a bare stand-in ring runs faster than the DCO and read the pulse 0.1 of a period
 too wide. Its pulse is that of the free ring, about 0.04 of a period above the pulse in lock. Those decks have no row of the specification, so they are held to the design targets of their
-blocks. The bias deck holds the DAC's output at 0.8 V with a source, so it does not show the DAC compressing at low
-headroom.
+blocks. The bias figures in the table below come from the earlier deck, which held the DAC's output at 0.8 V with a
+source, so they do not show the DAC compressing at low headroom. The bias bench now runs each DAC on a running ring
+and was not run again at the crossings.
 
 ### Bias, DAC and start-up
 

@@ -23,7 +23,7 @@ def main():
     cycles = search.search_cycles(0) + search.SYNC_CYCLES + LOCK_CYCLES
     stop = RELEASE_NS + 10 * cycles + 4
     reset = f"pwl(0 0 {RELEASE_NS}n 0 {RELEASE_NS + 0.07}n {{vdd}})"
-    control = "\n".join([f"meas tran locked_at when v(locked)='vdd/2' rise=1",
+    control = "\n".join([f"meas tran locked_at when v(locked)={vdd / 2} rise=1",
                          "print locked_at"] +
                         [f"meas tran final{bit} find v(code{bit}) at={stop - 1}n\nprint final{bit}" for bit in range(8)])
     data, found = runs.ip_run("chain", stop, mult, chosen, win=0, manual=0, inj_in=0, rst_n=reset,

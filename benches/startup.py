@@ -42,6 +42,7 @@ xhigh vdd 0 ibias_high ref en high high high high codeon codeon codeon codeon 0 
 + clk_high cnt_high vring_high h0 h1 h2 h3 h4 ilcm_analog
 xload_high clk_high 0 cap_cmim w=5.77u l=5.77u
 
+.save v(ref) v(clk_low) v(clk_high)
 .tran 10p {stop}n
 .control
 run

@@ -1,6 +1,7 @@
 """Transistor runs shared by the command benches"""
 
 import os
+import re
 
 import numpy as np
 
@@ -73,6 +74,7 @@ def dco_frequencies(name, points, vdd=None, temp=None, rings=None):
     body = [conditions(vdd, temp),
             ANALOG.format(tstop=stop + 4, trim_sources=bit_sources("trim", 4, "trim"),
                           code_sources=bit_sources("code", 8, "code"), ring_start=RING_START.format(prefix="", level=RING_LEVEL)),
+            ".save v(ref) v(clkout) v(vring)",
             ".tran 10p {tstop}",
             ".control",
             "set wr_singlescale"]
@@ -191,10 +193,24 @@ def ip_run(name, stop_ns, mult, trim_value, win=2, manual=1, code=0, inj_in=1, r
     body = "\n".join([f".include {place / 'ilcm_top.spice'}",
                       IP.format(supply=supply, pins="\n".join(pins), reference=reference or REFERENCE,
                                 ring_start=RING_START.format(prefix="xip.", level=ring or RING_LEVEL)), extra,
+                      save_line(saves, control),
                       f".tran 10p {stop_ns}n", ".control", "set wr_singlescale", "run",
                       f"wrdata {name}.dat {' '.join(saves)}", control, ".endc"])
     found = spice.run(name, body, place, header, netlist, minutes=minutes)
     return place / f"{name}.dat", found
+
+
+VECTOR = re.compile(r"\b[vi]\([^()]+\)", re.I)
+
+
+def save_line(saves, control=""):
+    """A .save of the written vectors and of every v() or i() that the control lines read.
+
+    Every other vector is dropped, because keeping all of them (about 750) takes 3.6 GB over a chain run and
+    6 to 8% more CPU. A control line must not read a node by its bare name, such as vdd in an expression.
+    """
+    vectors = dict.fromkeys(vector.lower() for vector in [*saves, *VECTOR.findall(control)])
+    return ".save " + " ".join(re.sub(r"^i\((\w+)\)$", r"\1#branch", vector) for vector in vectors)
 
 
 def edges(path, count, vdd):

@@ -23,3 +23,13 @@ def test_free_running_error_at_n_8_is_not_read_at_n_16():
 def test_free_running_without_enough_reference_edges_fails():
     with pytest.raises(MeasureError):
         runs.free_running_error(REF[:3], ring(16, 0.0), 16, 11)
+
+
+def test_save_line_keeps_the_written_and_the_measured_vectors():
+    control = "meas tran isupply avg i(vsupply) from=200n to=300n\nprint isupply\nmeas tran final0 find v(code0) at=5n"
+    assert runs.save_line(("v(ref)", "v(clkout)"), control) == ".save v(ref) v(clkout) vsupply#branch v(code0)"
+
+
+def test_save_line_names_a_vector_once():
+    control = "meas tran locked_at when V(locked)=0.6 rise=1\nmeas tran late when v(locked)=0.6 rise=2"
+    assert runs.save_line(("v(ref)", "V(REF)"), control) == ".save v(ref) v(locked)"

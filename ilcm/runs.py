@@ -206,7 +206,7 @@ VECTOR = re.compile(r"\b[vi]\([^()]+\)", re.I)
 def save_line(saves, control=""):
     """A .save of the written vectors and of every v() or i() that the control lines read.
 
-    Every other vector is dropped, because keeping all of them (about 750) takes 3.6 GB over a chain run and
+    Every other vector is dropped, because keeping all 760 of them takes 3.7 GB over a chain run and
     6 to 8% more CPU. A control line must not read a node by its bare name, such as vdd in an expression.
     """
     vectors = dict.fromkeys(vector.lower() for vector in [*saves, *VECTOR.findall(control)])

@@ -85,8 +85,8 @@ and prints its progress as it runs:
 make rtl && signoff sim signoff/ilcm.toml lock --corner tt --at mult=16
 ```
 
-The main job, the typical chain from reset (REF in, locked CLKOUT out, controller in the loop), takes about 70
-CPU-minutes a point, and up to 90 minutes beside the other benches:
+The main job, the typical chain from reset (REF in, locked CLKOUT out, controller in the loop), takes about 55
+CPU-minutes a point on a half-busy machine, and longer with every core busy:
 
 ```
 make rtl && signoff sim signoff/ilcm.toml chain --corner tt
@@ -119,20 +119,22 @@ The lock, tie and power benches take the production trim and the search code fro
 DCO fed to `ilcm/trim.py` and `ilcm/search.py`, because the model does not exist yet. Those runs count the
 DCO's cycles between REF edges, and each starts its ring supply at the value that the runs before it measured.
 
-CPU minutes of one point of each bench, from the `make check` runs of commits 87ea0af and ea5bcbb (startup) on this 8-core machine with
-all cores busy (the DAC bench's ring transient has since gone from a 5 ps to a 10 ps step):
+The table gives the CPU minutes of one point of each bench on this 8-core machine. The command benches were
+timed at tt (N = 16 where a bench takes N) with `signoff sim` at commit 2ebb0df, beside other runs on the machine
+(load average 4 to 9). The deck benches come from the `make check` run of commit 87ea0af with all cores busy,
+before the DAC bench's ring transient went from a 5 ps to a 10 ps step.
 
 | Bench | Points in CI | CPU minutes a point |
 |---|---|---|
-| lock | 8 | about 12 |
-| chain | 2 | about 65 |
+| lock | 8 | 8.3 |
+| chain | 2 | 53.9 |
 | dac | 124 | about 0.75 |
-| trim | 12 | about 5.5 |
-| tie | 5 | about 12 |
-| power | 1 | about 9 |
-| startup | 4 | about 4.5 |
+| trim | 12 | 3.9 |
+| tie | 5 | 8.5 |
+| power | 1 | 6.4 |
+| startup | 4 | 2.4 |
 | bias | 4 | under 0.5 |
-| logic | 1 | under 1 |
+| logic | 1 | under 0.1 |
 | dac of `signoff/dco_core.toml` | 4 | under 0.5 |
 
 ## Files

@@ -553,3 +553,50 @@ periods, and with the ring 0.32% slow at N = 16 it reached the usual state after
 established. The likely one is the pulse width, 0.45 of the period where the pulse generator is sized for 0.55 to
 0.7, because a pulse shorter than half a period leaves phases at which it does not reset the ring. The case stands
 as a row of the crossings record.
+
+## Where the whole-IP transient spends its time
+
+The cost was taken from the lock deck of tt at N = 16 (TRIM 10, code 119, injection from 107 ns), as `signoff sim
+signoff/ilcm.toml lock --corner tt --at mult=16` wrote it, cut to 200 ns. Every variant kept `.tran 10p`, gear,
+reltol 1e-3 and xtrtol 7, and printed `rusage all`. Two variants at a time ran side by side, beside other runs on
+the machine (load average 5 to 8 on the eight cores, except for the last pair), so only the figures of one pair
+compare directly.
+
+The run takes 20,256 time points, exactly the 10 ps maximum step apart except at breakpoints (1.3% more points),
+with none rejected, and 73,264 Newton iterations (3.6 a point). Device load takes 90% of the transient analysis,
+matrix factoring 3%, solving 1% and the truncation error 1.5%. A perf profile of the same deck over 40 ns puts 64%
+of the CPU in the PSP 103 model (`psp103.osdi`), 17% in libm (pow, log and exp, mostly called by that model) and
+13% in ngspice itself. Icarus (`libvvp`) takes 0.14% and the bridges (`digital.cm`) 0.09%. The cost of a run is
+therefore the number of MOS instances (185 in `ilcm_analog`) times the iterations, and the time points are pinned
+by the maximum step.
+
+| Variant | CPU of the run, s | Beside | Peak memory | Result |
+|---|---|---|---|---|
+| Every vector kept, as before | 105.6 | `.save` | 155 MB | |
+| `.save` of the four written vectors | 99.8 | every vector | 34 MB | bit-identical waveforms |
+| Every vector kept, as before | 101.8 | `.save` | 155 MB | |
+| `.save` of the four written vectors | 94.4 | every vector | 34 MB | bit-identical waveforms |
+| Every vector kept, as before, machine otherwise idle | 80.8 | `.save` | 155 MB | |
+| `.save` of the four written vectors, machine otherwise idle | 76.7 | every vector | 33 MB | bit-identical waveforms |
+| Sparse 1.3, the solver this build selects | 85.7 | KLU | 155 MB | |
+| KLU (`.options klu`) | 86.2 | Sparse | 154 MB | the same 73,264 iterations |
+| Controller outputs from PWL sources, no d_cosim | 116.9 | the chain | 30 MB | 20,260 points, 73,438 iterations |
+
+The build has KLU compiled in, but a deck without `.options klu` prints "Using SPARSE 1.3 as Direct Linear Solver".
+With 759 equations the solver takes 4% of the run either way, so KLU is not used. The controller and its bridges
+add no time points and no iterations, so the event loop costs nothing worth cutting (that run shared the machine
+with a chain point, so its CPU seconds do not compare with the pairs). The kit's digital cells hold 24 of the 185
+MOS instances (ten inverters and a NAND), about 13% of the model load, and stay as they are because the code
+inverters and the divider gate are needed.
+
+The cut that stays is a `.save` of only the vectors that a run writes or measures. It cuts 5.1 to 7.3% of CPU in
+the pairs above and the memory of a run by 120 MB for every 200 ns. The deck holds 760 vectors, and ngspice sets
+aside room for every time point of each, so a chain point that keeps them all takes 3.7 GB over its 6.1 us. The
+chain's `LOCKED` threshold is now a number, because a bare `vdd` in a measure reads the node's vector, which is no
+longer kept. An earlier attempt was withdrawn for exactly that reason. The lock bench at tt and N = 16 gave the
+same figures with the cut as without it (settle 3 cycles, edge spread 0.043 ps, 0 periods off, residual -0.6162%),
+with bit-identical waveform files of all nine runs (`signoff sim`, schematic). The chain at tt and N = 16 gave 0
+periods off, an edge spread of 0.099 ps, final code 121 and LOCKED at 5727.1 ns, and the power, tie and startup
+benches at tt gave 0.8878 mW, 140.892 ps and 93.34 / 8.686 ns, and the trim bench codes 81 to 200, all as in the
+results table (`signoff sim`, schematic). The chain point took 53.9 CPU-minutes and about 90 MB, beside other runs
+at a load average of 4 to 9. No MOS instance was added or removed.

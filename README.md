@@ -23,20 +23,20 @@ set again every reference period. The devices are sg13_lv from 1.08 to 1.32 V, o
 
 The figures below come from `signoff sim` runs of each bench at the named corner, on the schematic with
 junction areas and estimated wire loads, with the cells and benches of this commit, except where a row names
-another run. The lock rows and lock_residual come from the lock bench of a `.ci/run` of commit eca58d5 in a clean
-clone, and the tie row from the tie bench of a `.ci/run` of commit 0ea758d, whose benches are those of this commit. The IP benches do not simulate the extracted core yet, and the model does not exist yet. "Open" rows stand in `signoff/pending`
+another run. The lock, chain, trim and tie rows and lock_residual come from the `.ci/run` of commit 2f6c1ed in a
+clean clone. The IP benches do not simulate the extracted core yet, and the model does not exist yet. "Open" rows stand in `signoff/pending`
 with their reasons.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | State |
 |---|---|---|---|---|---|---|
 | lock_settle (N = 8 / 16) | at most 30 cycles | 0 / 3 | 0 / never, locks to 14 REF | 0 / never, locks to 14 REF | 0 / 0 | open |
-| lock_edge (N = 8 / 16) | at most 10 ps | 0.038 / 0.043 | 0.083 / 0.995 | 0.035 / 0.326 | 0.031 / 0.016 | met |
+| lock_edge (N = 8 / 16) | at most 10 ps | 0.038 / 0.044 | 0.083 / 1.017 | 0.035 / 0.344 | 0.031 / 0.018 | met |
 | lock_main (N = 8 / 16) | 0 periods | 0 / 0 | 0 / 10 | 0 / 10 | 0 / 0 | open |
-| chain_main (N = 8 / 16) | 0 periods | 0 / 0 (final codes 139 and 121, LOCKED at 5.73 us) | | | | met |
+| chain_main (N = 8 / 16) | 0 periods | 0 / 0 (final codes 144 and 126, LOCKED at 5.73 us) | | | | met |
 | dac_step, mismatch | at most 0.4% | 0.25 nominal, 0.29 worst of 120 samples over the corners (`make check` at commit 87ea0af) | | 0.29 worst of 30 | | met |
 | dac_monotonic, mismatch | at least 0 | 0.16 nominal, 0.10 worst of 120 samples over the corners (`make check` at commit 87ea0af) | | 0.10 worst of 30 | | met |
-| trim_code_low / high | 16 to 239 | 81 to 200 | | 47 to 255 | 71 to 201 | high open |
-| tie (N = 16) | at most 90 ps | 140.9 | 37463, locked to 14 REF | 33714, locked to 14 REF | 152.7 | open |
+| trim_code_low / high | 16 to 239 | 81 to 200 | | 43 to 255 | 71 to 201 | high open |
+| tie (N = 16) | at most 90 ps | 139.0 | 37464, locked to 14 REF | 33716, locked to 14 REF | 152.1 | open |
 | power (N = 16) | at most 1.2 mW | 0.888 | | | | met |
 | startup (lowest / highest current) | at most 100 ns | 29.1 / 8.2 | 42.1 / 22.7 | 62.0 / 32.5 | 42.7 / 52.3 | met |
 | search_cycles, search_error, model_agreement | | model not built | | | | open |
@@ -51,9 +51,9 @@ The project's own rows, from the cases of the plan's second review:
 | bias_settle | at most 0.1% | 0.00074% at tt, 0.000042% at ss_hot, 0.000029% at ss_cold, 0.00080% at ff_cold (`signoff sim`, each DAC on its running ring) | met |
 | bias_switch | at most 0.1% | 0.0052% at tt, 0.0098% at ss_hot, 0.0029% at ss_cold, 0.00017% at ff_cold (same runs) | met |
 | dac_step_sigma | at most 0.30 LSB | 0.15 at ss_cold | met |
-| chain_edge | at most 10 ps | 0.007 (N = 8) and 0.099 (N = 16) at tt | met |
+| chain_edge | at most 10 ps | 0.763 (N = 8) and 0.372 (N = 16) at tt | met |
 | lock_residual | within 0.5% | -1.51 / -0.62% at tt, -1.21 / +10.43% at ss_hot, -1.60 / +9.86% at ss_cold, -1.73 / -1.02% at ff_cold (N = 8 / 16) | open |
-| tie_n8 | at most 90 ps | 185 at tt | open |
+| tie_n8 | at most 90 ps | 183.6 at tt | open |
 
 The lock bench runs the ring free for ten reference periods before injection and prints its error against N
 REF there: -0.09% at N = 8 and +0.17% at N = 16 at tt, with a drift of 0.25% and 0.17% over those periods. Once
@@ -62,7 +62,8 @@ own frequency, and that residual, not the lock, sets the TIE. The injection puls
 at N = 16, 0.45 of the locked period at both, under the 0.55 to 0.7 that the pulse generator is sized for.
 
 With the production trim chosen at 27 C and 1.2 V, the highest N whose target code stays inside the DAC's range
-at 1.08 V is 16 at tt and at ff (at -40 and 105 C) and 11 at ss (at -40 and 105 C), from the `trim` bench. At
+at 1.08 V is 16 at tt and at ff (at -40 and 105 C) and 13 at ss (at -40 and 105 C), from the `trim` bench of
+the `.ci/run` of commit 2f6c1ed. At
 ss and 1.08 V the lock bench's search for N = 16 ends on code 255, where the ring runs 8 to 9% slow and locks to
 14 times REF, so N = 16 does not lock there. A repair of the
 DAC's headroom (a switch-free DAC unit, a forward-biased ring well and lighter ring loads) was built and measured
@@ -99,7 +100,8 @@ make check
 ```
 
 `make check` builds the RTL and the drawn DCO core (`make layout`), runs `signoff run` on every configuration in
-`signoff/`, runs the Python tests and prints `signoff/pending`.
+`signoff/`, runs the Python tests and prints `signoff/pending`. The `.ci/run` of commit 2f6c1ed in a clean clone took
+about 41 minutes on this machine, of which the two chain points took 36 and 39.
 
 The crossings of process, supply, temperature and passives run outside CI, in about 40 minutes with four
 simulations at once:

@@ -49,7 +49,7 @@ from a few transistor runs of the DCO, taking the frequency as a function of the
 
 ## Performance
 
-The figures are on the schematic. The lock and tie figures come from the `.ci/run` of commit eca58d5 and 0ea758d
+The figures are on the schematic. The lock and tie figures come from the `.ci/run` of commit 2f6c1ed
 in a clean clone, the DAC figure from the `make check` run of commit 87ea0af, and the start-up figure from
 `signoff sim signoff/ilcm.toml startup --corner tt`. The README holds the full table with every corner.
 
@@ -57,14 +57,14 @@ in a clean clone, the DAC figure from the `make check` run of commit 87ea0af, an
 |---|---|---|
 | Output frequency | 0.8 to 1.6 GHz | N of 8 and 16 reached, TRIM 1 and 10 |
 | Reference periods with N cycles, last ten of a lock run | all | all, at N = 8 and 16 |
-| Locked edge spread | at most 10 ps | 0.038 ps at N = 8, 0.043 ps at N = 16 |
-| Time-interval error, 10 mV ripple | at most 90 ps | 140.9 ps at N = 16 (not met) |
+| Locked edge spread | at most 10 ps | 0.038 ps at N = 8, 0.044 ps at N = 16 |
+| Time-interval error, 10 mV ripple | at most 90 ps | 139.0 ps at N = 16 (not met) |
 | Largest DAC step, 30 mismatch samples | at most 0.4% | 0.29% worst over the corners |
 | Supply power at 1.6 GHz, locked | at most 1.2 mW | 0.888 mW |
 | Start-up from EN, tenth settled edge | at most 100 ns | 29.1 ns at the lowest current, 8.2 ns at the highest |
 
 At ss and 1.08 V the DCO tops out near 1.5 GHz, so the highest N whose search code stays inside the DAC's range is
-11 there (`trim` bench). At N = 16 the search ends on code 255 and the ring locks to 14 times REF. The start-up
+13 there (`trim` bench). At N = 16 the search ends on code 255 and the ring locks to 14 times REF. The start-up
 takes longest at ss, 1.08 V and -40 C at the lowest current (62.0 ns) and at ff, 1.32 V and -40 C at the highest
 (52.3 ns).
 

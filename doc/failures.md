@@ -719,3 +719,9 @@ periods off, an edge spread of 0.099 ps, final code 121 and LOCKED at 5727.1 ns,
 benches at tt gave 0.8878 mW, 140.892 ps and 93.34 / 8.686 ns, and the trim bench codes 81 to 200, all as in the
 results table (`signoff sim`, schematic). The chain point took 53.9 CPU-minutes and about 90 MB, beside other runs
 at a load average of 4 to 9. No MOS instance was added or removed.
+
+The clean-clone `.ci/run` of commit 2f6c1ed, which has the cut and also the charge return onto vbp (18 more MOS
+instances), took about 41 minutes, against 93 for the run of commit 9821c47 without either. Its chain points took
+36 minutes (N = 8) and 39 minutes (N = 16) of wall time, against about 90 before. The CPU that the cut saves does
+not explain that much, so most of the gain is taken to be the memory: two chain points that kept every vector held
+about 7 GB between them beside the other benches. That was not measured on this machine.

@@ -575,6 +575,27 @@ estimate that was not probed, and the lock was lost.
 None was kept. A filter that is charged before EN, or a generator whose delay tracks the ring without drawing
 from vring, is still open.
 
+## Extracted core in the IP benches
+
+With the drawn core's extracted netlist in place of the `dco_core` schematic (a `[[cell]]` entry with the layout
+and `extracted` in a copy of `signoff/ilcm.toml`, every other block still on its schematic, cells of commit
+2f6c1ed), the lock and tie benches gave these figures (`signoff sim`, extracted core).
+
+| Bench | Extracted core | Schematic core, `.ci/run` of 2f6c1ed |
+|---|---|---|
+| lock, tt, N = 16 | settle 1, edge 0.046 ps, 0 off, residual -0.349% | 3, 0.044 ps, 0, -0.616% |
+| lock, tt, N = 8 | settle 3, edge 0.094 ps, 0 off, residual -1.212% | 0, 0.038 ps, 0, -1.514% |
+| tie, tt, N = 16 | 152.2 ps | 139.0 ps |
+| lock, ss_hot, N = 16 | trim 7, code 147, settle 39, 10 off, residual +2.64% | trim 15, code 255, 39, 10, +10.43% |
+
+Magic's netlist carries `pre_layout=0`, as the kit's extraction setup writes it, and the extracted ring runs about
+30% faster than the schematic ring, so at ss_hot the N = 16 search code comes inside the DAC's range. The lock there
+still fails, for two reasons. The short runs behind the search code predicted the ring within 0.002% of N REF, but
+in the lock run it ran 1.69% slow before injection, and the pulse generator, still a schematic with
+`pre_layout=1` replicas, now makes a pulse of 0.63 of the faster ring's period, where the crowbar against stage 0
+slows the locked ring further, so it locked at 15 cycles a period. The extracted core is therefore not taken in
+until the pulse generator is drawn and extracted with it and the search code comes from settled runs.
+
 ## Drawn core refused by LVS for its wire loads
 
 The first LVS run of the drawn core stopped before matching, because the schematic holds the estimated wire loads

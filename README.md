@@ -103,8 +103,9 @@ make check
 `signoff/`, runs the Python tests and prints `signoff/pending`. The `.ci/run` of commit 2f6c1ed in a clean clone took
 about 41 minutes on this machine, of which the two chain points took 36 and 39.
 
-The crossings of process, supply, temperature and passives run outside CI, in about 40 minutes with four
-simulations at once:
+The crossings of process, supply, temperature and passives run outside CI. Their last full run took about 40
+minutes with four simulations at once, before the bias bench ran its DACs on running rings, which adds about 23
+CPU-minutes a corner:
 
 ```
 make rtl && make crossings

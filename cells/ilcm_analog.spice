@@ -36,8 +36,7 @@ xdiv2 vdd vss half stop cnt_clk ilcm_div2
 * As the enb and code switches close, the DAC sources' drains leave VDD and draw 5 to 10 fC a unit from vbp, which
 * the reference needs hundreds of ns to restore. These capacitors return it on the same edge. The charge a unit
 * grows with TRIM, so the base's share is split over the trim bits, while the code bits take a mid-trim value.
-* Each trim capacitor is driven by an inverter of enb that takes its supply from the static trim pin, which gates
-* it by the bit at two devices, where a NAND and an inverter take six.
+* Each trim capacitor's driver is an inverter of enb supplied from the static trim pin, so the bit gates it.
 xenp enp enb vdd vss sg13g2_inv_1
 xcen enp vbp cap_cmim w=32.86u l=32.86u ; 384 units at 4.34 fF, the TRIM 0 charge over VDD
 xtp0 tp0 enb trim0 vdd sg13_lv_pmos w=1u l=0.13u

@@ -39,17 +39,17 @@ xdiv2 vdd vss half stop cnt_clk ilcm_div2
 * Each trim capacitor's driver is an inverter of enb supplied from the static trim pin, so the bit gates it.
 xenp enp enb vdd vss sg13g2_inv_1
 xcen enp vbp cap_cmim w=32.86u l=32.86u ; 384 units at 4.34 fF, the TRIM 0 charge over VDD
-xtp0 tp0 enb trim0 vdd sg13_lv_pmos w=1u l=0.13u
-xtn0 tp0 enb vss vss sg13_lv_nmos w=0.5u l=0.13u
+xtp0 tp0 enb trim0 vdd sg13_lv_pmos w=1u l=0.13u ; charges its plate within a few ns, before the DAC's kick recovers
+xtn0 tp0 enb vss vss sg13_lv_nmos w=0.5u l=0.13u ; only holds the plate at VSS while EN is low
 xct0 tp0 vbp cap_cmim w=8.78u l=8.78u ; 0.31 fF a unit for each TRIM step
-xtp1 tp1 enb trim1 vdd sg13_lv_pmos w=1u l=0.13u
-xtn1 tp1 enb vss vss sg13_lv_nmos w=0.5u l=0.13u
+xtp1 tp1 enb trim1 vdd sg13_lv_pmos w=1u l=0.13u ; charges its plate within a few ns, before the DAC's kick recovers
+xtn1 tp1 enb vss vss sg13_lv_nmos w=0.5u l=0.13u ; only holds the plate at VSS while EN is low
 xct1 tp1 vbp cap_cmim w=12.42u l=12.42u ; two steps
-xtp2 tp2 enb trim2 vdd sg13_lv_pmos w=1u l=0.13u
-xtn2 tp2 enb vss vss sg13_lv_nmos w=0.5u l=0.13u
+xtp2 tp2 enb trim2 vdd sg13_lv_pmos w=1u l=0.13u ; charges its plate within a few ns, before the DAC's kick recovers
+xtn2 tp2 enb vss vss sg13_lv_nmos w=0.5u l=0.13u ; only holds the plate at VSS while EN is low
 xct2 tp2 vbp cap_cmim w=17.56u l=17.56u ; four steps
-xtp3 tp3 enb trim3 vdd sg13_lv_pmos w=1u l=0.13u
-xtn3 tp3 enb vss vss sg13_lv_nmos w=0.5u l=0.13u
+xtp3 tp3 enb trim3 vdd sg13_lv_pmos w=1u l=0.13u ; charges its plate within a few ns, before the DAC's kick recovers
+xtn3 tp3 enb vss vss sg13_lv_nmos w=0.5u l=0.13u ; only holds the plate at VSS while EN is low
 xct3 tp3 vbp cap_cmim w=16.92u l=16.92u ; 1.15 fF a unit, under eight steps, as the charge follows the root of the current
 xcp7 cp7 cb7 vdd vss sg13g2_inv_1
 xcc7 cp7 vbp cap_cmim w=22.31u l=22.31u ; 128 units at 6 fF

@@ -542,6 +542,9 @@ N = 16 lock is nearly clean, but at N = 8 the ring then locks slow, and a pull-d
 ring fights stage 0's PMOS and draws more from vring, which slows the ring further: the run did not hold lock.
 The asymmetry is the one of the plan's second review (R1): a fast ring is held back cheaply and a slow one is
 advanced at a cost. The dummy stays at 0.5 um, and the residual stays biased fast.
+A dummy PMOS of 0.3 um (cells of commit 88bff55, dummy changed in a copy) moved little: `lock` at tt gave a
+residual of -0.588% at N = 16 and -1.457% at N = 8, and the slow worst-phase case at N = 8 (`lock_slow`, crossings
+configuration) still found the second locked state, with an edge spread of 34.5 ps (`signoff sim`, schematic).
 
 The pulse generator draws 119 fC from vring within 2 ns of each REF rise and 68 fC after each fall, 189 fC a
 reference period against about 3 pC for the ring at N = 16 (a 0 V source in its vring pin, same runs). Those

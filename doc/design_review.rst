@@ -297,6 +297,8 @@ Where the fix is not yet in the design or the benches, the row says so, and the 
      - medium
      - Open with finding 16. In the new cells the replica PMOS share the ring's well, and the pulse block deck
        gave 0.64 to 0.67 of the period at the four corners near 0.8 and 1.6 GHz (run by hand, schematic).
+       That deck's stand-in ring had none of the ring's loads and read the pulse about 0.1 of a period wide;
+       the deck now runs the ``dco_ring`` cell with its loads (failure notes, injection pulse width).
      - ``benches/blocks/pulse.sp``, run by hand
    * - 31
      - The budgets: a 3 um injection switch is too slow, the bias draws about 0.3 mW, and the chain runs about 600

@@ -725,3 +725,62 @@ instances), took about 41 minutes, against 93 for the run of commit 9821c47 with
 36 minutes (N = 8) and 39 minutes (N = 16) of wall time, against about 90 before. The CPU that the cut saves does
 not explain that much, so most of the gain is taken to be the memory: two chain points that kept every vector held
 about 7 GB between them beside the other benches. That was not measured on this machine.
+
+## DCO model from a DAC sweep and a current-fed ring
+
+`ilcm/model.py` takes the DCO's frequency against code at one corner from two kinds of run that need no settling.
+The bias and DAC are swept at DC at the production trim, every code at a vring held from 0.5 V to 50 mV under VDD
+in 25 mV steps. The ring runs as in `ilcm_analog`, with the pulse generator (REF running, injection off), the
+level shifter, the output buffer and the running dividers, but the bias, the DAC, the code inverters and the charge
+return are taken out and an ideal current is fed into vring, so there is no vbp to settle. Each ring run lasts 106
+ns and is counted between the CLKOUT edges that follow REF edges 2 and 10. A code's operating point is where the
+DAC's output curve crosses the ring's load line, and `ilcm/search.py` runs on the frequency there. Ring runs at the
+currents of codes 16, 90, 165 and 239 span the curve, and pairs two codes either side of the search code are added
+until they bracket it. The figures below come from `signoff sim` of `benches/model_curve.py 16:10 8:1` at tt,
+through a configuration outside `signoff/` with the cells and options of `signoff/ilcm.toml` (schematic).
+
+Both points together took 4.75 and 4.84 CPU-minutes in two runs (one sweep of two trims, about 0.9 minutes, and
+14 ring runs), and N = 16 alone 2.13. The short runs of `ilcm/runs.py` that the lock bench uses took 3.5
+CPU-minutes for the production trim's four runs and both searches, and the earlier settled model 30 CPU-minutes a lock point. No MOS instance was added to the cells.
+
+The model was held against runs of the analog top level that settle, the short runs' deck run for 806 ns from the
+model's vring, counted over REF periods 60 to 80 with vring averaged from 202 ns (scratch script around `ilcm/runs.py`, schematic, not
+committed), and against the short runs themselves (54 ns, the lock bench's path at tt).
+
+| TRIM, code | Model | Settled run | Short run |
+|---|---|---|---|
+| 10, 118 | 1.60032 GHz, 0.9359 V | 1.60000 GHz, 0.9359 V | |
+| 10, 160 | 1.70046 GHz, 0.9572 V | 1.70000 GHz, 0.9572 V | |
+| 1, 133 | 0.80050 GHz, 0.7551 V | 0.80000 GHz, 0.7551 V | |
+| 1, 100 | 0.75486 GHz, 0.7437 V | 0.75514 GHz, 0.7439 V | |
+| 10, 128 | 1.62210 GHz, 0.9405 V | | 1.6152 GHz, 0.939 V |
+| 10, 239 | 1.87437 GHz, 0.9940 V | | 1.8633 GHz, 0.992 V |
+| 1, 16 | 0.62254 GHz, 0.7094 V | | 0.6211 GHz, 0.709 V |
+
+Three of the settled runs counted exactly 16, 17 and 8 times REF, because the free ring is pulled onto a multiple
+that it runs within about 0.1% of (see the note on REF pulling), and the model put them 0.020 to 0.063% away. The
+fourth lies 0.04% above the model, and its count rose by 0.03% between REF periods 10 to 20 and 60 to 80. vring
+agrees within 0.3 mV in all four. The short runs read up to 0.59% slower than the model at the higher codes of TRIM 10, with 1.5 to 2
+mV less vring, 0.23% slower at code 16 of TRIM 1 and within 0.08% at its codes 90 to 239. That gap is taken to be the short runs' unsettled
+start, since the settled runs agree with the model, but it was not traced.
+
+| Search | Model, counter phase 0.5 | Model, phases 0 to 0.99 | Short runs | Chain |
+|---|---|---|---|---|
+| N = 16, TRIM 10, W = 256 | 118 | 117 to 119 | 119 | |
+| N = 8, TRIM 1, W = 256 | 133 | 132 to 134 | 130 | |
+| N = 16, TRIM 10, W = 16 | 124 | 117 to 129 | | 126 |
+| N = 8, TRIM 1, W = 16 | 140 | 132 to 148 | | 144 |
+
+At W = 256 the model ends one code under the short runs at N = 16 and three codes above them at N = 8. Near 8 REF
+the model's curve rises by only 0.07% a code from code 130 to 133, against about 0.2% elsewhere, because its ring
+runs there are pulled, while the short runs interpolate between codes 90 and 165. At W = 16, which the chain bench
+uses, one count is 1.6% of the frequency at N = 16 and 3.1% at N = 8, so the final code depends on where the first
+cnt_clk edge falls in the window. The chain's final codes in the clean-clone run of 2f6c1ed, 126 and 144, both lie
+in the model's range and both match it at phase 0.75.
+
+The drift of a ring run, its count over REF periods 6 to 10 against 2 to 6, was at most 0.14% away from a multiple
+of REF. A four-period count can be off by that much through the period's swing within each REF period where the
+cycles a period are not whole, so the figure bounds settling only above about 0.1%. Next to 8 REF it reached 0.23%,
+where the ring is being pulled. Only tt was run. The production trim is still taken from the short runs, because
+choosing it needs a sweep at all 16 trims (about 0.45 CPU-minutes each), and the lock, tie and trim benches keep
+their short runs until the model has been held against them at the other corners.

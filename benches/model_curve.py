@@ -31,8 +31,11 @@ def main():
 
     # Search on the model, refining the ring's curve around each search code
     for mult, trim_value in asked:
-        code = corner.search_code(mult, trim_value)
+        result = corner.search(mult, trim_value)
+        code = result.code
         found = corner.model(trim_value)
+        if result.err:
+            print(f"  the search for N = {mult} ends on code {code} with ERR", flush=True)
         current, volts = found.operating_point(code)
         print(f"  search code for N = {mult} at trim {trim_value}: {code}, {found.frequency(code) / 1e9:.5f} GHz, "
               f"{found.error(code, mult) * 100:+.3f}% against N REF, {current * 1e6:.3f} uA, vring {volts:.4f} V",
@@ -40,6 +43,7 @@ def main():
         for near in range(max(code - 3, 0), min(code + 4, 256)):
             print(f"    code {near}: {found.error(near, mult) * 100:+.3f}%", flush=True)
         print(f"code_n{mult} = {code}")
+        print(f"err_n{mult} = {int(result.err)}")
 
         # Show how the counter's phase moves the final code at each window
         for win in range(len(search.WINDOWS)):

@@ -340,18 +340,20 @@ class Corner:
             raise ModelError(f"trim {trim_value} was not swept")
         return Model(self.dacs[trim_value], Ring(self.runs))
 
-    def search_code(self, mult, trim_value, win=SEARCH_WINDOW):
-        """The search code, once ring runs at the currents of codes REFINE_STEP either side of it bracket it.
+    def search(self, mult, trim_value, win=SEARCH_WINDOW):
+        """The search's result, once ring runs at the currents of codes REFINE_STEP either side of its code bracket it.
 
         Within about 0.1% of a multiple of REF the pulse generator pulls the ring towards it, so the pair is kept
-        a few codes away from the search code rather than on its neighbours.
+        a few codes away from the search code rather than on its neighbours. A search that ends on code 0 or 255
+        with ERR stands once runs lie beside that code.
         """
-        code = self.model(trim_value).search_code(mult, win)
+        result = self.model(trim_value).search(mult, win)
         for _ in range(REFINE_ROUNDS):
             model = self.model(trim_value)
+            code = result.code
             low, high = max(code - REFINE_STEP, 0), min(code + REFINE_STEP, 255)
             self.add([model.operating_point(low)[0], model.operating_point(high)[0]])
-            code = self.model(trim_value).search_code(mult, win)
-            if low < code < high:
-                return code
+            result = self.model(trim_value).search(mult, win)
+            if low < result.code < high or result.err and result.code == code:
+                return result
         raise ModelError(f"the search code for N = {mult} still moves after {REFINE_ROUNDS} rounds")

@@ -200,3 +200,38 @@ def test_fed_ring_refuses_a_changed_netlist():
         model.fed_core((spice.ROOT / "cells/dco_ring.spice").read_text())
     with pytest.raises(model.ModelError):
         model.fed_core(".subckt dco_core a b\nxring a b dco_ring\n.ends dco_core\n")
+
+
+def fake_corner(monkeypatch, scale):
+    """A Corner on the hand-solved DAC and a ring scaled to meet 16 REF at code 100 when scale is 1."""
+    goal = 1e14 * reference_point(100)[0] ** 0.8
+    ran = []
+
+    def sweeps(name, trims, vdd=None, temp=None):
+        return {trim_value: model.Dac(VOLTS, dac_table()) for trim_value in trims}
+
+    def rings(name, starts, vdd=None, temp=None):
+        ran.extend(current for current, _ in starts)
+        return [model.RingRun(current, 0.4 + current / 2.5e-5, 1.6e9 * scale * (1e14 * current ** 0.8) / goal, 0.0)
+                for current, _ in starts]
+
+    monkeypatch.setattr(model, "dac_sweeps", sweeps)
+    monkeypatch.setattr(model, "ring_runs", rings)
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    return model.Corner("fake", [10]), ran
+
+
+def test_corner_refines_around_the_search_code(monkeypatch):
+    corner, ran = fake_corner(monkeypatch, 1.0)
+    result = corner.search(16, 10)
+    expected = search.search(lambda code: 1.6e9 * (reference_point(code)[0] / reference_point(100)[0]) ** 0.8, 16, 2)
+    print(f"search code {result.code} after {len(ran)} ring runs")
+    assert result.code == expected.code and not result.err
+    assert len(ran) >= 6
+    assert min(ran[4:]) < corner.model(10).operating_point(result.code)[0] < max(ran[4:])
+
+
+def test_corner_keeps_a_search_that_ends_with_err(monkeypatch):
+    corner, _ = fake_corner(monkeypatch, 0.8)
+    result = corner.search(16, 10)
+    assert result.err and result.code == 255

@@ -781,6 +781,13 @@ in the model's range and both match it at phase 0.75.
 The drift of a ring run, its count over REF periods 6 to 10 against 2 to 6, was at most 0.14% away from a multiple
 of REF. A four-period count can be off by that much through the period's swing within each REF period where the
 cycles a period are not whole, so the figure bounds settling only above about 0.1%. Next to 8 REF it reached 0.23%,
-where the ring is being pulled. Only tt was run. The production trim is still taken from the short runs, because
+where the ring is being pulled.
+
+At N = 16 the model also ran at two other corners, with the trims that the short runs chose there (`signoff sim` of
+`benches/model_curve.py 16:15` at ss_cold and `16:8` at ff_cold, schematic, 2.04 and 2.17 CPU-minutes). The DC
+sweeps converged at ss_cold. There the search ends on code 255 with ERR, where the model puts the ring 8.56% slow
+at 1.007 V of vring, as the lock bench finds it 8 to 9% slow at code 255. The DAC is compressed there and gains only
+0.03% a code from code 252 up. At ff_cold the search ends on code 116 at W = 256 and on 115 to 126 at W = 16, which
+were not compared with any run. The production trim is still taken from the short runs, because
 choosing it needs a sweep at all 16 trims (about 0.45 CPU-minutes each), and the lock, tie and trim benches keep
 their short runs until the model has been held against them at the other corners.

@@ -24,7 +24,7 @@ set again every reference period. The devices are sg13_lv from 1.08 to 1.32 V, o
 The figures below come from `signoff sim` runs of each bench at the named corner, on the schematic with
 junction areas and estimated wire loads, with the cells and benches of this commit, except where a row names
 another run. The lock, chain, trim and tie rows and lock_residual come from the `.ci/run` of commit 2f6c1ed in a
-clean clone. The IP benches do not simulate the extracted core yet, and the model does not exist yet. "Open" rows stand in `signoff/pending`
+clean clone. The IP benches do not simulate the extracted core yet, and the model has only its DCO curve and search so far. "Open" rows stand in `signoff/pending`
 with their reasons.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | State |
@@ -119,7 +119,8 @@ the locked phase, and with the ring slow at N = 8 they find a second locked stat
 Each bench is a plain ngspice deck or a Python command bench under `benches/`, listed in `signoff/ilcm.toml`.
 The command benches simulate the blocks themselves through the header and netlist that `signoff` hands them.
 The lock, tie and power benches take the production trim and the search code from short transistor runs of the
-DCO fed to `ilcm/trim.py` and `ilcm/search.py`, because the model does not exist yet. Those runs count the
+DCO fed to `ilcm/trim.py` and `ilcm/search.py`, because the model's DCO curve (`ilcm/model.py`, run by hand
+with `benches/model_curve.py`) is not yet in any configuration. Those runs count the
 DCO's cycles between REF edges, and each starts its ring supply at the value that the runs before it measured.
 
 The table gives the CPU minutes of one point of each bench on this 8-core machine. The command benches were

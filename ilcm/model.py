@@ -40,7 +40,8 @@ class Dac:
         self.currents = currents
 
     def current(self, code, volts):
-        trim.units(0, code)
+        if not 0 <= code <= 255:
+            raise ModelError(f"code {code} out of range")
         if not self.volts[0] <= volts <= self.volts[-1]:
             raise ModelError(f"vring {volts:.4f} V lies outside the swept {self.volts[0]:g} to {self.volts[-1]:g} V")
         return float(np.interp(volts, self.volts, self.currents[code]))

@@ -10,6 +10,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from ilcm import rtl  # noqa: E402
 
 
+def report(label, found, agreed="as the model"):
+    print(f"  {label}: {'; '.join(found) or agreed}", flush=True)
+    return bool(found)
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/logic"))
     folder.mkdir(parents=True, exist_ok=True)
@@ -20,16 +25,21 @@ def main():
 
     # Run every search case against the model
     vvp = rtl.compile_bench(rtl.SEARCH_BENCH, folder / "search_tb.vvp")
+    print("search cases", flush=True)
     for case in rtl.CASES:
-        found = rtl.mismatches(vvp, case, folder)
-        print(f"  case N = {case[0]}, win {case[1]}: {'; '.join(found) or 'as the model'}", flush=True)
-        failures += bool(found)
+        failures += report(f"case {rtl.describe(case)}", rtl.mismatches(vvp, case, folder))
 
-    # Raise MANUAL in a search and drop it
-    found = rtl.manual_mismatches(vvp, folder)
-    print(f"  MANUAL from cycle {rtl.MANUAL_FROM} to {rtl.MANUAL_TO}, N = {rtl.MANUAL_CASE[0]}, "
-          f"win {rtl.MANUAL_CASE[1]}: {'; '.join(found) or 'a fresh search, as the model'}", flush=True)
-    failures += bool(found)
+    # Interrupt a search, and a lock, with MANUAL, EN and RST_N
+    print("interrupts", flush=True)
+    for interrupt in rtl.INTERRUPTS:
+        failures += report(rtl.describe_interrupt(interrupt), rtl.interrupt_mismatches(vvp, folder, interrupt),
+                           "a fresh search, as the model")
+
+    # Raise slow after lock
+    print("slow-side detector", flush=True)
+    for detector in rtl.DETECTORS:
+        failures += report(f"{detector.label}, {rtl.describe(detector.case)}",
+                           rtl.detector_mismatches(vvp, folder, detector))
 
     print(f"reset_unknowns = {unknowns}")
     print(f"failures = {failures}")

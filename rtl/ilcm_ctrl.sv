@@ -12,6 +12,7 @@ module ilcm_ctrl (
   input  logic       manual,
   input  logic [7:0] code_in,
   input  logic       inj_in,
+  input  logic       slow,
   output logic [7:0] code,
   output logic       inj_en,
   output logic       div_en,
@@ -20,17 +21,26 @@ module ilcm_ctrl (
 );
 
   // The bias needs about 1 us after a TRIM change, and 64 cycles were too short.
-  localparam int SETTLE_CYCLES = 256;
+  // The carry wait took 44 cycles of the first cut's 256, so the longest
+  // search keeps its 2,491 cycles.
+  localparam int SETTLE_CYCLES = 212;
   localparam int SHORT_WAIT = 4;
   localparam int LONG_WAIT = 44;
   localparam int HOLD_CYCLES = 4;
+  localparam int CARRY_WAIT = 44;
+  localparam int BLANK_CYCLES = 32;
+  localparam int SLOW_RUN = 8;
+  localparam int STEP_WAIT = 44;
+  localparam int SLOW_SYNC = 2;
 
   typedef enum logic [2:0] {
     START,
     WAIT,
     GATE,
     HOLD,
+    CARRY,
     LOCK,
+    STEP,
     FAULT
   } state_t;
 
@@ -60,6 +70,19 @@ module ilcm_ctrl (
 
   assign search_reset_n = search_pipe[1];
 
+  // slow comes from a flop on ring node 0, clocked by the injection pulse, and
+  // is taken as asynchronous, through two flops on the falling edge of ref (a
+  // false path into the first). The sample of the pulse at one rising edge
+  // therefore reaches the sequencer at the second rising edge after it.
+  logic [1:0] slow_pipe;
+  logic slow_sync;
+
+  always_ff @(negedge \ref  or negedge reset_n)
+    if (!reset_n) slow_pipe <= 2'b00;
+    else slow_pipe <= {slow_pipe[0], slow};
+
+  assign slow_sync = slow_pipe[1];
+
   // search sequencer
   state_t state;
   logic [10:0] timer;
@@ -69,6 +92,7 @@ module ilcm_ctrl (
   logic [1:0] win_reg;
   logic gate;
   logic run;
+  logic [2:0] highs;
   logic [12:0] count;
 
   logic [12:0] target;
@@ -96,6 +120,7 @@ module ilcm_ctrl (
       win_reg <= '0;
       gate <= 1'b0;
       run <= 1'b0;
+      highs <= '0;
     end else begin
       case (state)
         START: begin
@@ -137,19 +162,68 @@ module ilcm_ctrl (
         HOLD:
           if (timer != 0) begin
             timer <= timer - 1'b1;
-          end else if (trial[0]) begin
-            code_reg <= decided;
-            if (decided == 8'h00 || decided == 8'hff) begin
-              state <= FAULT;
-              run <= 1'b0;
-            end else begin
-              state <= LOCK;
-            end
-          end else begin
+          end else if (!trial[0]) begin
             state <= WAIT;
             timer <= next_wait;
             code_reg <= decided | (trial >> 1);
             trial <= trial >> 1;
+          end else begin
+            // Take ERR from the result before its step to the fast side, where
+            // 0 means the speed is unknown and 255 that no code is fast enough.
+            if (decided == 8'h00 || decided == 8'hff) begin
+              state <= FAULT;
+              code_reg <= decided;
+              run <= 1'b0;
+            end else if (&decided[3:0]) begin
+              state <= CARRY;
+              timer <= 11'(CARRY_WAIT - 1);
+              code_reg <= decided + 1'b1;
+            end else begin
+              state <= LOCK;
+              timer <= 11'(BLANK_CYCLES + SLOW_SYNC);
+              code_reg <= decided + 1'b1;
+            end
+          end
+
+        // Bits 0 to 3 have no charge return, so a step that carries out of
+        // bit 3 kicks the DAC bias for 100 to 150 ns, and injection waits.
+        CARRY:
+          if (timer != 0) begin
+            timer <= timer - 1'b1;
+          end else begin
+            state <= LOCK;
+            timer <= 11'(BLANK_CYCLES + SLOW_SYNC);
+          end
+
+        // Count pulses from the first rising edge after inj_en rises. The
+        // samples of pulses 1 to 32 are ignored, since the acquisition may take
+        // 30. Eight high samples in a row, the last from pulse p, step the code
+        // up at edge p + 2 and drop LOCKED. LOCKED rises again 44 cycles later,
+        // and counting restarts with the pulse after that edge. A step asked at
+        // code 255 ends in the fault state instead, with the code kept.
+        LOCK:
+          if (timer != 0) begin
+            timer <= timer - 1'b1;
+          end else if (!slow_sync) begin
+            highs <= '0;
+          end else if (highs != 3'(SLOW_RUN - 1)) begin
+            highs <= highs + 1'b1;
+          end else if (code_reg == 8'hff) begin
+            state <= FAULT;
+            run <= 1'b0;
+          end else begin
+            state <= STEP;
+            timer <= 11'(STEP_WAIT - 1);
+            code_reg <= code_reg + 1'b1;
+            highs <= '0;
+          end
+
+        STEP:
+          if (timer != 0) begin
+            timer <= timer - 1'b1;
+          end else begin
+            state <= LOCK;
+            timer <= 11'(SLOW_SYNC);
           end
 
         default: ;
@@ -166,7 +240,7 @@ module ilcm_ctrl (
 
   always_ff @(negedge \ref  or negedge reset_n)
     if (!reset_n) inject <= 1'b0;
-    else inject <= state == LOCK;
+    else inject <= state == LOCK || state == STEP;
 
   always_ff @(negedge \ref  or negedge reset_n)
     if (!reset_n) manual_pipe <= 2'b00;
@@ -222,7 +296,7 @@ module ilcm_ctrl (
   assign code = !en ? 8'h00 : manual ? code_in : code_reg;
   assign inj_en = en & (inject | manual_inject);
   assign div_en = en & !inject & (manual ? !manual_inject : run);
-  assign locked = en & !manual & inject;
+  assign locked = en & !manual & inject & (state == LOCK);
   assign err = en & !manual & (state == FAULT);
 
 endmodule

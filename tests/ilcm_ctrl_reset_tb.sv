@@ -15,6 +15,7 @@ module ilcm_ctrl_reset_tb;
   logic manual = 1'b0;
   logic [7:0] code_in = 8'h5a;
   logic inj_in = 1'b0;
+  logic slow = 1'b0;
   logic [7:0] code;
   logic inj_en, div_en, locked, err;
 
@@ -27,6 +28,9 @@ module ilcm_ctrl_reset_tb;
   time last_fall = 0;
   time inj_in_rise = 0;
   time inj_en_rise = 0;
+  int slow_mode = 1;
+  int pulses = 0;
+  logic [7:0] lock_code;
 
   ilcm_ctrl dut (
     .\ref    (ref_clock),
@@ -38,6 +42,7 @@ module ilcm_ctrl_reset_tb;
     .manual  (manual),
     .code_in (code_in),
     .inj_in  (inj_in),
+    .slow    (slow),
     .code    (code),
     .inj_en  (inj_en),
     .div_en  (div_en),
@@ -48,6 +53,17 @@ module ilcm_ctrl_reset_tb;
   always #(REF_PERIOD / 2) ref_clock = ~ref_clock;
   // stand-in DCO, faster with a larger code
   always #((^code === 1'bx) ? 2000 : 2600 - 4 * code) cnt_clk = ~cnt_clk;
+
+  // Stand in for the slow flop, whose sample appears 300 ps after each ref
+  // rise while inj_en is high and which is held low otherwise. Mode 0 keeps it
+  // low, mode 1 gives seven highs in every eight pulses, short of a step, and
+  // mode 2 keeps it high.
+  always @(posedge ref_clock) begin
+    pulses++;
+    if (inj_en) #300 slow = slow_mode == 2 || (slow_mode == 1 && pulses % 8 != 0);
+  end
+
+  always @(negedge inj_en) slow = 1'b0;
 
   // count unknown outputs on every clock edge once reset has been applied
   always @(ref_clock or cnt_clk)
@@ -99,6 +115,18 @@ module ilcm_ctrl_reset_tb;
     end
   endtask
 
+  // wait for LOCKED to change, up to a number of ref cycles
+  task automatic wait_change(int limit);
+    logic level;
+    level = locked;
+    repeat (limit) begin
+      @(posedge ref_clock);
+      if (locked != level) return;
+    end
+    failures++;
+    $display("FAIL LOCKED stayed %b for %0d cycles", level, limit);
+  endtask
+
   task automatic wait_outcome(int limit);
     repeat (limit) begin
       @(posedge ref_clock);
@@ -124,6 +152,9 @@ module ilcm_ctrl_reset_tb;
       $display("FAIL search did not finish");
     end
     $display("search ended on code %0d, locked=%b err=%b", code, locked, err);
+    lock_code = code;
+    repeat (100) @(posedge ref_clock);
+    expect_outputs("locked, slow high on seven pulses in eight", lock_code, 1, 0, 1, 0);
 
     // enable low between edges
     #(1234) en = 1'b0;
@@ -205,8 +236,9 @@ module ilcm_ctrl_reset_tb;
     end
     code_in = 8'hc3;
     #1 expect_outputs("manual, new code", 8'hc3, 1, 0, 0, 0);
+    slow_mode = 2;
     #(300 * REF_PERIOD);
-    expect_outputs("manual, no search", 8'hc3, 1, 0, 0, 0);
+    expect_outputs("manual, no search and no step with slow high", 8'hc3, 1, 0, 0, 0);
 
     // drop INJ_IN in the pulse
     @(posedge ref_clock);
@@ -233,6 +265,26 @@ module ilcm_ctrl_reset_tb;
       $display("FAIL no lock after manual");
     end
     $display("search after manual ended on code %0d, locked=%b err=%b", code, locked, err);
+
+    // slow high after lock: a step up, LOCKED low in its wait and back after it
+    lock_code = code;
+    wait_change(100);
+    #1 expect_outputs("slow step", lock_code + 8'd1, 1, 0, 0, 0);
+    wait_change(100);
+    #1 expect_outputs("locked after the step", lock_code + 8'd1, 1, 0, 1, 0);
+
+    // reset low in the next step's wait
+    wait_change(100);
+    #1 expect_outputs("second slow step", lock_code + 8'd2, 1, 0, 0, 0);
+    #(10 * REF_PERIOD + 3456) rst_n = 1'b0;
+    #1 expect_outputs("reset low in the step wait", 8'h00, 0, 0, 0, 0);
+    slow_mode = 0;
+    #(3 * REF_PERIOD) rst_n = 1'b1;
+    #(5 * REF_PERIOD);
+    expect_outputs("settling after the step wait", 8'h80, 0, 1, 0, 0);
+    wait_outcome(1000);
+    repeat (100) @(posedge ref_clock);
+    expect_outputs("locked with slow low", lock_code, 1, 0, 1, 0);
 
     watching = 0;
     $display("reset_unknowns %0d", unknowns);

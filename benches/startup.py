@@ -34,12 +34,12 @@ vhigh highsrc 0 {{vdd}}
 
 * Lowest current, TRIM 0 and code 16
 xlow vdd 0 ibias_low ref en 0 0 0 0 0 0 0 0 codeon 0 0 0 0 high
-+ clk_low cnt_low vring_low l0 l1 l2 l3 l4 ilcm_analog
++ clk_low cnt_low slow_low vring_low l0 l1 l2 l3 l4 ilcm_analog
 xload_low clk_low 0 cap_cmim w=5.77u l=5.77u
 
 * Highest current, TRIM 15 and code 239
 xhigh vdd 0 ibias_high ref en high high high high codeon codeon codeon codeon 0 codeon codeon codeon 0 high
-+ clk_high cnt_high vring_high h0 h1 h2 h3 h4 ilcm_analog
++ clk_high cnt_high slow_high vring_high h0 h1 h2 h3 h4 ilcm_analog
 xload_high clk_high 0 cap_cmim w=5.77u l=5.77u
 
 .save v(ref) v(clk_low) v(clk_high)

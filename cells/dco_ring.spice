@@ -1,33 +1,45 @@
 * DCO ring
 
-.subckt dco_ring vring vss enb n0 n1 n2 n3 n4
+.subckt dco_ring vring vss enb well n0 n1 n2 n3 n4
 
 * five stages, node 0 driven from node 4
-xp0 n0 n4 vring vring sg13_lv_pmos w=3u l=0.13u ; fixed ring stage
-xn0 n0 n4 vss vss sg13_lv_nmos w=2u l=0.13u
-xp1 n1 n0 vring vring sg13_lv_pmos w=3u l=0.13u
-xn1 n1 n0 vss vss sg13_lv_nmos w=2u l=0.13u
-xp2 n2 n1 vring vring sg13_lv_pmos w=3u l=0.13u
-xn2 n2 n1 vss vss sg13_lv_nmos w=2u l=0.13u
-xp3 n3 n2 vring vring sg13_lv_pmos w=3u l=0.13u
-xn3 n3 n2 vss vss sg13_lv_nmos w=2u l=0.13u
-xp4 n4 n3 vring vring sg13_lv_pmos w=3u l=0.13u
-xn4 n4 n3 vss vss sg13_lv_nmos w=2u l=0.13u
+xp0 n0 n4 vring well sg13_lv_pmos w=3u l=0.13u ng=2 ; two fingers share the drain, half the junction load of one
+xn0 n0 n4 vss vss sg13_lv_nmos w=2u l=0.13u ng=2
+xp1 n1 n0 vring well sg13_lv_pmos w=3u l=0.13u ng=2
+xn1 n1 n0 vss vss sg13_lv_nmos w=2u l=0.13u ng=2
+xp2 n2 n1 vring well sg13_lv_pmos w=3u l=0.13u ng=2
+xn2 n2 n1 vss vss sg13_lv_nmos w=2u l=0.13u ng=2
+xp3 n3 n2 vring well sg13_lv_pmos w=3u l=0.13u ng=2
+xn3 n3 n2 vss vss sg13_lv_nmos w=2u l=0.13u ng=2
+xp4 n4 n3 vring well sg13_lv_pmos w=3u l=0.13u ng=2
+xn4 n4 n3 vss vss sg13_lv_nmos w=2u l=0.13u ng=2
+
+* well bias
+* The PMOS well sits 0.3 of vring below it, 0.26 to 0.29 V of forward bias, which raises the frequency at a given
+* vring. The divider has no feedback, so it brings no start-up or stability case of its own, and it follows vring
+* down when EN pulls vring low. Its capacitors are in the resistors' ratio, so the well takes 0.7 of any step on
+* vring at once. A well charged through the resistors alone lagged by 70 ns and slowed the start at low current.
+xrtop vring well vss rhigh w=0.5u l=36u ; about 100 kohm, 3 uA through the divider at 0.9 V
+xrbot well vss vss rhigh w=0.5u l=84u ; 0.3 of vring across xrtop, under 10 nA of well current at 105 C
+xcwell well vring cap_cmim w=26u l=26u ; 1 pF, so ripple on the divider's tap stays small
+xcwellb well vss cap_cmim w=16.5u l=16.5u ; 0.4 pF, with the well's own junction 0.43 of xcwell, as xrtop to xrbot
 
 * supply decoupling
-xcdec vring vss cap_cmim w=32u l=32u ; 1.5 pF, a few mV of ripple per edge
+xcdec vring vss cap_cmim w=18u l=18u ; 0.5 pF beside the DAC drains, a few mV of ripple per edge and a quick start at low current
 
 * hold while disabled
 * Node 0 is held low with vring, so the first edge after release leaves from a known state.
 xnhold vring enb vss vss sg13_lv_nmos w=1u l=0.13u ; empties the decoupling in a few ns
-xnhold0 n0 enb vss vss sg13_lv_nmos w=0.5u l=0.13u ; small, to load node 0 little
+xnhold0 n0 enb vss vss sg13_lv_nmos w=0.3u l=0.13u ; node 0 only has to stay low while vring is empty
 
 * wire loads
-xw0 n0 vss cparasitic c=3f
-xw1 n1 vss cparasitic c=3f
-xw2 n2 vss cparasitic c=3f
-xw3 n3 vss cparasitic c=3f
-xw4 n4 vss cparasitic c=3f
+* A compact core keeps each stage within a few um of the next. Nodes 0 and 2 carry the switch and level-shifter taps.
+xw0 n0 vss cparasitic c=2f
+xw1 n1 vss cparasitic c=1.5f
+xw2 n2 vss cparasitic c=2f
+xw3 n3 vss cparasitic c=1.5f
+xw4 n4 vss cparasitic c=1.5f
 xwr vring vss cparasitic c=5f
+xwwell well vss cparasitic c=3f
 
 .ends dco_ring

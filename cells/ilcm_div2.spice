@@ -1,12 +1,10 @@
 * TSPC divide by 2
 
-.subckt ilcm_div2 vdd vss clk stop q
+.subckt ilcm_div2 vdd vss clk stop run q
 
 * Gate the clock
 * While stop is high the internal clock rests high, so the release of stop can never make the rising
 * internal edge that clocks the flop. The flop counts on falling clk edges.
-xstop_p run stop vdd vdd sg13_lv_pmos w=0.5u l=0.13u            $ static
-xstop_n run stop vss vss sg13_lv_nmos w=0.35u l=0.13u
 xgate_pc clock clk vdd vdd sg13_lv_pmos w=1.2u l=0.13u          $ light load on the level shifter
 xgate_pr clock run vdd vdd sg13_lv_pmos w=0.5u l=0.13u          $ static, holds the clock high
 xgate_nc clock clk gate_mid vss sg13_lv_nmos w=1.4u l=0.13u     $ stacked pair near 0.7u, drives five 1u gates at 2 GHz
@@ -33,7 +31,6 @@ xout_p q qb vdd vdd sg13_lv_pmos w=2u l=0.13u                  $ drives the next
 xout_n q qb vss vss sg13_lv_nmos w=1.3u l=0.13u
 
 * Wire loads
-xw_run run vss cparasitic c=1f
 xw_clock clock vss cparasitic c=2f
 xw_sample sample vss cparasitic c=1f
 xw_hold hold vss cparasitic c=1f

@@ -398,9 +398,11 @@ def start_time(ref_edges, out_edges, enable, count=10, tolerance=0.03, final=3):
     last = int(np.searchsorted(ref_edges, after[-1], side="left")) - 1
     if last - first < final + 1:
         return math.inf
-    periods = 1 / period_frequencies(ref_edges, after, first, last)
+    periods = np.array([_period_or_gap(ref_edges, after, index) for index in range(first, last)])
     settled = np.mean(periods[-final:])
-    off = np.flatnonzero(np.abs(periods / settled - 1) > tolerance)
+    if not math.isfinite(settled):
+        return math.inf
+    off = np.flatnonzero(~(np.abs(periods / settled - 1) <= tolerance))
     if off.size == 0:
         return float(after[count - 1] - enable)
     begin = first + int(off[-1]) + 1
@@ -408,6 +410,15 @@ def start_time(ref_edges, out_edges, enable, count=10, tolerance=0.03, final=3):
         return math.inf
     start = max(after[count - 1], after[np.searchsorted(after, ref_edges[begin], side="left")])
     return float(start - enable)
+
+
+def _period_or_gap(ref_edges, out_edges, index):
+    """Mean output period over one reference period, or infinity where an edge is missing, as after the lone
+    level-shifter edge that a rising vring makes before the ring runs."""
+    try:
+        return 1 / counted_frequency(ref_edges, out_edges, index, index + 1)
+    except MeasureError:
+        return math.inf
 
 
 def locked_delay(ref_edges, out_edges, start, mult):

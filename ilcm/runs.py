@@ -25,7 +25,7 @@ vinj inj_en 0 0
 rdiv divsrc div_en 1k
 vdiv divsrc 0 pwl(0 0 1n 0 1.07n {{vdd}})
 xip vdd 0 ibias ref en trim0 trim1 trim2 trim3 code0 code1 code2 code3 code4 code5 code6 code7 inj_en div_en
-+ clkout cnt_clk vring n0 n1 n2 n3 n4 ilcm_analog
++ clkout cnt_clk slow vring n0 n1 n2 n3 n4 ilcm_analog
 xload clkout 0 cap_cmim w=5.77u l=5.77u
 {ring_start}
 """
@@ -185,10 +185,11 @@ def ip_run(name, stop_ns, mult, trim_value, win=2, manual=1, code=0, inj_in=1, r
     pins += bus("mult", 5, mult) + bus("win", 2, win) + bus("code_in", 8, code) + bus("trim", 4, trim_value)
     # Set the DAC on its code through the operating point
     # The bridges hold the controller's outputs low there whatever an .ic asks, and a code that steps at the start
-    # kicks vbp, which takes microseconds to recover, so the .ic goes on the code inverters' outputs instead. The
+    # kicks vbp, which takes microseconds to recover, so the .ic goes on the outputs of both code inverters instead. The
     # dividers are stopped there by the low div_en, as before a search.
     if manual == 1:
         levels = [(f"xip.xa.cb{bit}", 1 - ((code >> bit) & 1)) for bit in range(8)]
+        levels += [(f"xip.xa.cd{bit}", (code >> bit) & 1) for bit in range(8)]
         extra += "\n.ic " + " ".join(f"v({node})={{{level}*vdd}}" for node, level in levels)
     body = "\n".join([f".include {place / 'ilcm_top.spice'}",
                       IP.format(supply=supply, pins="\n".join(pins), reference=reference or REFERENCE,

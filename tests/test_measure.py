@@ -715,6 +715,12 @@ def test_start_time_ignores_an_edge_before_enable():
     assert measure.start_time(REF_START, edges, 20e-9) == pytest.approx(3e-9 + 9 * 0.625e-9, abs=1e-15)
 
 
+def test_start_time_passes_a_lone_edge_and_a_gap():
+    # one edge as vring rises, then nothing for over a reference period, then the ring from 34.5 ns
+    edges = np.concatenate(([21.6e-9], ring_start(20e-9, 14.5e-9, 1e-9, 100)))
+    assert measure.start_time(REF_START, edges, 20e-9) == pytest.approx(22.5e-9, abs=1e-15)
+
+
 @pytest.mark.parametrize("edges", [np.array([21e-9]), np.array([]), ring_start(20e-9, 3e-9, 1e-9, 8)])
 def test_start_time_of_a_held_ring_is_infinite(edges):
     assert measure.start_time(REF_START, edges, 20e-9) == math.inf

@@ -34,7 +34,7 @@ layout-plot:
 	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/dco_core.py build/gds/dco_core.gds --png doc/plots/dco_core_layout.png
 
 # The estimated wire loads are dropped here only, because LVS can't match an ideal element.
-build/lvs/dco_core.spice: cells/dco_core.spice cells/dco_dac.spice cells/dco_ring.spice
+build/lvs/dco_core.spice: cells/dco_core.spice cells/dco_dac.spice cells/dco_ring.spice cells/dco_replica.spice
 	mkdir -p build/lvs
 	grep -hv cparasitic $^ > $@
 

@@ -14,23 +14,59 @@ import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev PCells
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
     "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
-    "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
+    "Via3": (49, 0), "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal1": (126, 0),
 }
 LABELS = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25)}
 
-# Switch and cascode stacks, as bit and fingers
-STACKS = [("b", 96)] * 4 + [("7", 64)] * 2 + [("6", 64), ("5", 32), ("4", 16), ("3", 8), ("2", 4), ("1", 2), ("0", 1)]
+# Replica stage, still being tuned
+REPLICA_PMOS_W = 1.0
+REPLICA_NMOS_W = 0.67
+REPLICA_FINGERS = 1
+
+# DAC unit
+UNIT_W, UNIT_L = 4.0, 5.0
+CASCODE_W, CASCODE_L = 2.0, 0.3
+STACK_FINGERS = 32
+
+# Cascode count of each bit, and the width and fingers of its gate driver's pass devices
+CASCODES = [("b", 384), ("7", 128), ("6", 64), ("5", 32), ("4", 16), ("3", 8), ("2", 4), ("1", 2), ("0", 1)]
+DRIVERS = {"b": (10.0, 4), "7": (10.0, 4), "6": (10.0, 4), "5": (4.0, 2), "4": (4.0, 2),
+           "3": (1.0, 1), "2": (1.0, 1), "1": (1.0, 1), "0": (1.0, 1)}
+STACKS = [(bit, min(STACK_FINGERS, count - first)) for bit, count in CASCODES
+          for first in range(0, count, STACK_FINGERS)]
 
 # Rows of the source array by distance from the centre row, which holds bit 4. Row +1 holds
 # bits 3 to 0 and row -1 is a dummy, so every bit of 16 units and above is mirrored about the centre.
 ROW_BITS = {1: "lsb", 2: "b", 3: "7", 4: "b", 5: "6", 6: "b", 7: "b", 8: "7", 9: "b", 10: "5",
             11: "b", 12: "b", 13: "7", 14: "b", 15: "6", 16: "b", 17: "b", 18: "7", 19: "b", 20: "b"}
+ROW_COUNT = 43
+CENTRE_ROW = 21
 
-ROW_PITCH = 4.4
-STACK_PITCH = 3 * ROW_PITCH
+ROW_PITCH = UNIT_W + 2.4
 BUS_PITCH = 1.0
 BUS_WIDTH = 0.3
 WIRE = 0.29
+GATE_PITCH = 0.51
+
+# Columns left of the array
+ENB_X, VBC_X, VSS_X = 0.8, 1.8, 2.8
+NMOS_X = 4.2
+PASS_X = 8.4
+WELL_X = 13.0
+PULLUP_X = WELL_X + 1.0
+GATE_JOG_X = PULLUP_X + 1.3
+STACK_RIGHT = 39.0
+VRING_X = STACK_RIGHT + 1.0
+SOURCE_BUSES = ["0", "1", "2", "3", "4", "5", "6", "7", "b", "vbp"]
+SOURCE_BUS_X = {name: VRING_X + 1.5 + i * BUS_PITCH for i, name in enumerate(SOURCE_BUSES)}
+ARRAY_X = SOURCE_BUS_X["vbp"] + 1.5
+
+# Ring and its well bias, below the stacks
+RING_Y = 104.0
+STAGE_PITCH = 1.9
+STAGE_X = 10.6
+WELL_LINE_X = 31.5
+DIVIDER_X = 33.0
 
 
 class Core:
@@ -75,6 +111,15 @@ class Core:
         self.pad("Via2", x, y, 0.19)
         self.pad("Metal3", x, y)
 
+    # Stack via1 and via2 on a 0.4 um Metal2 landing, because a lone landing of 0.29 um is under the minimum area
+    def via12(self, x, y):
+        self.via1(x, y, metal2=0.4)
+        self.via2(x, y, metal2=0.4)
+
+    # Give the via_stack PCell its counts as integers, because it fails on strings
+    def via_stack(self, bottom, top, x, y):
+        self.place(self.pcell("via_stack", {"b_layer": bottom, "t_layer": top, "vn_columns": 2, "vn_rows": 2}), x, y)
+
     def hwire(self, layer, x1, x2, y, width=WIRE):
         self.box(layer, x1, y - width / 2, x2, y + width / 2)
 
@@ -104,8 +149,16 @@ class Core:
         if ptype:
             self.box("pSD", x1 - 0.1, y - 0.25, x2 + 0.1, y + 0.25)
 
+    def column_tap(self, x, y1, y2):
+        self.box("Activ", x - 0.15, y1, x + 0.15, y2)
+        self.box("Metal1", x - 0.08, y1, x + 0.08, y2)
+        count = int((y2 - y1 - 0.30) / 0.36) + 1
+        start = y1 + (y2 - y1 - (count - 1) * 0.36) / 2
+        for i in range(count):
+            self.pad("Cont", x, start + i * 0.36, 0.16)
+
     # Draw a multi-finger device with its strips combed to a bar below and a bar above
-    def comb(self, kind, x, y, finger_w, length, fingers, top_strips, pad=True, via=True, dummies=()):
+    def comb(self, kind, x, y, finger_w, length, fingers, top_strips, pad="left", via=True, dummies=()):
         cell = self.pcell(kind, {"w": f"{finger_w * fingers:.3f}u", "l": f"{length:.3f}u", "ng": str(fingers)})
         self.place(cell, x, y)
         pitch = length + 0.38
@@ -136,246 +189,338 @@ class Core:
             self.box("Metal1", strip + 0.07, pad_y - 0.13, gate + length / 2, pad_y + 0.13)
 
         # Join the working gates above the active
+        shape = {"right": right, "bottom": y - 0.65, "top": y + finger_w + 1.0}
         working = [i for i in range(fingers) if i not in dummies]
         if not working:
-            return {"right": right}
+            return shape
         first_gate = x + 0.34 + working[0] * pitch
         last_gate = x + 0.34 + working[-1] * pitch + length
         if dummies:
-            gate_pad = (first_gate + length / 2, pad_y)
+            shape["gate"] = (first_gate + length / 2, pad_y)
             self.box("GatPoly", first_gate, bar_y1, last_gate, bar_y2)
+        elif pad == "right":
+            shape["gate"] = (right + 0.35, pad_y)
+            self.box("GatPoly", first_gate, bar_y1, right + 0.50, bar_y2)
         else:
-            gate_pad = (x - 0.35, pad_y)
+            shape["gate"] = (x - 0.35, pad_y)
             self.box("GatPoly", x - 0.50, bar_y1, last_gate, bar_y2)
-        if pad:
-            self.poly_contact(*gate_pad, with_via=via)
-        return {"right": right, "gate": gate_pad, "bottom": y - 0.65, "top": y + finger_w + 1.0}
+        self.poly_contact(*shape["gate"], with_via=via)
+        return shape
+
+    # Draw an NMOS switch with its sources down to the ground bar and its gate contact at the top left
+    def switch(self, x, y, width, fingers):
+        finger_w = width / fingers
+        self.place(self.pcell("nmos", {"w": f"{width:.3f}u", "l": "0.13u", "ng": str(fingers)}), x, y)
+        for i in range(0, fingers + 1, 2):
+            strip = x + i * GATE_PITCH
+            self.box("Metal1", strip + 0.07, RING_Y - 0.5, strip + 0.23, y)
+        last_gate = x + 0.47 + (fingers - 1) * GATE_PITCH
+        gate = (x - 0.35, y + finger_w + 0.33)
+        self.box("GatPoly", x - 0.50, gate[1] - 0.15, last_gate, gate[1] + 0.15)
+        self.poly_contact(*gate)
+        return {"gate": gate, "drain": x + 0.66, "top": y + finger_w}
+
+    # Draw an inverter stage with its gates joined at an input contact on the left
+    def stage(self, x, nmos_w, pmos_w, fingers, supply_y):
+        nmos_y, pmos_y, contact_y = RING_Y, RING_Y + 1.9, RING_Y + 1.34
+        self.place(self.pcell("nmos", {"w": f"{nmos_w:.3f}u", "l": "0.13u", "ng": str(fingers)}), x, nmos_y)
+        self.place(self.pcell("pmos", {"w": f"{pmos_w:.3f}u", "l": "0.13u", "ng": str(fingers)}), x, pmos_y)
+        nmos_top = nmos_y + nmos_w / fingers
+        pmos_top = pmos_y + pmos_w / fingers
+        for i in range(fingers):
+            gate = x + 0.34 + i * GATE_PITCH
+            self.box("GatPoly", gate, nmos_top, gate + 0.13, pmos_y)
+        self.box("GatPoly", x + 0.07, contact_y - 0.15, x + 0.47 + (fingers - 1) * GATE_PITCH, contact_y + 0.15)
+        self.pad("Cont", x + 0.22, contact_y, 0.16)
+        self.box("Metal1", x + 0.055, contact_y - 0.145, x + 0.385, contact_y + 0.145)
+
+        # Join the drains through the gap and take the sources to their bars
+        self.box("Metal1", x + 0.58, nmos_y, x + 0.74, pmos_top)
+        for i in range(0, fingers + 1, 2):
+            strip = x + i * GATE_PITCH
+            self.box("Metal1", strip + 0.07, nmos_y - 0.5, strip + 0.23, nmos_y)
+            self.box("Metal1", strip + 0.07, pmos_top, strip + 0.23, supply_y)
+        return {"input": (x + 0.22, contact_y), "drain": x + 0.66, "right": x + fingers * GATE_PITCH + 0.30}
+
+    # Place a MIM capacitor with a tab for each plate
+    def mim(self, x, y, size, top_tab, bottom_tab):
+        self.place(self.pcell("cmim", {"w": f"{size}u", "l": f"{size}u"}), x, y)
+        top_layer, top_x, top_y = top_tab
+        self.box("TopMetal1", x + size / 2, top_y - 1.0, top_x, top_y + 1.0)
+        self.via_stack(top_layer, "TopMetal1", top_x, top_y)
+        bottom_x, bottom_y = bottom_tab
+        self.box("Metal5", x + size / 2, bottom_y - 0.5, bottom_x, bottom_y + 0.5)
+        self.via_stack("Metal3", "Metal5", bottom_x, bottom_y)
 
 
-def draw():
-    core = Core()
+def draw_array(core):
+    array_top = (ROW_COUNT - 1) * ROW_PITCH + UNIT_W + 1.15
+    row_width = 18 * (UNIT_L + 0.38) + 0.30
+    trunk_x = ARRAY_X + row_width + 0.8
 
-    # Set the floorplan
-    array_x, array_y = 40.0, 0.0
-    row_count = 43
-    centre_row = 21
-    array_pitch = 8.38
-    row_width = 18 * array_pitch + 0.30
-    trunk_x = array_x + row_width + 0.8
-    source_buses = ["0", "1", "2", "3", "4", "5", "6", "7", "b", "vbp"]
-    source_bus_x = {name: array_x - 1.5 - (len(source_buses) - 1 - i) * BUS_PITCH
-                    for i, name in enumerate(source_buses)}
-    stack_width = 96 * 0.88 + 0.3
-    stack_x = min(source_bus_x.values()) - 1.2 - stack_width
-    gate_buses = ["c0", "c1", "c2", "c3", "c4", "c5", "c6", "c7", "vring", "vbc", "enb"]
-    gate_bus_x = {name: stack_x - 1.5 - (len(gate_buses) - 1 - i) * BUS_PITCH
-                  for i, name in enumerate(gate_buses)}
-
-    # Draw the source array, a row for each group of 16
+    # Assign the rows
     rows = []
-    for row in range(row_count):
-        offset = row - centre_row
-        if row in (0, row_count - 1) or offset == -1:
+    for row in range(ROW_COUNT):
+        offset = row - CENTRE_ROW
+        if row in (0, ROW_COUNT - 1) or offset == -1:
             rows.append("dummy")
         elif offset == 0:
             rows.append("4")
         else:
             rows.append(ROW_BITS[abs(offset)])
 
+    # Draw the source array, a row for each group of 16
     for row, owner in enumerate(rows):
-        y = array_y + row * ROW_PITCH
-        gate_y = y + 2.33
-        drain_y = y + 3.0
+        y = row * ROW_PITCH
+        gate_y = y + UNIT_W + 0.33
+        drain_y = y + UNIT_W + 1.0
         if owner == "lsb":
             # Draw bits 3 to 0 as four devices between two dummies
-            x = array_x
+            x = ARRAY_X
             pieces = [("3", 9, {2, 4, 6, 8}, {0}), ("2", 4, {1, 3}, ()), ("1", 2, {1}, ()),
                       ("0", 1, {1}, ()), ("dummy", 1, set(), {0})]
-            tracks = {"3": drain_y, "2": y + 3.6, "1": y + 4.1, "0": y + 4.6}
+            tracks = {"3": drain_y, "2": drain_y + 0.6, "1": drain_y + 1.1, "0": drain_y + 1.6}
             for bit, fingers, top, dummies in pieces:
-                shape = core.comb("pmos", x, y, 2.0, 8.0, fingers, top, dummies=dummies)
+                shape = core.comb("pmos", x, y, UNIT_W, UNIT_L, fingers, top, dummies=dummies)
                 if bit != "dummy":
                     via_x = x + 0.2 if bit == "3" else x + 1.0
                     core.via1(via_x, drain_y)
                     if tracks[bit] != drain_y:
                         core.vwire("Metal2", via_x, drain_y, tracks[bit])
-                    core.hwire("Metal2", source_bus_x[bit], via_x, tracks[bit])
-                    core.via2(source_bus_x[bit], tracks[bit])
+                    core.hwire("Metal2", SOURCE_BUS_X[bit], via_x, tracks[bit])
+                    core.via2(SOURCE_BUS_X[bit], tracks[bit])
                     gate_x = shape["gate"][0]
                 x = shape["right"] + 1.2
-            core.hwire("Metal2", source_bus_x["vbp"], gate_x, gate_y)
-            core.via2(source_bus_x["vbp"], gate_y)
+            core.hwire("Metal2", SOURCE_BUS_X["vbp"], gate_x, gate_y)
+            core.via2(SOURCE_BUS_X["vbp"], gate_y)
         elif owner == "dummy":
-            core.comb("pmos", array_x, y, 2.0, 8.0, 18, set(), dummies=range(18))
+            core.comb("pmos", ARRAY_X, y, UNIT_W, UNIT_L, 18, set(), dummies=range(18))
         else:
-            shape = core.comb("pmos", array_x, y, 2.0, 8.0, 18, set(range(2, 17, 2)), dummies={0, 17})
-            core.via1(array_x + 0.2, drain_y)
-            core.hwire("Metal2", source_bus_x[owner], array_x + 0.2, drain_y)
-            core.via2(source_bus_x[owner], drain_y)
-            core.hwire("Metal2", source_bus_x["vbp"], shape["gate"][0], gate_y)
-            core.via2(source_bus_x["vbp"], gate_y)
+            shape = core.comb("pmos", ARRAY_X, y, UNIT_W, UNIT_L, 18, set(range(2, 17, 2)), dummies={0, 17})
+            core.via1(ARRAY_X + 0.2, drain_y)
+            core.hwire("Metal2", SOURCE_BUS_X[owner], ARRAY_X + 0.2, drain_y)
+            core.via2(SOURCE_BUS_X[owner], drain_y)
+            core.hwire("Metal2", SOURCE_BUS_X["vbp"], shape["gate"][0], gate_y)
+            core.via2(SOURCE_BUS_X["vbp"], gate_y)
 
         # Tie the bottom bar to the supply trunk over a well tap
-        core.box("Metal1", array_x + 0.07, y - 0.8, trunk_x + 0.5, y - 0.5)
-        core.tap(array_x + 0.07, row_width + array_x - 0.07, y - 0.65, ptype=False)
+        core.box("Metal1", ARRAY_X + 0.07, y - 0.8, trunk_x + 0.5, y - 0.5)
+        core.tap(ARRAY_X + 0.07, row_width + ARRAY_X - 0.07, y - 0.65, ptype=False)
 
-    array_top = array_y + (row_count - 1) * ROW_PITCH + 4.0
-    core.box("Metal1", trunk_x, array_y - 0.8, trunk_x + 1.0, array_top)
-    core.label("Metal1", "vdd", trunk_x + 0.5, array_y + 10)
+    # Draw the supply trunk and the source buses
+    core.box("Metal1", trunk_x, -0.8, trunk_x + 1.0, array_top)
+    core.label("Metal1", "vdd", trunk_x + 0.5, 10.0)
+    for bx in SOURCE_BUS_X.values():
+        core.box("Metal3", bx - BUS_WIDTH / 2, -1.0, bx + BUS_WIDTH / 2, array_top)
+    core.label("Metal3", "vbp", SOURCE_BUS_X["vbp"], array_top - 1.0)
+    core.box("NWell", ARRAY_X - 1.0, -1.2, trunk_x + 1.4, array_top + 0.6)
+    return array_top
 
-    # Stack the switches and cascodes, sharing their inner bars
-    stack_tops = []
+
+def draw_driver(core, bit, y, gate_pad):
+    width, fingers = DRIVERS[bit]
+    finger_w = width / fingers
+    odd = set(range(1, fingers + 1, 2))
+    code, code_bar = ("en", "enb") if bit == "b" else ("code" + bit, "cb" + bit)
+
+    # Place the passes and the pull-up with their drain bars in line
+    nmos = core.comb("nmos", NMOS_X, y, finger_w, 0.13, fingers, odd)
+    passp = core.comb("pmos", PASS_X, y, finger_w, 0.13, fingers, odd, pad="right", via=False)
+    pull_y = y + finger_w - 0.3
+    core.comb("pmos", PULLUP_X, pull_y, 0.3, 0.13, 1, {1})
+    bar_y = y + finger_w + 1.0
+    core.box("Metal1", nmos["right"] - 0.2, bar_y - 0.15, GATE_JOG_X + 0.2, bar_y + 0.15)
+    core.box("Metal1", VBC_X - 0.2, y - 0.8, passp["right"] - 0.07, y - 0.5)
+
+    # Tie the pass well to the cascode gate
+    tap_x = PASS_X - 0.75
+    core.column_tap(tap_x, y, y + finger_w)
+    core.box("Metal1", tap_x - 0.08, y, tap_x + 0.08, bar_y)
+    core.box("NWell", tap_x - 0.46, y - 0.31, passp["right"] + 0.31, y + finger_w + 0.31)
+
+    # Tie the NMOS body to vss and the pull-up source to the well tap row
+    core.tap(VSS_X - 0.2, nmos["right"], y - 1.9, ptype=True)
+    core.via12(VSS_X, y - 1.9)
+    core.box("Metal1", PULLUP_X + 0.07, y - 1.6, PULLUP_X + 0.23, pull_y - 0.5)
+
+    # Bring vbc, the code and its inverse in
+    core.via12(VBC_X, y - 0.65)
+    core.hwire("Metal2", 0.0, PULLUP_X - 0.35, y + finger_w + 0.33)
+    core.label("Metal2", code, 0.3, y + finger_w + 0.33)
+    cb_x, cb_y = passp["gate"][0], y - 1.3
+    core.box("Metal1", cb_x - 0.1, cb_y, cb_x + 0.1, passp["gate"][1])
+    core.via1(cb_x, cb_y)
+    if bit == "b":
+        core.hwire("Metal2", ENB_X, cb_x, cb_y)
+        core.via2(ENB_X, cb_y)
+    else:
+        core.hwire("Metal2", 0.0, cb_x, cb_y)
+        core.label("Metal2", code_bar, 0.3, cb_y)
+
+    # Take the cascode gate to the stack
+    core.via1(GATE_JOG_X, bar_y)
+    core.vwire("Metal2", GATE_JOG_X, min(bar_y, gate_pad[1]), max(bar_y, gate_pad[1]))
+    core.hwire("Metal2", GATE_JOG_X, gate_pad[0], gate_pad[1])
+
+
+def draw_dac(core):
+    array_top = draw_array(core)
+
+    # Set the stack rows, skipping the row crossed by the drain tracks of bits 2 to 0
+    rows = [row for row in range(ROW_COUNT - len(STACKS) - 1, ROW_COUNT) if row != CENTRE_ROW + 2]
+    bands = []
     for index, (bit, fingers) in enumerate(STACKS):
-        y0 = array_y + index * STACK_PITCH + 6.15
-        enable = core.comb("pmos", stack_x, y0, 0.5, 0.13, fingers, set(range(1, fingers + 1, 2)))
-        cascode = core.comb("pmos", stack_x, y0 + 4.3, 2.0, 0.5, fingers, set(range(1, fingers + 1, 2)))
-        gates = [(enable, "enb"), (cascode, "vbc")]
-        if bit == "b":
-            # Run the enable bar straight into the cascode bar, because the base has no code switch
-            core.box("Metal1", stack_x + 0.07, y0 + 1.35, enable["right"] - 0.07, y0 + 3.8)
-        else:
-            switch = core.comb("pmos", stack_x, y0 + 2.15, 0.5, 0.13, fingers, set(range(1, fingers + 1, 2)))
-            gates.append((switch, "c" + bit))
+        y = rows[index] * ROW_PITCH + 0.95
+        left = STACK_RIGHT - fingers * (CASCODE_L + 0.38) - 0.30
+        stack = core.comb("pmos", left, y, CASCODE_W, CASCODE_L, fingers, set(range(1, fingers + 1, 2)))
+        bands.append((bit, y, stack))
 
-        # Join the inner nodes of a bit across its stacks
-        if index + 1 < len(STACKS) and STACKS[index + 1][0] == bit:
-            joins = [(stack_x + 20.0, y0 + 3.65)] + ([] if bit == "b" else [(stack_x + 23.0, y0 + 1.5)])
-            for jx, jy in joins:
-                core.via1(jx, jy)
-                core.vwire("Metal2", jx, jy, jy + STACK_PITCH)
-                core.via1(jx, jy + STACK_PITCH)
+        # Tap the well and tie it to the array row beside it
+        core.tap(PULLUP_X, STACK_RIGHT - 0.07, y - 1.6, ptype=False)
+        core.via1(STACK_RIGHT - 0.4, y - 1.6)
+        core.hwire("Metal2", STACK_RIGHT - 0.4, ARRAY_X + 1.0, y - 1.6)
+        core.via1(ARRAY_X + 1.0, y - 1.6)
 
-        # Tap the well below the stack from the supply bar of the array row beside it
-        tap_y = y0 - 2.4
-        core.tap(stack_x + 0.1, stack_x + stack_width - 0.1, tap_y, ptype=False)
-        core.via1(stack_x + stack_width - 0.4, tap_y)
-        core.hwire("Metal2", stack_x + stack_width - 0.4, array_x + 1.0, tap_y)
-        core.via1(array_x + 1.0, tap_y)
+        # Take the source bar to its bus and the drain bar to vring
+        core.via1(STACK_RIGHT - 0.2, stack["bottom"])
+        core.hwire("Metal2", STACK_RIGHT - 0.2, SOURCE_BUS_X[bit], stack["bottom"])
+        core.via2(SOURCE_BUS_X[bit], stack["bottom"])
+        core.via1(STACK_RIGHT - 0.2, stack["top"])
+        core.hwire("Metal2", STACK_RIGHT - 0.2, VRING_X, stack["top"])
+        core.via2(VRING_X, stack["top"])
 
-        # Take the source bar to its bus
-        core.via1(enable["right"] - 0.2, enable["bottom"])
-        core.hwire("Metal2", enable["right"] - 0.2, source_bus_x[bit], enable["bottom"])
-        core.via2(source_bus_x[bit], enable["bottom"])
+    # Drive each bit's cascode gate and join it across the bit's stacks
+    for index, (bit, y, stack) in enumerate(bands):
+        if index == 0 or bands[index - 1][0] != bit:
+            draw_driver(core, bit, y, stack["gate"])
+        if index + 1 < len(bands) and bands[index + 1][0] == bit:
+            core.vwire("Metal2", stack["gate"][0], stack["gate"][1], bands[index + 1][2]["gate"][1])
 
-        # Take the gates and the output to their buses
-        for shape, bus in gates:
-            gx, gy = shape["gate"]
-            core.hwire("Metal2", gate_bus_x[bus], gx, gy)
-            core.via2(gate_bus_x[bus], gy)
-        core.via1(stack_x + 0.2, cascode["top"])
-        core.hwire("Metal2", gate_bus_x["vring"], stack_x + 0.2, cascode["top"])
-        core.via2(gate_bus_x["vring"], cascode["top"])
-        stack_tops.append(cascode["top"])
+    # Cover the stacks with the supply well
+    core.box("NWell", WELL_X, bands[0][1] - 2.25, ARRAY_X, array_top + 0.6)
+    return bands, array_top
 
-    # Cover the DAC with its well
-    core.box("NWell", stack_x - 0.9, array_y - 1.2, trunk_x + 1.4, array_top + 0.6)
 
-    # Place the ring, its switches and the dummy injection load below the stacks
-    ring_y = array_y - 12.0
-    x = stack_x + 1.0
-    hold = core.comb("nmos", x, ring_y, 1.0, 0.13, 1, {1})
-    x = hold["right"] + 1.0
-    hold0 = core.comb("nmos", x, ring_y, 0.5, 0.13, 1, {1})
-    x = hold0["right"] + 1.0
-    inject = core.comb("nmos", x, ring_y, 2.0, 0.13, 3, {1, 3}, via=False)
-    stage_x = [inject["right"] + 1.2 + i * 1.6 for i in range(5)]
-    dummy_p_x = stage_x[-1] + 1.6
-    well_x1, well_x2 = stage_x[0] - 0.6, dummy_p_x + 1.2
-    dummy_n_x = well_x2 + 1.2
-    dummy_n = core.comb("nmos", dummy_n_x, ring_y, 2.0, 0.13, 3, {1, 3}, via=False)
+def draw_ring(core):
+    supply_y = RING_Y + 3.9
+    bar_y = supply_y + 0.15
+    tap_y = RING_Y + 4.7
+    pmos_y = RING_Y + 1.9
 
-    nmos = core.pcell("nmos", {"w": "2u", "l": "0.13u", "ng": "1"})
-    pmos = core.pcell("pmos", {"w": "3u", "l": "0.13u", "ng": "1"})
-    pmos_dummy = core.pcell("pmos", {"w": "0.5u", "l": "0.13u", "ng": "1"})
-    p_y = ring_y + 2.9
-    vring_bar = ring_y + 6.55
-    for i, sx in enumerate(stage_x):
-        core.place(nmos, sx, ring_y)
-        core.place(pmos, sx, p_y)
-        core.box("GatPoly", sx + 0.34, ring_y + 2.0, sx + 0.47, p_y + 0.1)
-        # Keep every input contact where stage 0 needs room for the via that brings node 4 back
-        core.poly_contact(sx + 0.22, ring_y + 2.34, with_via=(i == 0))
-        core.box("Metal1", sx + 0.58, ring_y, sx + 0.74, p_y + 3.0)
-        core.box("Metal1", sx + 0.07, ring_y - 0.5, sx + 0.23, ring_y)
-        core.box("Metal1", sx + 0.07, p_y + 3.0, sx + 0.23, vring_bar)
-        core.label("Metal1", f"n{i}", sx + 0.66, ring_y + 1.6)
-        if i > 0:
-            core.box("Metal1", stage_x[i - 1] + 0.58, ring_y + 2.21, sx + 0.38, ring_y + 2.47)
+    # Place the hold switches and the injection switch left of the ring well
+    hold = core.switch(4.5, RING_Y, 1.0, 1)
+    hold0 = core.switch(6.0, RING_Y + 0.7, 0.3, 1)
+    inject = core.switch(8.0, RING_Y, 6.0, 2)
+    core.box("Metal1", hold["drain"] - 0.08, hold["top"], hold["drain"] + 0.08, supply_y)
+    core.via1(*inject["gate"], metal2=0.4)
 
-    # Draw the dummy PMOS on node 4 as a stage without its NMOS
-    core.place(pmos_dummy, dummy_p_x, p_y)
-    core.box("GatPoly", dummy_p_x + 0.34, ring_y + 2.2, dummy_p_x + 0.47, p_y + 0.1)
-    core.poly_contact(dummy_p_x + 0.25, ring_y + 2.34, with_via=None)
-    core.box("Metal1", stage_x[-1] + 0.58, ring_y + 2.21, dummy_p_x + 0.38, ring_y + 2.47)
-    core.box("Metal1", dummy_p_x + 0.07, p_y + 0.5, dummy_p_x + 0.23, vring_bar)
-    core.via1(dummy_p_x + 0.66, p_y + 0.25)
-    core.hwire("Metal2", dummy_p_x + 0.66, dummy_n_x + 0.2, p_y + 0.25)
-    core.vwire("Metal2", dummy_n_x + 0.2, p_y + 0.25, dummy_n["top"])
-    core.via1(dummy_n_x + 0.2, dummy_n["top"])
+    # Draw the ring stages and the replica stages beside them
+    stages = [core.stage(STAGE_X + i * STAGE_PITCH, 2.0, 3.0, 2, supply_y) for i in range(5)]
+    replica_pitch = 1.4 if REPLICA_FINGERS == 1 else STAGE_PITCH
+    replica_x = STAGE_X + 5 * STAGE_PITCH
+    replicas = [core.stage(replica_x + i * replica_pitch, REPLICA_NMOS_W, REPLICA_PMOS_W, REPLICA_FINGERS, supply_y)
+                for i in range(4)]
+    for chain in (stages, replicas):
+        for previous, stage in zip(chain, chain[1:]):
+            x, y = stage["input"]
+            core.box("Metal1", previous["drain"] - 0.08, y - 0.13, x + 0.1, y + 0.13)
+    for i, stage in enumerate(stages):
+        core.label("Metal1", f"n{i}", stage["drain"], RING_Y + 0.4)
+    core.label("Metal1", "start", *replicas[0]["input"])
+    core.label("Metal1", "rep", replicas[-1]["drain"], RING_Y + 0.4)
 
     # Close the ring from node 4 to stage 0
-    core.via1(stage_x[4] + 0.66, ring_y + 1.2)
-    core.hwire("Metal2", stage_x[0] + 0.22, stage_x[4] + 0.66, ring_y + 1.2)
-    core.vwire("Metal2", stage_x[0] + 0.22, ring_y + 1.2, ring_y + 2.34)
+    return_y = pmos_y + 0.75
+    core.via1(stages[4]["drain"], return_y)
+    core.hwire("Metal2", stages[0]["input"][0], stages[4]["drain"], return_y)
+    core.vwire("Metal2", stages[0]["input"][0], stages[0]["input"][1], return_y)
+    core.via1(*stages[0]["input"])
 
-    # Connect node 0 to the injection switch and its hold
-    core.via1(stage_x[0] + 0.66, ring_y + 0.4)
-    core.via1(inject["right"] - 0.2, inject["top"])
-    core.via1(hold0["right"] - 0.2, hold0["top"])
-    core.hwire("Metal2", hold0["right"] - 0.2, stage_x[0] + 0.66, ring_y + 0.4)
-    core.vwire("Metal2", inject["right"] - 0.2, ring_y + 0.4, inject["top"])
-    core.vwire("Metal2", hold0["right"] - 0.2, ring_y + 0.4, hold0["top"])
+    # Join node 0 to the injection switch and its hold
+    n0_y = RING_Y + 0.7
+    for x in (stages[0]["drain"], inject["drain"], hold0["drain"]):
+        core.via1(x, n0_y)
+    core.hwire("Metal2", hold0["drain"], stages[0]["drain"], n0_y)
 
-    # Draw the vring hold and the supply bars with their taps
-    core.box("Metal1", hold["right"] - 0.23, hold["top"], hold["right"] - 0.07, vring_bar)
-    core.box("Metal1", gate_bus_x["vring"] - 0.2, vring_bar - 0.15, well_x2 - 0.3, vring_bar + 0.15)
-    core.tap(well_x1 + 0.4, well_x2 - 0.4, vring_bar, ptype=False)
-    core.box("NWell", well_x1, p_y - 0.31, well_x2, vring_bar + 0.45)
-    core.box("Metal1", hold["right"] - 1.2, ring_y - 0.8, dummy_n["right"], ring_y - 0.5)
-    core.tap(hold["right"] - 1.2, dummy_n["right"], ring_y - 0.65, ptype=True)
-    core.label("Metal1", "vss", dummy_n["right"] - 1.0, ring_y - 0.65)
+    # Merge the stage implants, whose gaps are under the pSD spacing
+    core.box("pSD", STAGE_X - 0.18, pmos_y - 0.3, replicas[-1]["right"] + 0.18, pmos_y + 1.8)
 
-    # Take the hold gates to enb and label the injection gates in place
-    for shape in (hold, hold0):
-        gx, gy = shape["gate"]
-        core.hwire("Metal2", gate_bus_x["enb"], gx, gy)
-        core.via2(gate_bus_x["enb"], gy)
-    core.label("Metal1", "inj", *inject["gate"])
-    core.label("Metal1", "injd", *dummy_n["gate"])
+    # Draw the supply bars, the well and its tap
+    ring_right = stages[-1]["right"] - 0.07
+    core.box("Metal1", hold["drain"] - 0.08, supply_y, ring_right, supply_y + 0.3)
+    core.box("Metal1", replicas[0]["input"][0] - 0.15, supply_y, replicas[-1]["right"] - 0.07, supply_y + 0.3)
+    core.label("Metal1", "vrep", replicas[-1]["right"] - 0.3, bar_y)
+    well_right = replicas[-1]["right"] + 0.4
+    core.tap(STAGE_X - 0.3, well_right - 0.3, tap_y, ptype=False)
+    core.box("NWell", STAGE_X - 0.6, pmos_y - 0.31, well_right, tap_y + 0.6)
+    core.box("Metal1", well_right - 0.6, tap_y - 0.15, DIVIDER_X + 1.9, tap_y + 0.15)
 
-    # Take the ring supply to its bus
-    core.via1(gate_bus_x["vring"], vring_bar, metal2=0.4)
-    core.via2(gate_bus_x["vring"], vring_bar, metal2=0.4)
+    # Draw the ground bar over its substrate tap
+    core.box("Metal1", VSS_X - 0.35, RING_Y - 0.8, well_right, RING_Y - 0.5)
+    core.tap(VSS_X + 0.5, well_right, RING_Y - 0.65, ptype=True)
+    core.via12(VSS_X, RING_Y - 0.65)
 
-    # Place the decoupling capacitor below the ring
-    cap = core.pcell("cmim", {"w": "32u", "l": "32u"})
-    cap_x, cap_y = stack_x + 4.0, ring_y - 40.0
-    core.place(cap, cap_x, cap_y)
-    # Tie the bottom plate to the ring's ground bar through a tab
-    core.box("Metal5", cap_x + 10.0, cap_y + 32.0, cap_x + 12.0, cap_y + 35.0)
-    stack_m1_m5 = core.pcell("via_stack", {"b_layer": "Metal1", "t_layer": "Metal5", "vn_columns": 2, "vn_rows": 2})
-    core.place(stack_m1_m5, cap_x + 11.0, cap_y + 34.2)
-    core.box("Metal1", cap_x + 10.6, cap_y + 34.0, cap_x + 11.4, ring_y - 0.5)
-    # Bring the top plate to the vring bus through a TopMetal1 tab and a Metal5 island
-    island_x, island_y = gate_bus_x["vring"], cap_y + 16.0
-    core.box("TopMetal1", island_x - 1.0, island_y - 1.0, cap_x + 2.0, island_y + 1.0)
-    core.box("Metal5", island_x - 0.6, island_y - 0.6, island_x + 0.6, island_y + 0.6)
-    core.pad("TopVia1", island_x, island_y, 0.42)
-    stack_m3_m5 = core.pcell("via_stack", {"b_layer": "Metal3", "t_layer": "Metal5", "vn_columns": 2, "vn_rows": 2})
-    core.place(stack_m3_m5, island_x, island_y)
+    # Take the hold gates to enb and label the injection gate
+    enb_y = hold["gate"][1]
+    core.via1(*hold["gate"])
+    core.via1(*hold0["gate"])
+    core.hwire("Metal2", ENB_X, hold0["gate"][0], enb_y)
+    core.via2(ENB_X, enb_y)
+    core.label("Metal2", "inj", *inject["gate"])
 
-    # Draw and label the buses
-    for name, bx in source_bus_x.items():
-        core.box("Metal3", bx - BUS_WIDTH / 2, array_y - 1.0, bx + BUS_WIDTH / 2, array_top)
-    for name, bx in gate_bus_x.items():
-        low = {"vring": island_y - 0.4, "enb": hold0["gate"][1] - 0.2}.get(name, array_y)
-        core.box("Metal3", bx - BUS_WIDTH / 2, low, bx + BUS_WIDTH / 2, stack_tops[-1] + 0.3)
-    for name in ("vbp",):
-        core.label("Metal3", name, source_bus_x[name], array_top - 1.0)
-    for name in gate_buses:
-        port = "cb" + name[1:] if name.startswith("c") else name
-        core.label("Metal3", port, gate_bus_x[name], stack_tops[-1])
+    # Take vring to the ring's bar
+    core.hwire("Metal3", 17.3, VRING_X, bar_y)
+    core.via12(17.3, bar_y)
+    return {"tap_y": tap_y, "enb_y": enb_y, "vss_y": RING_Y - 0.65}
 
+
+def draw_bias(core, ring):
+    # Hang the divider below the well tap
+    top = RING_Y - 4.0
+    upper_x, lower_x = DIVIDER_X, DIVIDER_X + 1.5
+    core.place(core.pcell("rhigh", {"w": "0.5u", "l": "36u"}), upper_x, top - 36.0)
+    core.place(core.pcell("rhigh", {"w": "0.5u", "l": "84u"}), lower_x, top - 84.0)
+    core.box("Metal1", upper_x + 0.02, top + 0.15, lower_x + 0.48, top + 0.41)
+    core.box("Metal1", lower_x + 0.1, top + 0.15, lower_x + 0.4, ring["tap_y"] + 0.15)
+
+    # Take the divider's ends to vring and vss
+    vring_y, vss_y = top - 36.0 - 0.28, top - 84.0 - 0.28
+    core.via12(upper_x + 0.25, vring_y)
+    core.hwire("Metal3", upper_x + 0.25, VRING_X, vring_y)
+    core.via12(lower_x + 0.25, vss_y)
+    core.hwire("Metal3", VSS_X, lower_x + 0.25, vss_y)
+
+    # Bring the well down to the capacitors on Metal4
+    well_y = ring["tap_y"] + 0.9
+    core.box("Metal1", WELL_LINE_X - 0.4, ring["tap_y"], WELL_LINE_X + 0.4, well_y + 0.35)
+    core.via_stack("Metal1", "Metal4", WELL_LINE_X, well_y)
+
+    # Place the capacitors with a tab on each plate
+    core.mim(4.0, 70.0, 26, ("Metal4", WELL_LINE_X, 93.0), (37.0, 75.0))
+    core.mim(4.0, 48.0, 18, ("Metal3", 37.0, 57.0), (VSS_X, 51.0))
+    core.mim(4.0, 28.0, 16.5, ("Metal4", WELL_LINE_X, 41.0), (VSS_X, 32.0))
+    core.box("Metal4", WELL_LINE_X - 0.35, 41.0, WELL_LINE_X + 0.35, well_y)
+    for y in (75.0, 57.0):
+        core.hwire("Metal3", 37.0, VRING_X, y)
+    return min(vss_y, 32.0), 57.0
+
+
+def draw():
+    core = Core()
+    bands, array_top = draw_dac(core)
+    ring = draw_ring(core)
+    vss_bottom, vring_bottom = draw_bias(core, ring)
+
+    # Draw and label the buses on the left and vring
+    band_top = bands[-1][1]
+    core.box("Metal3", ENB_X - BUS_WIDTH / 2, ring["enb_y"] - 0.2, ENB_X + BUS_WIDTH / 2, bands[0][1] - 1.1)
+    core.box("Metal3", VBC_X - BUS_WIDTH / 2, bands[0][1] - 0.9, VBC_X + BUS_WIDTH / 2, band_top - 0.4)
+    core.box("Metal3", VSS_X - BUS_WIDTH / 2, vss_bottom - 0.2, VSS_X + BUS_WIDTH / 2, band_top - 1.65)
+    core.box("Metal3", VRING_X - BUS_WIDTH / 2, vring_bottom - 0.2, VRING_X + BUS_WIDTH / 2, band_top + 3.2)
+    core.label("Metal3", "enb", ENB_X, ring["enb_y"])
+    core.label("Metal3", "vbc", VBC_X, band_top - 0.65)
+    core.label("Metal3", "vss", VSS_X, ring["vss_y"])
+    core.label("Metal3", "vring", VRING_X, band_top + 3.0)
     return core
 
 
@@ -387,7 +532,7 @@ def picture(gds, png):
     view.load_layer_props(os.path.join(KLAYOUT_TECH, "tech", "sg13g2.lyp"))
     view.max_hier()
     view.zoom_fit()
-    view.save_image(png, 900, 840)
+    view.save_image(png, 560, 1000)
 
 
 def main():

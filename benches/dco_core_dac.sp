@@ -5,18 +5,18 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 
 * Bias from the IP's reference devices on the bench
-* The configuration holds the drawn core alone, so the trim mirrors are replaced by their currents,
-* 8 uA a trim step above a base of six (48 uA at TRIM 0, 168 uA at TRIM 15), into the same PMOS reference.
-ivbp vbp vss 48u
-xpr sr vbp vdd vdd sg13_lv_pmos w=2u l=8u m=384
-xpsr cr vss sr vdd sg13_lv_pmos w=0.5u l=0.13u m=384
-xpcr vbp vbc cr vdd sg13_lv_pmos w=2u l=0.5u m=384
-ivbc vbc vss 48u
-xpc vbc vbc vdd vdd sg13_lv_pmos w=2u l=1u m=16
+* The configuration holds the drawn core alone, so the trim mirrors are replaced by their currents. The input
+* diode is 53 devices on 20 uA, and each branch has 88 fixed devices and 16*2^k for trim bit k, so a branch
+* carries 20u*(88+16*TRIM)/53 (33.2 uA at TRIM 0, 123.8 uA at TRIM 15) into the same reference devices.
+ivbp vbp vss 33.208u
+xpr sr vbp vdd vdd sg13_lv_pmos w=4u l=5u m=384
+xpcr vbp vbc sr vdd sg13_lv_pmos w=2u l=0.3u m=384
+ivbc vbc vss 33.208u
+xpc vbc vbc vdd vdd sg13_lv_pmos w=2u l=0.3u m=16
 xcbp vdd vbp cap_cmim w=36u l=36u
 xcbc vdd vbc cap_cmim w=36u l=36u
 
-* Drive the code through the kit inverters that drive cb in the IP
+* Drive the code, and its inverse through the kit inverters as in the IP
 vcode code 0 239
 bcode0 code0 0 v=v(vdd)*(floor(v(code)+0.5)-2*floor((v(code)+0.5)/2))
 bcode1 code1 0 v=v(vdd)*(floor((v(code)+0.5)/2)-2*floor((v(code)+0.5)/4))
@@ -36,17 +36,20 @@ xinv6 cb6 code6 vdd vss sg13g2_inv_1
 xinv7 cb7 code7 vdd vss sg13g2_inv_1
 
 * Enable the core with injection off and measure its supply pin
-* The DAC is the only load on the core's vdd pin, and the ring is the only load on vring.
+* The DAC is the only load on the core's vdd pin. The replica runs from vring as in the IP, held still with
+* start low, so the ring is the only load on vring that draws current.
 vsense vdd vddcore 0
+ven en 0 {vdd}
 venb enb 0 0
 vinj inj 0 0
-vinjd injd 0 0
-xcore vddcore vss vbp vbc enb cb0 cb1 cb2 cb3 cb4 cb5 cb6 cb7 inj injd vring n0 n1 n2 n3 n4 dco_core
+vstart start 0 0
+xcore vddcore vss vbp vbc en enb code0 code1 code2 code3 code4 code5 code6 code7
++ cb0 cb1 cb2 cb3 cb4 cb5 cb6 cb7 inj vring vring start rep n0 n1 n2 n3 n4 dco_core
 
 .control
 * Run the ring at code 239 and TRIM 15, for comparison with the operating points below
-alter ivbp dc = 168u
-alter ivbc dc = 168u
+alter ivbp dc = 123.774u
+alter ivbc dc = 123.774u
 tran 10p 25n
 meas tran tstart when v(n2)=v(n3) rise=10
 meas tran tstop when v(n2)=v(n3) rise=30
@@ -57,7 +60,7 @@ echo running ring at code 239 and TRIM 15: $&vringrun V, $&idacrun A
 * Sweep codes 16 to 239 at TRIM 0 and TRIM 15
 * Each step is taken from code c to c+1 and divided by the current at code c.
 foreach trim 0 15
-  let ireference = 8u*(6+$trim)
+  let ireference = 20u*(88+16*$trim)/53
   alter ivbp dc = $&ireference
   alter ivbc dc = $&ireference
   dc vcode 16 239 1

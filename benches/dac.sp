@@ -11,7 +11,7 @@ btrim3 trim3 0 v=v(vdd)*v(trimsel)
 vtrimsel trimsel 0 1
 xbias vdd vss ibias trim0 trim1 trim2 trim3 vbp vbc ilcm_bias
 
-* code bits through the kit inverters that drive cb in the IP
+* code bits and their inverses through the kit inverters that drive the DAC in the IP
 vcode code 0 16
 bcode0 code0 0 v=v(vdd)*(floor(v(code)+0.5)-2*floor((v(code)+0.5)/2))
 bcode1 code1 0 v=v(vdd)*(floor((v(code)+0.5)/2)-2*floor((v(code)+0.5)/4))
@@ -29,23 +29,34 @@ xinv4 cb4 code4 vdd vss sg13g2_inv_1
 xinv5 cb5 code5 vdd vss sg13g2_inv_1
 xinv6 cb6 code6 vdd vss sg13g2_inv_1
 xinv7 cb7 code7 vdd vss sg13g2_inv_1
+xbuf0 cd0 cb0 vdd vss sg13g2_inv_1
+xbuf1 cd1 cb1 vdd vss sg13g2_inv_1
+xbuf2 cd2 cb2 vdd vss sg13g2_inv_1
+xbuf3 cd3 cb3 vdd vss sg13g2_inv_1
+xbuf4 cd4 cb4 vdd vss sg13g2_inv_1
+xbuf5 cd5 cb5 vdd vss sg13g2_inv_1
+xbuf6 cd6 cb6 vdd vss sg13g2_inv_1
+xbuf7 cd7 cb7 vdd vss sg13g2_inv_1
 
 * running core at code 239 for the highest ring supply
 * Its code pins are tied off rather than shared, so the code sweep below leaves its operating point alone.
 vlow low 0 0
-xcore vdd vss vbp vbc low low low low low vdd low low low low low vringcore cn0 cn1 cn2 cn3 cn4 dco_core
+xcore vdd vss vbp vbc vdd low vdd vdd vdd vdd low vdd vdd vdd low low low low vdd low low low
++ low vringcore vringcore low rep cn0 cn1 cn2 cn3 cn4 dco_core
 .ic v(cn0)=0 v(vringcore)={vdd-0.2}
 
 * DAC under test, output held
 venb enb 0 0
+ven en 0 {vdd}
 vhold vring 0 0.9
-xdac vdd vbp vbc enb cb0 cb1 cb2 cb3 cb4 cb5 cb6 cb7 vring dco_dac
+xdac vdd vss vbp vbc en enb cd0 cd1 cd2 cd3 cd4 cd5 cd6 cd7 cb0 cb1 cb2 cb3 cb4 cb5 cb6 cb7 vring dco_dac
 
 .control
 * find the ring supply at code 239 and TRIM 15, averaged over 20 ring periods
-tran 10p 40n
-meas tran tstart when v(cn2)=v(cn3) rise=20
-meas tran tstop when v(cn2)=v(cn3) rise=40
+* The mean of vring settles within a few periods of the start, so a short run is enough.
+tran 10p 25n
+meas tran tstart when v(cn2)=v(cn3) rise=10
+meas tran tstop when v(cn2)=v(cn3) rise=30
 meas tran vringhigh avg v(vringcore) from=tstart to=tstop
 echo ring supply at code 239 and TRIM 15: $&vringhigh V
 

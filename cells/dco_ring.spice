@@ -1,9 +1,13 @@
 * DCO ring
 
-.subckt dco_ring vring vss enb well n0 n1 n2 n3 n4
+.subckt dco_ring vring vss enb inj well n0 n1 n2 n3 n4
 
 * five stages, node 0 driven from node 4
-xp0 n0 n4 vring well sg13_lv_pmos w=3u l=0.13u ng=2 ; two fingers share the drain, half the junction load of one
+* Stage 0's pull-up is a stack whose lower device the injection pulse turns off, so the switch that holds node 0
+* low never fights it and draws nothing from vring. The stack is drawn in one diffusion, so its middle node is
+* small.
+xp0 pull0 n4 vring well sg13_lv_pmos w=3u l=0.13u ng=2 ad=0.3p pd=0 ; two fingers share the drain, half the junction load of one
+xp0b n0 inj pull0 well sg13_lv_pmos w=3u l=0.13u ng=2 as=0.3p ps=0 ; as wide as xp0, where the ring runs fastest
 xn0 n0 n4 vss vss sg13_lv_nmos w=2u l=0.13u ng=2
 xp1 n1 n0 vring well sg13_lv_pmos w=3u l=0.13u ng=2
 xn1 n1 n0 vss vss sg13_lv_nmos w=2u l=0.13u ng=2

@@ -18,9 +18,9 @@ LAYERS = {
 }
 LABELS = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25)}
 
-# Replica stage, still being tuned
-REPLICA_PMOS_W = 1.0
-REPLICA_NMOS_W = 0.67
+# Replica stage
+REPLICA_PMOS_W = 0.85
+REPLICA_NMOS_W = 0.57
 REPLICA_FINGERS = 1
 
 # DAC unit
@@ -67,6 +67,12 @@ STAGE_PITCH = 1.9
 STAGE_X = 10.6
 WELL_LINE_X = 31.5
 DIVIDER_X = 33.0
+
+# Stage 0's stack
+# A pull0 gap holds a bridge upright 0.07 um from both gates and 0.23 um from their far edges (Gat.d, Act.c).
+# The stack is wider than a stage, so it sits left of its place to keep its diffusion clear of stage 1.
+PULL0_GAP = 0.31
+STACK_SHIFT = 0.1
 
 
 class Core:
@@ -242,6 +248,58 @@ class Core:
             self.box("Metal1", strip + 0.07, pmos_top, strip + 0.23, supply_y)
         return {"input": (x + 0.22, contact_y), "drain": x + 0.66, "right": x + fingers * GATE_PITCH + 0.30}
 
+    # Draw stage 0, whose pull-up is the n4 device stacked on the inj device in one diffusion
+    def stacked_stage(self, x, supply_y):
+        nmos_y, pmos_y, contact_y = RING_Y, RING_Y + 1.9, RING_Y + 1.34
+        nmos_top, pmos_top = nmos_y + 1.0, pmos_y + 1.5
+        self.place(self.pcell("nmos", {"w": "2.000u", "l": "0.13u", "ng": "2"}), x, nmos_y)
+
+        # Lay out the strip as vring, n4, pull0, inj, n0, inj, pull0, n4, vring
+        inner = [x + 0.34, x + 0.85]
+        outer = [inner[0] - PULL0_GAP - 0.13, inner[1] + 0.13 + PULL0_GAP]
+        left, right = outer[0] - 0.34, outer[1] + 0.47
+        self.box("Activ", left, pmos_y, right, pmos_top)
+
+        # Join the two pull0 gaps over the inj gates, because a contact on pull0 would add to its junction
+        inj_y = pmos_top + 0.23
+        bridge_y1, bridge_y2 = pmos_top + 0.46, pmos_top + 0.62
+        uprights = [(outer[0] + 0.20, inner[0] - 0.07), (inner[1] + 0.20, outer[1] - 0.07)]
+        for x1, x2 in uprights:
+            self.box("Activ", x1, pmos_top, x2, bridge_y2)
+        self.box("Activ", uprights[0][0], bridge_y1, uprights[1][1], bridge_y2)
+        self.box("pSD", left - 0.18, pmos_y - 0.3, right + 0.18, bridge_y2 + 0.18)
+
+        # Draw the n4 gates from the NMOS through a bar under the stack
+        for gate in inner:
+            self.box("GatPoly", gate, nmos_top, gate + 0.13, contact_y + 0.15)
+        self.box("GatPoly", outer[0], contact_y - 0.15, outer[1] + 0.13, contact_y + 0.15)
+        for gate in outer:
+            self.box("GatPoly", gate, contact_y - 0.15, gate + 0.13, pmos_top + 0.18)
+        self.pad("Cont", x + 0.22, contact_y, 0.16)
+        self.box("Metal1", x + 0.055, contact_y - 0.145, x + 0.385, contact_y + 0.145)
+
+        # Draw the inj gates up to a bar inside the bridge
+        for gate in inner:
+            self.box("GatPoly", gate, pmos_y - 0.18, gate + 0.13, inj_y + 0.15)
+        self.box("GatPoly", inner[0], inj_y - 0.15, inner[1] + 0.13, inj_y + 0.15)
+        self.poly_contact(x + 0.66, inj_y, with_via=True)
+
+        # Contact vring at both ends and n0 below the inj contact
+        for strip in (left + 0.07, right - 0.23):
+            for i in range(4):
+                self.box("Cont", strip, pmos_y + 0.07 + i * 0.4, strip + 0.16, pmos_y + 0.23 + i * 0.4)
+            self.box("Metal1", strip, pmos_y, strip + 0.16, supply_y)
+        for i in range(3):
+            self.box("Cont", x + 0.58, pmos_y + 0.07 + i * 0.4, x + 0.74, pmos_y + 0.23 + i * 0.4)
+        self.box("Metal1", x + 0.58, nmos_y, x + 0.74, pmos_y + 1.1)
+
+        # Take the NMOS sources to the ground bar
+        for i in (0, 2):
+            strip = x + i * GATE_PITCH
+            self.box("Metal1", strip + 0.07, nmos_y - 0.5, strip + 0.23, nmos_y)
+        return {"input": (x + 0.22, contact_y), "drain": x + 0.66, "right": right, "left": left,
+                "inj": (x + 0.66, inj_y)}
+
     # Place a MIM capacitor with a tab for each plate
     def mim(self, x, y, size, top_tab, bottom_tab):
         self.place(self.pcell("cmim", {"w": f"{size}u", "l": f"{size}u"}), x, y)
@@ -402,10 +460,13 @@ def draw_dac(core):
 
 
 def draw_ring(core):
-    supply_y = RING_Y + 3.9
-    bar_y = supply_y + 0.15
     tap_y = RING_Y + 4.7
     pmos_y = RING_Y + 1.9
+
+    # Raise the ring's supply bar 0.1 um over the replica's, to clear the inj contact above stage 0
+    supply_y = RING_Y + 4.0
+    bar_y = supply_y + 0.15
+    replica_supply_y = RING_Y + 3.9
 
     # Place the hold switches and the injection switch left of the ring well
     hold = core.switch(4.5, RING_Y, 1.0, 1)
@@ -415,11 +476,12 @@ def draw_ring(core):
     core.via1(*inject["gate"], metal2=0.4)
 
     # Draw the ring stages and the replica stages beside them
-    stages = [core.stage(STAGE_X + i * STAGE_PITCH, 2.0, 3.0, 2, supply_y) for i in range(5)]
+    stages = [core.stacked_stage(STAGE_X - STACK_SHIFT, supply_y)]
+    stages += [core.stage(STAGE_X + i * STAGE_PITCH, 2.0, 3.0, 2, supply_y) for i in range(1, 5)]
     replica_pitch = 1.4 if REPLICA_FINGERS == 1 else STAGE_PITCH
     replica_x = STAGE_X + 5 * STAGE_PITCH
-    replicas = [core.stage(replica_x + i * replica_pitch, REPLICA_NMOS_W, REPLICA_PMOS_W, REPLICA_FINGERS, supply_y)
-                for i in range(4)]
+    replicas = [core.stage(replica_x + i * replica_pitch, REPLICA_NMOS_W, REPLICA_PMOS_W, REPLICA_FINGERS,
+                           replica_supply_y) for i in range(4)]
     for chain in (stages, replicas):
         for previous, stage in zip(chain, chain[1:]):
             x, y = stage["input"]
@@ -442,17 +504,22 @@ def draw_ring(core):
         core.via1(x, n0_y)
     core.hwire("Metal2", hold0["drain"], stages[0]["drain"], n0_y)
 
+    # Take inj to the stack's inj gates
+    core.vwire("Metal2", inject["gate"][0], inject["gate"][1], stages[0]["inj"][1])
+    core.hwire("Metal2", inject["gate"][0], stages[0]["inj"][0], stages[0]["inj"][1])
+
     # Merge the stage implants, whose gaps are under the pSD spacing
-    core.box("pSD", STAGE_X - 0.18, pmos_y - 0.3, replicas[-1]["right"] + 0.18, pmos_y + 1.8)
+    core.box("pSD", stages[0]["left"] - 0.18, pmos_y - 0.3, replicas[-1]["right"] + 0.18, pmos_y + 1.8)
 
     # Draw the supply bars, the well and its tap
     ring_right = stages[-1]["right"] - 0.07
     core.box("Metal1", hold["drain"] - 0.08, supply_y, ring_right, supply_y + 0.3)
-    core.box("Metal1", replicas[0]["input"][0] - 0.15, supply_y, replicas[-1]["right"] - 0.07, supply_y + 0.3)
-    core.label("Metal1", "vrep", replicas[-1]["right"] - 0.3, bar_y)
-    well_right = replicas[-1]["right"] + 0.4
+    core.box("Metal1", replicas[0]["input"][0] - 0.15, replica_supply_y, replicas[-1]["right"] - 0.07,
+             replica_supply_y + 0.3)
+    core.label("Metal1", "vrep", replicas[-1]["right"] - 0.3, replica_supply_y + 0.15)
+    well_left, well_right = stages[0]["left"] - 0.36, replicas[-1]["right"] + 0.4
     core.tap(STAGE_X - 0.3, well_right - 0.3, tap_y, ptype=False)
-    core.box("NWell", STAGE_X - 0.6, pmos_y - 0.31, well_right, tap_y + 0.6)
+    core.box("NWell", well_left, pmos_y - 0.31, well_right, tap_y + 0.6)
     core.box("Metal1", well_right - 0.6, tap_y - 0.15, DIVIDER_X + 1.9, tap_y + 0.15)
 
     # Draw the ground bar over its substrate tap

@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before design work by working concrete cases through it. Each finding below is kept with
 its severity, the fix that the design carries or the reason for none, and the bench or test that covers it. A
-second set of cases, found later by reading the plan, follows the first. Findings met during design are at the
-end.
+second set of cases, found later by reading the plan, follows the first, and the findings met during design come
+next. The last two sections hold the reviews of the first cut and of the second landing, both read as netlists
+and waveforms.
 
 Severity is *high* where a locked row fails, *medium* where a row fails at some corners or in some samples, and
 *low* where only a margin or a budget is hit.
@@ -180,6 +181,23 @@ Findings met in design
      - medium
      - None yet. The pulse at 0.45 of the period, under the 0.55 to 0.7 it is sized for, is the likely cause.
      - ``lock_slow`` of ``make crossings`` (listed open)
+   * - D5
+     - Start-up at ss, -40 C and the lowest current on the switch-free DAC: the PMOS passes of the cascode gates,
+       with their body at VDD, were nearly off, so the base's cascode gate crept to vbc over about 100 ns as
+       vring rose.
+     - high
+     - Each pass PMOS sits in a well of its own tied to its cascode gate. The cascodes are halved to 2 um, a
+       0.6 pF capacitor driven from enb returns the cascode gates' charge to vbc, and vring has 0.5 pF of
+       decoupling. Start-up then reads 32.4 / 22.3 ns at tt, 42.2 / 14.9 ns at ss_hot, 55.0 / 32.4 ns at
+       ss_cold and 26.4 / 6.5 ns at ff_cold, lowest / highest current (``signoff sim``, schematic).
+     - ``startup`` bench at every corner
+   * - D6
+     - On the switch-free DAC the lone CLKOUT edge that a rising vring makes (finding 21) can come more than a
+       reference period before the ring runs. The start-up measurement found a reference period without an
+       output edge and stopped with an error.
+     - medium
+     - A reference period with no output edge counts as not settled, so the start is timed on the running ring.
+     - ``test_start_time_passes_a_lone_edge_and_a_gap``; ``startup`` bench
 
 Review of the first cut
 -----------------------
@@ -306,3 +324,154 @@ Where the fix is not yet in the design or the benches, the row says so, and the 
      - low
      - The injection switch stays at 6 um, and the power and CPU budgets are those of the plan.
      - ``power`` row, CPU minutes in the README
+
+Review of the second landing
+----------------------------
+
+The design as landed the second time was read as netlists and waveforms, with the lock deck at tt, N = 16 rerun to
+save vring, node 0, node 4 and the injection pulse. A first repair, stage 0 as a NOR of node 4 and the pulse with a
+pulse of 0.55 to 0.8 of the period, was worked through the design and rejected by findings 34 to 37. Where a
+covering bench or row is not built yet, or its run has not been made, the row says so.
+
+These findings replace some earlier rows. The dummy of R1 is gone (finding 33), the second locked state of D4 is
+met by findings 36, 43 and 44, and the headroom cells of findings 16 and 30 are taken in, with the replica PMOS in
+the ring's well.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 32 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 32
+     - The pulse generator draws 189 fC a reference period from vring in two bursts. vring dips by 25 mV after
+       each REF rise and 15 mV after each fall and recovers over about 5 ns, so the ring's period runs from 645
+       to 611 ps within every reference period, free-running and locked alike (tt, N = 16). That alone gives
+       58 ps of TIE.
+     - high
+     - Only the replica chain (``dco_replica``, inside ``dco_core``) runs on vring, from a supply pin of its own.
+       The level shifter at the chain's end, the AND and the switch driver run on VDD, and the driver takes the
+       switch gate to VDD.
+     - Row ``pulse_charge`` (``pulse.vring_charge_fc``, at most 30 fC), ``pulse`` bench at every corner: 21.6 fC
+       at tt (``signoff sim``, schematic), the other corners not recorded yet; ``tie``
+   * - 33
+     - The dummy loads vring in the search and not in lock. Locked, the first period after each injection is
+       696 ps against 631 ps free-running, the other fifteen run 0.75% fast, and vring sits 1.6 mV higher than
+       free-running.
+     - high
+     - The dummy and its steering are gone, so the search sees the ring as lock does, and the search ends on the
+       fast side (findings 36, 43 and 44).
+     - ``lock_residual`` at every corner, N = 8 and 16
+   * - 34
+     - A fed ring locked by a reset keeps its charge a period, so between injections it runs at e (1 + k) / (1 +
+       k r) for a free-running error e, with k near 2.3 and r the fight current over the DAC current. With r = 0
+       one code of search error (0.14%) becomes 0.46% in lock, 38 to 53 ps of TIE before ripple, and the W = 16
+       chain gains a cycle. The architecture keeps the fight as negative feedback on a fast ring.
+     - high
+     - Not fixed as the architecture asks. On the new cells the fight itself lost lock at N = 8 (failure
+       notes, injection fight on the new cells). Stage 0's pull-up is now a stack whose lower PMOS the pulse
+       turns off, so the switch never fights the ring and r = 0. The architecture (section Injection and the
+       pulse generator) puts the factor near 3.3 there, against the 0.75 of the TIE budget, and its answer to a
+       factor of 1 or more, a detector that steps the code in both directions, is not built.
+     - The lock bench at the search code and one code above, at tt and ss_cold, N = 8 and 16, printing both
+       errors and ``locked_factor`` (not built yet). Each lock run now prints its free-running error before
+       injection and ``residual_pct``.
+   * - 35
+     - At 0.8 of the period and N = 16, node 0's last high phase before a pulse is 125 ps with no error and under
+       20 ps at 0.4% slow, against a level-shifter delay of 122 to 238 ps at ss, so CLKOUT gets a runt or 15
+       cycles.
+     - high
+     - The pulse is 0.42 to 0.47 of the locked period. The replica stages are 0.85 um / 0.57 um, the ring stage
+       over 3.5, with 0.9 fF of wire on each node.
+     - Row ``lock_pulse_ratio`` (``lock.pulse_ratio``) and the shortest CLKOUT high phase printed by ``lock``,
+       neither built yet. The lock bench prints the mean pulse of its judged periods over the locked period.
+   * - 36, 43, 44
+     - A second locked state at N = 8, with the ring 0.14% slow and the first injection half a period off (edge
+       spread 18.8 ps, residual +2.4%), held up by the fight, which draws more from vring while it advances a
+       slow ring. A fast ring crosses the dead zone at its error times 10 ns a period, so at a pulse of 0.35,
+       N = 8 and 0.048% fast it needs 39 periods against 30, and below 0.4 of the period the forced low does not
+       reach node 4 within the pulse. The errors between -0.14% and +0.23% were not tried.
+     - high
+     - The search ends on the fast side, on the lowest code whose count exceeds the target, and the pulse is 0.42
+       to 0.47 of the period (finding 35). The slow-side detector (``ilcm_slow``) reads node 4 through two
+       inverters on VDD and samples it in a true single-phase flop clocked by the rising switch gate, so slow is
+       high when node 4 is already low at the pulse start, as in a ring that runs slow. After 32 ignored pulses,
+       eight high samples in a row step the code up by one with LOCKED low for 44 cycles, and a step asked at
+       code 255 is a fault. With no fight (finding 34) nothing holds the slow state up.
+     - ``logic`` bench, slow-side detector cases (row ``logic_bench``). The four-phase lock cases of ``make
+       crossings`` at tt and ss_cold, N = 8 and 16, are not built yet. The crossings hold ``lock_fast`` and
+       ``lock_slow`` at tt, one worst phase each, with figures from the earlier cells. No bench judges the
+       detector cell's own sample yet.
+   * - 37
+     - The generator's schematic chain reads 0.45 of the schematic ring's period and 0.63 of the extracted one's
+       (ss_hot, N = 16), a ratio of 1.3 to 1.4, more than the pulse window holds.
+     - high
+     - The replica chain is a subcircuit of ``dco_core``, drawn beside the ring in the ring's well, so the
+       extracted core carries both.
+     - ``lock_pulse_ratio`` with the extracted core in the IP (not built yet, and the IP benches still simulate
+       the schematic core)
+   * - 38
+     - A NOR stage 0 adds about 7.5 fF to node 4, 6 to 10% of frequency at a given vring, which takes N = 16 out
+       of range at ss, -40 C and 1.08 V.
+     - medium
+     - No NOR. The stack built instead adds no load on node 4, because its pulse-gated PMOS takes its gate from
+       the switch gate, and it is drawn in one diffusion with stage 0's PMOS. It costs about 4.6% of frequency
+       at a fixed current (1.573 against 1.648 GHz at 130 uA, tt, schematic, a current-fed core deck run by
+       hand). A 6 um device in one diffusion cost 7.1%, and the same device with full junctions 9%.
+     - ``trim_code_high``; the model's cascode margin row (``dac_cascode_margin``), not in the sign-off
+       configuration yet
+   * - 39
+     - The first repair's TIE split (40 + 10 + 40 ps) summed to exactly 90 ps and disagreed with the Budgets
+       table.
+     - low
+     - One budget: 30 ps of locked error, 10 ps for the generator, 35 ps of ripple and 15 ps of margin. The
+       locked-error share assumes a locked factor of at most 0.75, which finding 34 leaves open.
+     - ``tie``; the lock bench's locked error (``residual_pct``)
+   * - 40
+     - The lock run at tt, N = 16 prints a drift of 0.166% over its ten free periods against 0.05%, because the
+       trim and the search code come from short runs and vbp has not settled.
+     - high
+     - The model's curve gives every trim and code, so each run starts settled. The lock and tie benches still
+       take their trim and code from the short runs, because the model is not in those benches yet.
+     - The drift and free-running error that each lock and tie run prints before injection. The model's
+       prediction beside them is not printed yet.
+   * - 41
+     - The extracted core runs about 30% faster than its schematic. The kit's Magic setup writes pre_layout=0,
+       which removes the model's own overlap and contact capacitance, while a capacitance-only extraction adds
+       little of it back: ring period 292 ps extracted, 374 ps with pre_layout=1 on the same netlist and 331 ps
+       on the schematic.
+     - medium
+     - The trim and the DAC range must hold N = 8 to 16 with either netlist.
+     - A crossing of the extracted core with pre_layout=1 at tt and ss_cold, through trim and lock, recorded in
+       the Crossings document (not run yet)
+   * - 42
+     - With 10 mV of ripple at 0.03% a mV, the ring's error swings by 0.15%, so near zero search error the ring
+       runs slower than N REF for part of every ripple period. The phase lags by up to 48 ps at no error (34 ps
+       at 0.03%), and past the dead zone (31 ps at N = 16 and a pulse of 0.45) the pulse starts advancing a slow
+       ring.
+     - medium
+     - The slow-side detector (findings 36, 43 and 44), and the pulse at most 0.47 of the period.
+     - ``tie`` at the search code, and a ``tie`` run at the smallest fast error the bench accepts recorded beside
+       the row (the bench has no such run yet, and none has been made)
+   * - 45
+     - A result of 127 becomes 128 after the last count window, 5 ns before inj_en rises. Bits 0 to 3 have no
+       charge return, so vbp moves by about 0.6 mV for 100 to 150 ns and the first 10 to 15 injections run 0.6
+       to 0.9% slow. One search in 16 ends in binary 1111.
+     - medium
+     - After a step that carries out of bit 3, the controller waits 44 cycles at the final code before inj_en
+       rises. The wait is taken from the settle, now 212 cycles, so a search at W = 256 still takes 2,491 cycles
+       from release.
+     - ``logic`` bench cases at results 127, 135 and 143 (row ``logic_bench``); ``test_cycle_counts`` and
+       ``test_carry_wait_follows_bit_3``. A lock run from a result of 127 has not been run.
+   * - 46
+     - With MULT 8 on the trim of N = 16 every trial is rejected, the result is 0 and the step gives 1, so ERR
+       no longer fires and LOCKED rises on a ring 66% fast. A result of 255 wraps to 0 in the RTL and reads 256
+       in ``search.py``.
+     - high
+     - ERR is taken from the result before the step. A result of 0 means the speed is unknown, and 255 that no
+       code reaches the target, and the code is kept.
+     - ``logic`` bench case with MULT 8 on a table of 1.4 to 2.4 GHz, every trial rejected (row
+       ``logic_bench``); ``test_results_at_the_ends_and_the_carry`` at results 0, 127, 254 and 255

@@ -89,10 +89,11 @@ seven failed cases of ten when the patch is applied by hand.
 
 ## Headroom, first attempt with a switch-free DAC unit
 
-The three headroom attempts, the trim, divider and bias notes after them were built and measured on a copy of
-the cells that the project does not take in yet, for the reasons in the last three notes. The cells in the
-project are still those of the first cut, and the new cells, benches and block decks stand in the project's
-history at commit 8378691.
+The three headroom attempts and the trim, divider and bias notes after them describe earlier versions of the new
+cells, built and measured on a copy before the project took them in. That copy, with its benches and block decks,
+stands in the project's history at commit 8378691. The cells are now taken in, with the three-device gate drivers,
+the charge return and the changes of the last two notes (start-up on the switch-free DAC, injection fight on the new
+cells).
 
 The first-cut unit stacked a source, the enable switch, the code switch and a cascode, and at tt the loaded ring
 needed 0.934 V for 1.6 GHz, leaving the DAC 0.266 V at 1.2 V and 0.146 V at 1.08 V. The loaded ring needed
@@ -815,3 +816,57 @@ at 1.007 V of vring, as the lock bench finds it 8 to 9% slow at code 255. The DA
 were not compared with any run. The production trim is still taken from the short runs, because
 choosing it needs a sweep at all 16 trims (about 0.45 CPU-minutes each), and the lock, tie and trim benches keep
 their short runs until the model has been held against them at the other corners.
+
+## Start-up on the switch-free DAC
+
+At ss, -40 C and the lowest current the switch-free DAC started too slowly. The PMOS that pass vbc to each cascode
+gate had their body at VDD, and there both passes of a gate were nearly off, so the base's cascode gate crept to
+vbc over about 100 ns as vring rose and pulled it up. Each pass PMOS now sits in a well of its own tied to its
+cascode gate. The cascodes were halved to 2 um / 0.3 um, which halves their gate and drain charge. A 0.6 pF
+capacitor driven from enb returns to vbc the charge that the cascode gates bring as they leave VDD, about 3.5 fF
+a unit over 0.4 V, and vring has 0.5 pF of decoupling. The `startup` bench (`signoff sim signoff/ilcm.toml startup
+--corner CORNER`, schematic) then gives these figures.
+
+| Corner | Lowest current | Highest current |
+|---|---|---|
+| tt | 32.4 ns | 22.3 ns |
+| ss_hot | 42.2 ns | 14.9 ns |
+| ss_cold | 55.0 ns | 32.4 ns |
+| ff_cold | 26.4 ns | 6.5 ns |
+
+On these cells the lone CLKOUT edge that a rising vring makes before the ring runs can come more than a reference
+period before the ring's first edge. The start-up measurement then found a reference period with no output edge
+and stopped with an error. Such a period now counts as not settled, so the start is timed on the running ring
+(`test_start_time_passes_a_lone_edge_and_a_gap`).
+
+## Injection fight on the new cells
+
+With the headroom cells, no dummy and the search ending on the fast side, the lock bench at tt (`signoff sim
+signoff/ilcm.toml lock --corner tt --at mult=N`, schematic, codes from the short runs) did not keep the ring on
+the holding side. At N = 16, from code 119 (free-running +0.094%), the ring locked but ran 0.37% slow between
+injections, and the pulse advanced node 0 in every period. At N = 8, from code 102 (+0.188%), it held eight cycles
+for nine periods after injection. The first-edge delay then grew by 20 to 55 ps a period, node 4 was low at the
+pulse start from the sixth period on, vring fell from 0.709 to 0.697 V, and the ring locked to 7 REF (residual
++5.8%).
+
+The pull-down holds node 0 against stage 0's PMOS for the part of the pulse after node 4 has fallen, and that
+fight current, about three times the DAC current at N = 8, comes out of vring. A hold therefore costs at least
+part of a stage delay of fight in every period. That slows the locked ring by more than the 0 to 0.4% that the
+fast-side search leaves, so the ring cannot stay on the holding side. Once node 4 is low at the pulse start, the
+fight lasts most of the pulse and the ring collapses.
+
+The fix turns stage 0's pull-up off during the pulse with a PMOS in series whose gate is the switch gate. It was
+tried on either side of the pull-up and at several widths. Every figure is from the schematic at tt, the lock figures from the lock bench and the
+costs at a fixed current from a current-fed core deck at 130 uA run by hand.
+
+| PMOS in series with stage 0's pull-up | Frequency cost | Lock |
+|---|---|---|
+| 12 um, between vring and the pull-up's source | 0.7% at a fixed code | both N lock, but the node between the two devices is emptied into node 0 every pulse and refilled from vring, so the locked ring runs 2.28% slow at N = 8 (free-running +0.321%) and 0.19% slow at N = 16 (free-running +0.126%, one period of 15 cycles) |
+| 6 um, between the pull-up's drain and node 0, full junctions | 9% at a fixed current | both N lock with no slip: settle 0, edge spreads of 0.026 and 0.027 ps, residual -0.53% at N = 16 from +0.181% free-running and -0.21% at N = 8 from +0.117% |
+| 6 um, the same place, in one diffusion with the pull-up | 7.1% at a fixed current | no lock run recorded |
+| 3 um, the same place, in one diffusion with the pull-up | 4.6% at a fixed current (1.573 against 1.648 GHz) | kept |
+
+The 3 um stack is the one in the cells. Its middle node is a small shared diffusion, and node 4 carries no more
+load than before, because the new device takes its gate from the switch gate. With no fight the locked ring loses
+the negative feedback that the architecture relied on, so a free-running error is expected to grow in lock (design review,
+finding 34).

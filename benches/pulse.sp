@@ -18,7 +18,7 @@ vmeter vring vrep 0
 vref refsrc 0 pulse(0 {vdd} 2n 70p 70p 4.93n 10n)
 rref refsrc ref 100
 xpulse vdd vss ref low start rep inj ilcm_pulse
-xslow vdd vss n4 inj low slow ilcm_slow
+xslow vdd vss n0 inj low slow ilcm_slow
 xlevel vdd vss vring n2 clk ilcm_level
 xw_clk clk vss cparasitic c=10f
 xw_start start vss cparasitic c=2f

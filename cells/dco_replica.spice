@@ -20,6 +20,6 @@ xn4 rep r3 vss vss sg13_lv_nmos w=0.57u l=0.13u
 xw1 r1 vss cparasitic c=0.9f
 xw2 r2 vss cparasitic c=0.9f
 xw3 r3 vss cparasitic c=0.9f
-xw4 rep vss cparasitic c=0.9f
+xw4 rep vss cparasitic c=0.4f
 
 .ends dco_replica

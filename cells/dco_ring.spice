@@ -4,10 +4,10 @@
 
 * five stages, node 0 driven from node 4
 * Stage 0's pull-up is a stack whose lower device the injection pulse turns off, so the switch that holds node 0
-* low never fights it and draws nothing from vring. The stack is drawn in one diffusion, so its middle node is
-* small.
-xp0 pull0 n4 vring well sg13_lv_pmos w=3u l=0.13u ng=2 ad=0.3p pd=0 ; two fingers share the drain, half the junction load of one
-xp0b n0 inj pull0 well sg13_lv_pmos w=3u l=0.13u ng=2 as=0.3p ps=0 ; as wide as xp0, where the ring runs fastest
+* low never fights it and draws nothing from vring. The stack is drawn in one diffusion, so its middle node
+* has no contact.
+xp0 pull0 n4 vring well sg13_lv_pmos w=3u l=0.13u ng=2 ad=0.85p pd=7.3u ; two fingers share the drain, half the junction load of one
+xp0b n0 inj pull0 well sg13_lv_pmos w=3u l=0.13u ng=2 as=0.85p ps=7.3u ; as wide as xp0, where the ring runs fastest
 xn0 n0 n4 vss vss sg13_lv_nmos w=2u l=0.13u ng=2
 xp1 n1 n0 vring well sg13_lv_pmos w=3u l=0.13u ng=2
 xn1 n1 n0 vss vss sg13_lv_nmos w=2u l=0.13u ng=2
@@ -38,11 +38,11 @@ xnhold0 n0 enb vss vss sg13_lv_nmos w=0.3u l=0.13u ; node 0 only has to stay low
 
 * wire loads
 * A compact core keeps each stage within a few um of the next. Nodes 0 and 2 carry the switch and level-shifter taps.
-xw0 n0 vss cparasitic c=2f
+xw0 n0 vss cparasitic c=2.7f
 xw1 n1 vss cparasitic c=1.5f
 xw2 n2 vss cparasitic c=2f
 xw3 n3 vss cparasitic c=1.5f
-xw4 n4 vss cparasitic c=1.5f
+xw4 n4 vss cparasitic c=2.5f
 xwr vring vss cparasitic c=5f
 xwwell well vss cparasitic c=3f
 

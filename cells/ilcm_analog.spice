@@ -34,7 +34,7 @@ xcore vdd vss vbp vbc enp enb cd0 cd1 cd2 cd3 cd4 cd5 cd6 cd7 cb0 cb1 cb2 cb3 cb
 
 * Inject on each REF rise and watch for a slow ring
 xpulse vdd vss ref inj_enb start rep inj ilcm_pulse
-xslow vdd vss n4 inj inj_enb slow ilcm_slow
+xslow vdd vss n0 inj inj_enb slow ilcm_slow
 
 * Stop the dividers unless enabled and running
 * With EN low or div_en low the dividers sit stopped. Running, their dynamic nodes have no DC path and the

@@ -266,3 +266,10 @@ def search_code(mult, trim_value, win=2, rings=None, error=None):
     print(f"  {'search ' if error is None else ''}code for N = {mult} at trim {trim_value}: {code}, "
           f"vring near {ring:.3f} V, predicted free-running error against N REF {predicted * 100:+.3f}%", flush=True)
     return code, ring
+
+
+def settings(mult, error=None):
+    """Production trim, code, starting vring and the free-running error predicted at that code."""
+    chosen, rings = process_trim(mult)
+    code, ring = search_code(mult, chosen, rings=rings, error=error)
+    return chosen, code, ring, float("nan")

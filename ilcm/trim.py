@@ -2,17 +2,44 @@
 
 import math
 
-TRIM_OFFSET = 6
+TRIM_OFFSET = 5.5
 BASE_UNITS = 384
 REFERENCE_HZ = 100e6
 MID_CODE = 128
 
 
 def units(trim, code):
-    """DAC current in trim-scaled units: (6 + TRIM) (384 + code)."""
+    """DAC current in trim-scaled units: (5.5 + TRIM) (384 + code)."""
     if not 0 <= trim <= 15 or not 0 <= code <= 255:
         raise ValueError(f"trim {trim} or code {code} out of range")
     return (TRIM_OFFSET + trim) * (BASE_UNITS + code)
+
+
+def ranked(codes):
+    """Trims from {trim: search code, or None after ERR}, nearest mid-code first, the lower trim first on a tie."""
+    if not codes:
+        raise ValueError("no trim to choose from")
+    for trim, code in codes.items():
+        if not 0 <= trim <= 15 or code is not None and not 0 <= code <= 255:
+            raise ValueError(f"trim {trim} or code {code} out of range")
+    return sorted(codes, key=lambda trim: (codes[trim] is None, abs((codes[trim] or 0) - MID_CODE), trim))
+
+
+def choose(codes):
+    """The production trim: the one whose search code lies nearest mid-code, from {trim: code or None}."""
+    best = ranked(codes)[0]
+    if codes[best] is None:
+        raise ValueError("every trim's search ends with ERR")
+    return best
+
+
+def nearest_code(low, low_hz, high_hz, goal_hz):
+    """Of codes low and low + 1, the one whose frequency lies nearest goal_hz, the lower one on a tie."""
+    if not 0 <= low < 255:
+        raise ValueError(f"code {low} has no code above it")
+    if not 0 < low_hz < high_hz or not goal_hz > 0:
+        raise ValueError(f"frequencies {low_hz!r} and {high_hz!r} do not rise, or the goal {goal_hz!r} is not positive")
+    return low if abs(goal_hz - low_hz) <= abs(high_hz - goal_hz) else low + 1
 
 
 class Curve:
@@ -50,14 +77,6 @@ def target_code(curve, trim, mult):
     return curve.units_for(mult * REFERENCE_HZ) / (TRIM_OFFSET + trim) - BASE_UNITS
 
 
-def nearest_code(curve, trim, mult):
-    """The whole code whose frequency lies nearest the target."""
-    goal = mult * REFERENCE_HZ
-    low = max(0, min(255, math.floor(target_code(curve, trim, mult))))
-    high = min(255, low + 1)
-    return min((low, high), key=lambda code: abs(curve.frequency(units(trim, code)) - goal))
-
-
 def choose_trim(curve, mult):
-    """The TRIM whose target code lies nearest mid-range."""
+    """The TRIM whose target code lies nearest mid-range, on a curve of frequency against units."""
     return min(range(16), key=lambda trim: abs(target_code(curve, trim, mult) - MID_CODE))

@@ -1,29 +1,31 @@
 """DCO model arithmetic."""
 
+import math
+
 import numpy as np
 import pytest
 
-from ilcm import model, search, spice
+from ilcm import model, search, spice, trim
 
 VOLTS = np.array([0.6, 0.8, 1.0])
 UNIT = 20e-9
 SLOPE = 0.25
 
 
-def dac_table(slope=SLOPE):
-    """(384 + code) units of UNIT, falling by slope per volt above 0.6 V."""
+def dac_table(slope=SLOPE, unit=UNIT):
+    """(384 + code) units of unit, falling by slope per volt above 0.6 V."""
     codes = np.arange(256)[:, None]
-    return (384 + codes) * UNIT * (1 - slope * (VOLTS[None, :] - 0.6))
+    return (384 + codes) * unit * (1 - slope * (VOLTS[None, :] - 0.6))
 
 
-def ring_runs(currents=(5e-6, 10e-6, 20e-6), gain=2.5e-5):
-    """A ring whose vring is 0.4 V + I / gain and whose frequency is 1e14 I^0.8."""
-    return [model.RingRun(current, 0.4 + current / gain, 1e14 * current ** 0.8, 0.0) for current in currents]
+def ring_runs(currents=(5e-6, 10e-6, 20e-6), gain=2.5e-5, scale=1.0):
+    """A ring whose vring is 0.4 V + I / gain and whose frequency is scale 1e14 I^0.8."""
+    return [model.RingRun(current, 0.4 + current / gain, scale * 1e14 * current ** 0.8, 0.0) for current in currents]
 
 
-def reference_point(code, slope=SLOPE, gain=2.5e-5):
+def reference_point(code, slope=SLOPE, gain=2.5e-5, unit=UNIT):
     # I = a (1 - s (v - 0.6)) with v = 0.4 + I / g, solved by hand
-    full = (384 + code) * UNIT
+    full = (384 + code) * unit
     current = full * (1 + 0.2 * slope) / (1 + full * slope / gain)
     return current, 0.4 + current / gain
 
@@ -69,13 +71,113 @@ def test_dac_refuses_held_values_out_of_order(volts):
         model.Dac(volts, np.ones((256, len(volts))) * np.arange(1, 257)[:, None])
 
 
+def basis_sweeps(unit=UNIT, leak=0.0):
+    """Sweeps at the BASIS_CODES of a DAC of unit sources, each bit that is off leaking leak."""
+    rows = []
+    for code in model.BASIS_CODES:
+        off = 8 - bin(code).count("1")
+        rows.append(((384 + code) * unit + off * leak) * np.ones(VOLTS.size))
+    return np.array(rows)
+
+
+def test_bits_add_up_to_every_code():
+    dac = model.superpose(VOLTS, basis_sweeps(leak=1e-12))
+    print("superposed DAC at codes 0, 100, 255")
+    assert dac.current(0, 0.8) == pytest.approx(384 * UNIT + 8e-12, rel=1e-12)
+    assert dac.current(100, 0.8) == pytest.approx(484 * UNIT + 5e-12, rel=1e-12)
+    assert dac.current(255, 0.8) == pytest.approx(639 * UNIT, rel=1e-12)
+
+
+def test_bits_that_do_not_add_up_fail():
+    sweeps = basis_sweeps()
+    sweeps[9] *= 1.001
+    with pytest.raises(model.ModelError):
+        model.superpose(VOLTS, sweeps)
+
+
+@pytest.mark.parametrize("cut", [slice(0, 9), slice(0, 10, 2)])
+def test_superpose_refuses_missing_sweeps(cut):
+    with pytest.raises(model.ModelError):
+        model.superpose(VOLTS, basis_sweeps()[cut])
+
+
+def test_span_is_linear_in_the_code():
+    low, high = 384 * UNIT * np.ones(3), 639 * UNIT * np.ones(3)
+    dac = model.span(VOLTS, [low, high])
+    assert dac.current(128, 0.8) == pytest.approx(512 * UNIT, rel=1e-12)
+    with pytest.raises(model.ModelError):
+        model.span(VOLTS, [high, low])
+    with pytest.raises(model.ModelError):
+        model.span(VOLTS, [low, [np.nan] * 3])
+
+
+def evaluate(source, index):
+    """A selector B-source's level, in units of VDD, with its selector at index."""
+    expression = source.split("v=", 1)[1].replace("{vdd}", "1").replace("v(codesel)", "x").replace("v(trimsel)", "x")
+    return eval(expression, {"u": lambda value: 1.0 if value > 0 else 0.0, "x": float(index)})
+
+
+@pytest.mark.parametrize("name,width,values", [("code", 8, model.BASIS_CODES), ("trim", 4, (3, 12, 5))])
+def test_selectors_put_each_value_on_the_pins(name, width, values):
+    print(f"{name} pins for selector indices 0 to {len(values) - 1}")
+    for index, value in enumerate(values):
+        levels = [evaluate(model.selected(name, bit, values), index) for bit in range(width)]
+        assert levels == [float(value >> bit & 1) for bit in range(width)]
+
+
+def sweep_text(count, codes=model.BASIS_CODES, volts=VOLTS, scale=1.0, by_code=False):
+    """Rows as ngspice appends them, trim number k giving k + 1 times the unit DAC."""
+    blocks = {(number, index): [f" {held:.10e}  {(number + 1) * (384 + code) * UNIT * scale:.10e}" for held in volts]
+              for number in range(count) for index, code in enumerate(codes)}
+    order = sorted(blocks, key=lambda key: (key[1], key[0]) if by_code else key)
+    return "\n".join(line for key in order for line in blocks[key]) + "\n"
+
+
+@pytest.mark.parametrize("codes", [model.BASIS_CODES, model.RANGE_CODES])
+@pytest.mark.parametrize("by_code", [False, True])
+def test_sweeps_are_read_trim_by_trim_or_code_by_code(codes, by_code):
+    first, second = model.parse_sweeps(sweep_text(2, codes, by_code=by_code), VOLTS, 2, codes, by_code)
+    assert first.current(5, 0.8) == pytest.approx(389 * UNIT, rel=1e-9)
+    assert second.current(5, 0.8) == pytest.approx(2 * 389 * UNIT, rel=1e-9)
+
+
+def test_sweeps_with_missing_rows_fail():
+    text = sweep_text(2)
+    with pytest.raises(model.ModelError):
+        model.parse_sweeps(text, VOLTS, 3)
+    with pytest.raises(model.ModelError):
+        model.parse_sweeps("\n".join(text.splitlines()[:-1]), VOLTS, 2)
+    with pytest.raises(model.ModelError):
+        model.parse_sweeps(sweep_text(1, (0, 128, 255)), VOLTS, 1, (0, 128, 255))
+
+
+def test_sweeps_held_elsewhere_or_garbled_fail():
+    with pytest.raises(model.ModelError):
+        model.parse_sweeps(sweep_text(1, volts=VOLTS + 0.01), VOLTS, 1)
+    with pytest.raises(model.ModelError):
+        model.parse_sweeps(sweep_text(1).replace("e-06", "e-O6", 1), VOLTS, 1)
+    with pytest.raises(model.ModelError):
+        model.parse_sweeps(sweep_text(1, scale=-1.0), VOLTS, 1)
+
+
 def test_ring_follows_a_power_law_and_a_line():
     ring = model.Ring(ring_runs())
     print("ring between and beyond its runs")
     for current in (4e-6, 7e-6, 15e-6, 25e-6):
         assert ring.frequency(current) == pytest.approx(1e14 * current ** 0.8, rel=1e-12)
+        assert ring.current_for(1e14 * current ** 0.8) == pytest.approx(current, rel=1e-12)
         assert ring.volts(current) == pytest.approx(0.4 + current / 2.5e-5, rel=1e-12)
         assert ring.current(0.4 + current / 2.5e-5) == pytest.approx(current, rel=1e-12)
+
+
+def test_spread_is_the_product_of_log_distances_to_the_runs_used():
+    ring = model.Ring(ring_runs((10e-6, 11e-6, 20e-6)))
+    print("spread between, on and beyond the runs")
+    assert ring.spread(10.5e-6) == pytest.approx(math.log(1.05) * math.log(11 / 10.5), rel=1e-12)
+    assert ring.spread(15e-6) == pytest.approx(math.log(15 / 11) * math.log(20 / 15), rel=1e-12)
+    assert ring.spread(11e-6) == pytest.approx(0, abs=1e-15)
+    assert ring.spread(25e-6) == pytest.approx(math.log(25 / 11) * math.log(25 / 20), rel=1e-12)
+    assert ring.spread(5e-6) == pytest.approx(math.log(2) * math.log(2.2), rel=1e-12)
 
 
 def test_ring_refuses_too_few_or_garbled_runs():
@@ -87,6 +189,8 @@ def test_ring_refuses_too_few_or_garbled_runs():
         model.Ring([*ring_runs()[:2], model.RingRun(-20e-6, 0.6, 1e9, 0.0)])
     with pytest.raises(ValueError):
         model.Ring(ring_runs()).frequency(0.0)
+    with pytest.raises(ValueError):
+        model.Ring(ring_runs()).current_for(-1.0)
 
 
 @pytest.mark.parametrize("column", ["volts", "frequency"])
@@ -105,6 +209,7 @@ def test_operating_point_matches_the_hand_solution(code):
     print(f"code {code}: {current * 1e6:.4f} uA at {volts:.4f} V")
     assert current == pytest.approx(expected, rel=1e-9)
     assert volts == pytest.approx(expected_volts, rel=1e-9)
+    assert found.volts(code) == pytest.approx(expected_volts, rel=1e-9)
     assert found.frequency(code) == pytest.approx(1e14 * expected ** 0.8, rel=1e-9)
 
 
@@ -123,22 +228,26 @@ def test_no_crossing_inside_the_sweep_fails():
         found.operating_point(0)
 
 
+def scaled_model(goal_code=100, mult=16, scale=1.0):
+    """The hand-solved model with its ring scaled to meet mult REF at goal_code, times scale."""
+    goal = 1e14 * reference_point(goal_code)[0] ** 0.8
+    runs = ring_runs(scale=scale * mult * trim.REFERENCE_HZ / goal)
+    return model.Model(model.Dac(VOLTS, dac_table()), model.Ring(runs))
+
+
 def test_error_and_search_code_on_a_known_curve():
     found = model.Model(model.Dac(VOLTS, dac_table()), model.Ring(ring_runs()))
     frequency = {code: 1e14 * reference_point(code)[0] ** 0.8 for code in range(256)}
     mult = 16
-    goal = 1e14 * reference_point(100)[0] ** 0.8
-    scale = mult * 1e8 / goal
-    scaled = model.Model(model.Dac(VOLTS, dac_table()),
-                         model.Ring([model.RingRun(run.current, run.volts, run.frequency * scale, 0.0)
-                                     for run in ring_runs()]))
+    scaled = scaled_model()
+    scale = mult * 1e8 / frequency[100]
     print("search on a curve that meets 16 REF at code 100")
     assert found.error(100, mult) == pytest.approx(frequency[100] / 1.6e9 - 1, rel=1e-9)
     assert scaled.error(100, mult) == pytest.approx(0, abs=1e-9)
     assert scaled.error(101, mult) > 0 > scaled.error(99, mult)
     expected = search.search(lambda code: frequency[code] * scale, mult, 2).code
     assert scaled.search_code(mult) == expected
-    assert abs(expected - 100) <= 1
+    assert expected == 101
 
 
 def test_search_code_out_of_range_fails():
@@ -147,91 +256,337 @@ def test_search_code_out_of_range_fails():
         found.search_code(16)
 
 
-def sweep_text(count, volts=VOLTS, scale=1.0):
-    lines = []
-    for number in range(count):
-        for code in range(256):
-            for held in volts:
-                lines.append(f" {held:.10e}  {(number + 1) * (384 + code) * UNIT * scale:.10e}")
-    return "\n".join(lines) + "\n"
+@pytest.mark.parametrize("error,code", [(0.0, 100), (0.003, 102), (-0.003, 98), (0.5, 255), (-0.5, 0)])
+def test_code_nearest_an_error(error, code):
+    # One code is about 0.15% of frequency here, so 0.3% is two codes either way
+    assert scaled_model().code_nearest(error, 16) == code
 
 
-def test_sweeps_are_read_trim_by_trim():
-    first, second = model.parse_sweeps(sweep_text(2), VOLTS, 2)
-    assert first.current(5, 0.8) == pytest.approx(389 * UNIT, rel=1e-9)
-    assert second.current(5, 0.8) == pytest.approx(2 * 389 * UNIT, rel=1e-9)
+@pytest.mark.parametrize("scale,expected", [(1.001, (99, 100)), (0.999, (100, 101)),
+                                            (0.5, (254, 255)), (2.0, (0, 1))])
+def test_bracket_holds_the_target_between_its_codes(scale, expected):
+    found = scaled_model(scale=scale)
+    low, high = found.bracket(16)
+    print(f"ring scaled by {scale}: codes {low} and {high}")
+    assert (low, high) == expected
+    if 0 < low < 254:
+        assert found.frequency(low) < 1.6e9 <= found.frequency(high)
 
 
-def test_sweeps_with_missing_rows_fail():
-    text = sweep_text(2)
+def test_search_goal_is_where_the_count_passes_the_target():
+    goal = model.search_goal(16)
+    assert goal == pytest.approx(1.6e9 * (1 + 0.5 / 1024), rel=1e-12)
+    assert search.window_count(goal * 1.00001, 2) == 1025
+    assert search.window_count(goal * 0.99999, 2) == 1024
+    assert model.search_goal(8, 0) == pytest.approx(0.8e9 * (1 + 0.5 / 32), rel=1e-12)
+
+
+def test_plan_spans_many_targets_with_few_runs():
+    wanted = list(55e-6 * np.exp(0.11 * np.arange(9)))
+    planned = model.plan(wanted, [54e-6, 140e-6], 0.02)
+    print(f"{len(planned)} runs: {', '.join(f'{current * 1e6:.1f}' for current in planned)} uA")
+    assert 2 <= len(planned) <= 4
+    assert all(model.spread(current, [54e-6, 140e-6, *planned]) <= 0.02 for current in wanted)
+
+
+def test_plan_serves_a_close_pair_with_one_run():
+    planned = model.plan([100e-6, 100.2e-6], [80e-6, 120e-6], 1e-3)
+    assert planned == [pytest.approx(math.sqrt(100e-6 * 100.2e-6), rel=1e-12)]
+
+
+@pytest.mark.parametrize("run,side", [(100.1e-6, -1), (99.9e-6, 1)])
+def test_plan_brackets_a_current_beside_a_run_from_the_other_side(run, side):
+    planned = model.plan([100e-6], [60e-6, run, 160e-6], 1e-4)
+    assert planned == [pytest.approx(100e-6 * (1 + side * model.BRACKET), rel=1e-12)]
+
+
+def test_plan_adds_nothing_where_the_runs_are_close():
+    assert model.plan([100e-6, 101e-6], [99e-6, 102e-6], 1e-3) == []
+
+
+def test_spread_needs_two_runs():
+    assert model.spread(100e-6, [100e-6]) == math.inf
+
+
+def test_clusters_merge_only_neighbours():
+    found = model.clusters([100e-6, 100.2e-6, 110e-6, 100.1e-6])
+    assert len(found) == 2
+    assert found[0][0] == pytest.approx(100.1e-6, rel=1e-4)
+    assert found[0][1:] == (100e-6, 100.2e-6)
+    assert found[1] == (pytest.approx(110e-6, rel=1e-12), 110e-6, 110e-6)
+
+
+def cell(name):
+    return (spice.ROOT / f"cells/{name}.spice").read_text()
+
+
+def test_logical_lines_join_continuations_and_drop_comments():
+    text = "* title\nxa a b ; note\n+ c d $ more\n\nxb e f\n"
+    assert model.logical_lines(text) == ["xa a b c d", "xb e f"]
     with pytest.raises(model.ModelError):
-        model.parse_sweeps(text, VOLTS, 3)
-    with pytest.raises(model.ModelError):
-        model.parse_sweeps("\n".join(text.splitlines()[:-1]), VOLTS, 2)
-
-
-def test_sweeps_held_elsewhere_or_garbled_fail():
-    with pytest.raises(model.ModelError):
-        model.parse_sweeps(sweep_text(1, volts=VOLTS + 0.01), VOLTS, 1)
-    with pytest.raises(model.ModelError):
-        model.parse_sweeps(sweep_text(1).replace("e-06", "e-O6", 1), VOLTS, 1)
-    with pytest.raises(model.ModelError):
-        model.parse_sweeps(sweep_text(1, scale=-1.0), VOLTS, 1)
+        model.logical_lines("+ a b\n")
 
 
 def test_fed_ring_has_no_dac_and_no_bias():
-    netlist = "\n".join((spice.ROOT / f"cells/{cell}.spice").read_text() for cell in ("dco_dac", "dco_core"))
-    core = model.fed_core(netlist)
-    top = model.fed_top((spice.ROOT / "cells/ilcm_analog.spice").read_text())
+    core = model.fed_core(cell("dco_dac") + cell("dco_core"))
+    top = model.fed_top(cell("ilcm_analog"))
     print("dco_core_fed and ilcm_fed")
-    assert core.splitlines()[0].startswith(".subckt dco_core_fed ")
-    assert "dco_dac" not in core and "xring" in core and "xninj" in core
-    assert top.splitlines()[0].startswith(".subckt ilcm_fed ")
+    core_names = [line.split()[0] for line in core.splitlines()]
+    top_names = [line.split()[0] for line in top.splitlines()]
+    assert core.splitlines()[0].startswith(".subckt dco_core_fed ") and core_names[-1] == ".ends"
+    assert core_names[1:-1] == ["xring", "xninj", "xrep"]
+    assert top.splitlines()[0].startswith(".subckt ilcm_fed ") and " slow vring " in top.splitlines()[0]
     assert "dco_core_fed" in top and "ilcm_bias" not in top and "cap_cmim" not in top
-    for kept in ("xpulse", "xlevel", "xout", "xdiv1", "xdiv2", "xstop", "xen", "xinj"):
-        assert any(line.startswith(kept + " ") for line in top.splitlines())
+    for kept in ("xinj", "xen", "xcore", "xpulse", "xslow", "xstop", "xrun", "xlevel", "xout", "xdiv1", "xdiv2"):
+        assert kept in top_names
+    for dropped in ("xbias", "xenp", "xcode0", "xcode7", "xcd0", "xcd7", "xcen", "xtp0", "xtn3", "xct2", "xcc4",
+                    "xcbe"):
+        assert dropped not in top_names
 
 
-def test_fed_ring_refuses_a_changed_netlist():
-    analog = (spice.ROOT / "cells/ilcm_analog.spice").read_text()
+@pytest.mark.parametrize("change", [("xwire_inj inj vss", "xtrim inj vbp"),
+                                    ("xwire_slow slow vss cparasitic c=2f", "xwire_slow slow vss\n+ cd3 cparasitic"),
+                                    ("inj vring vring start rep n0 n1 n2 n3 n4 dco_core", "inj vring vring start rep "
+                                     "n0 n1 n2 n3 n4 dco_core2")])
+def test_fed_top_refuses_a_changed_netlist(change):
+    analog = cell("ilcm_analog")
+    assert change[0] in analog
     with pytest.raises(model.ModelError):
-        model.fed_top(analog.replace("xwire_inj inj vss", "xtrim inj vbp"))
+        model.fed_top(analog.replace(*change))
+
+
+def test_fed_core_refuses_a_changed_netlist():
+    core = cell("dco_core")
     with pytest.raises(model.ModelError):
-        model.fed_core((spice.ROOT / "cells/dco_ring.spice").read_text())
+        model.fed_core(cell("dco_ring"))
     with pytest.raises(model.ModelError):
         model.fed_core(".subckt dco_core a b\nxring a b dco_ring\n.ends dco_core\n")
+    with pytest.raises(model.ModelError):
+        model.fed_core(core.replace("xninj n0 inj vss", "xninj n0 vbp vss"))
+    with pytest.raises(model.ModelError):
+        model.fed_core(core + core)
 
 
-def fake_corner(monkeypatch, scale):
-    """A Corner on the hand-solved DAC and a ring scaled to meet 16 REF at code 100 when scale is 1."""
-    goal = 1e14 * reference_point(100)[0] ** 0.8
-    ran = []
-
-    def sweeps(name, trims, vdd=None, temp=None):
-        return {trim_value: model.Dac(VOLTS, dac_table()) for trim_value in trims}
-
-    def rings(name, starts, vdd=None, temp=None):
-        ran.extend(current for current, _ in starts)
-        return [model.RingRun(current, 0.4 + current / 2.5e-5, 1.6e9 * scale * (1e14 * current ** 0.8) / goal, 0.0)
-                for current, _ in starts]
-
-    monkeypatch.setattr(model, "dac_sweeps", sweeps)
-    monkeypatch.setattr(model, "ring_runs", rings)
-    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
-    return model.Corner("fake", [10]), ran
+def edges(frequency, periods, start=2.3e-9):
+    return np.arange(2e-9, 2e-9 + periods * 10e-9 + 1e-12, 10e-9), np.arange(start, periods * 10e-9 + 4e-9,
+                                                                                 1 / frequency)
 
 
-def test_corner_refines_around_the_search_code(monkeypatch):
-    corner, ran = fake_corner(monkeypatch, 1.0)
-    result = corner.search(16, 10)
-    expected = search.search(lambda code: 1.6e9 * (reference_point(code)[0] / reference_point(100)[0]) ** 0.8, 16, 2)
-    print(f"search code {result.code} after {len(ran)} ring runs")
-    assert result.code == expected.code and not result.err
-    assert len(ran) >= 6
-    assert min(ran[4:]) < corner.model(10).operating_point(result.code)[0] < max(ran[4:])
+def test_judged_frequency_counts_the_last_periods():
+    ref, out = edges(1.6e9 * 1.001, 14)
+    frequency, drift = model.judged_frequency(ref, out, 10)
+    assert frequency == pytest.approx(1.6016e9, rel=1e-6)
+    assert drift == pytest.approx(0, abs=1e-6)
 
 
-def test_corner_keeps_a_search_that_ends_with_err(monkeypatch):
-    corner, _ = fake_corner(monkeypatch, 0.8)
-    result = corner.search(16, 10)
+def test_judged_frequency_sees_a_ring_that_still_moves():
+    ref, out = edges(1.6e9, 14)
+    late = out > ref[9]
+    out = np.concatenate([out[~late], out[~late][-1] + np.cumsum(np.full(np.count_nonzero(late), 1 / 1.61e9))])
+    frequency, drift = model.judged_frequency(ref, out, 10)
+    print(f"drift {drift * 100:.3f}%")
+    assert 1.6e9 < frequency < 1.61e9
+    assert drift > 0.003
+
+
+def test_judged_frequency_needs_enough_periods():
+    ref, out = edges(1.6e9, 8)
+    with pytest.raises(ValueError):
+        model.judged_frequency(ref, out, 10)
+
+
+@pytest.mark.parametrize("margins,worst", [({"xcb": 0.08, "xc7": -0.02}, ("xc7", -0.02)),
+                                           ({"xc7": -0.02, "xcb": 0.08}, ("xc7", -0.02)),
+                                           ({"xc0": 0.05, "xcb": 0.04}, ("xcb", 0.04)),
+                                           ({"xcb": 0.04, "xc0": 0.05}, ("xcb", 0.04))])
+def test_worst_margin_is_the_smallest(margins, worst):
+    assert model.worst_margin(margins) == worst
+
+
+@pytest.mark.parametrize("code,devices", [(0, ["xcb"]), (0x81, ["xcb", "xc0", "xc7"]), (119, ["xcb", "xc0", "xc1", "xc2",
+                                                                                          "xc4", "xc5", "xc6"])])
+def test_cascodes_on_follow_the_code(code, devices):
+    assert [device for _, device in model.cascodes_on(code)] == devices
+
+
+def test_cascodes_on_refuse_a_code_out_of_range():
+    with pytest.raises(model.ModelError):
+        model.cascodes_on(256)
+
+
+def test_worst_margin_needs_a_cascode():
+    with pytest.raises(model.ModelError):
+        model.worst_margin({})
+
+
+def test_margin_must_agree_with_the_device():
+    assert model.checked_margin(0.0808, 0.08081, "xcb") == 0.0808
+    for vsat in (0.0812, -0.0808, float("nan")):
+        with pytest.raises(model.ModelError):
+            model.checked_margin(0.0808, vsat, "xcb")
+
+
+# Conditions on a fake corner: the DAC of trim t gives (5.5 + t) units of 16.5 nA a code unit at any vring, and the
+# ring runs at 1.6 GHz near 131 uA with f = k I^0.8 and vring = 0.5 V + I / 1 mS
+
+FAKE_VOLTS = np.array([0.2, 0.6, 1.0])
+
+
+def fake_unit(trim_value):
+    return (5.5 + trim_value) * 16.5e-9
+
+
+def fake_frequency(current, scale):
+    return scale * 1.6e9 * (current / 131e-6) ** 0.8
+
+
+def fake_dac(trim_value):
+    return model.Dac(FAKE_VOLTS, (384 + np.arange(256))[:, None] * fake_unit(trim_value) * np.ones(3))
+
+
+class Fake:
+    def __init__(self, monkeypatch, scale=1.0, vdd="1.2", temp="27", offset=0.0):
+        self.runs, self.sweeps = [], []
+
+        def sweeps(name, trims, codes=model.BASIS_CODES, step=model.DAC_STEP, vdd=None, temp=None):
+            self.sweeps.append((name, tuple(trims), codes, vdd, temp))
+            return {value: fake_dac(value) for value in trims}
+
+        def rings(name, starts, vdd=None, temp=None):
+            self.runs.append((name, [current for current, _ in starts], vdd, temp))
+            return [model.RingRun(current, 0.5 + current / 1e-3, fake_frequency(current, scale), 0.0)
+                    for current, _ in starts]
+
+        monkeypatch.setattr(model, "dac_sweeps", sweeps)
+        monkeypatch.setattr(model, "ring_runs", rings)
+        monkeypatch.setattr(model, "guess_volts", lambda current: 0.5 + current / 1e-3 + offset)
+        monkeypatch.setenv("SIGNOFF_VDD", vdd)
+        monkeypatch.setenv("SIGNOFF_TEMP", temp)
+
+    def count(self):
+        return sum(len(currents) for _, currents, _, _ in self.runs)
+
+
+def exact_search(mult, trim_value, scale=1.0):
+    def frequency(code):
+        return fake_frequency((384 + code) * fake_unit(trim_value), scale)
+
+    return search.search(frequency, mult, 2)
+
+
+def test_conditions_search_matches_the_exact_curve(monkeypatch):
+    fake = Fake(monkeypatch)
+    conditions = model.Conditions("fake")
+    result = conditions.search(16, 10)
+    expected = exact_search(16, 10)
+    print(f"search code {result.code} after {fake.count()} ring runs")
+    assert (result.code, result.err) == (expected.code, expected.err)
+    assert 3 <= fake.count() <= 5
+    ring = conditions.ring()
+    model_now = conditions.model(10)
+    for code in (result.code - 1, result.code):
+        assert ring.spread(model_now.operating_point(code)[0]) <= model.SPREAD
+
+
+def test_conditions_keep_a_search_that_ends_with_err(monkeypatch):
+    Fake(monkeypatch, scale=0.5)
+    result = model.Conditions("fake").search(16, 0)
     assert result.err and result.code == 255
+
+
+def test_conditions_nearest_code_on_both_sides(monkeypatch):
+    Fake(monkeypatch)
+    conditions = model.Conditions("fake")
+    for mult in (12, 16):
+        code = conditions.nearest_code(mult, 8)
+        exact = {value: abs(fake_frequency((384 + value) * fake_unit(8), 1.0) - mult * 1e8) for value in range(256)}
+        print(f"N = {mult}: code {code}")
+        assert code == min(exact, key=exact.get)
+
+
+def test_production_trim_puts_the_code_nearest_mid_range(monkeypatch):
+    fake = Fake(monkeypatch)
+    conditions = model.Conditions("production", 1.2, 27)
+    chosen = model.production_trims(conditions, [8, 16])
+    for mult in (8, 16):
+        codes = {value: exact_search(mult, value) for value in range(16)}
+        expected = trim.choose({value: None if result.err else result.code for value, result in codes.items()})
+        print(f"N = {mult}: trim {chosen[mult]}, code {codes[chosen[mult]].code}")
+        assert chosen[mult] == expected
+    assert chosen[16] > chosen[8]
+    assert any(codes == model.RANGE_CODES and len(trims) == 16 for _, trims, codes, _, _ in fake.sweeps)
+    assert all(vdd == 1.2 and temp == 27 for _, _, vdd, temp in fake.runs)
+
+
+def test_bench_start_at_production_reuses_the_runs(monkeypatch):
+    fake = Fake(monkeypatch)
+    start = model.bench_start(16)
+    expected = exact_search(16, start.trim)
+    assert start.code == expected.code and not start.result.err
+    assert start.result.release_cycles == expected.cycles + 2
+    assert start.error == pytest.approx(start.model.error(start.code, 16), rel=1e-12)
+    assert start.vring == pytest.approx(start.model.volts(start.code), rel=1e-12)
+    assert 0 < start.error < 0.004
+    assert {(vdd, temp) for _, _, vdd, temp in fake.runs} == {(1.2, 27)}
+
+
+def test_runs_started_far_off_run_again_from_their_own_vring(monkeypatch):
+    fake = Fake(monkeypatch, offset=0.05)
+    conditions = model.Conditions("fake")
+    conditions.add([120e-6, 140e-6])
+    names = [name for name, _, _, _ in fake.runs]
+    print(f"batches {names}")
+    assert [currents for _, currents, _, _ in fake.runs] == [[120e-6], [120e-6], [140e-6]]
+    assert [run.current for run in conditions.runs] == [120e-6, 140e-6]
+
+
+def test_a_prior_ring_gives_the_start(monkeypatch):
+    Fake(monkeypatch, offset=1.0)
+    prior = model.Ring(ring_runs())
+    conditions = model.Conditions("fake", prior=prior)
+    assert conditions.start(10e-6) == pytest.approx(0.8, rel=1e-12)
+    conditions.runs.append(model.RingRun(10e-6, 0.85, 1e9, 0.0))
+    assert conditions.start(15e-6) == pytest.approx(1.05, rel=1e-12)
+
+
+def test_bench_start_at_a_corner_searches_there(monkeypatch):
+    fake = Fake(monkeypatch, vdd="1.08", temp="105")
+    start = model.bench_start(8)
+    assert {(vdd, temp) for _, _, vdd, temp in fake.runs} == {(1.2, 27), (None, None)}
+    assert start.code == exact_search(8, start.trim).code
+
+
+def test_production_trim_judges_a_near_tie_on_the_full_tables(monkeypatch):
+    # Scaled so that 1.6 GHz falls near code 111 at trim 10 and code 145 at trim 9, 17 codes either side of 128
+    fake = Fake(monkeypatch, scale=1.02833)
+    chosen = model.production_trims(model.Conditions("production", 1.2, 27), [16])[16]
+    codes = {value: exact_search(16, value, 1.02833).code for value in (9, 10)}
+    print(f"codes {codes}, trim {chosen}")
+    assert abs(abs(codes[9] - 128) - abs(codes[10] - 128)) <= 1
+    assert chosen == trim.choose(codes)
+    assert {trims for _, trims, codes, _, _ in fake.sweeps if codes == model.BASIS_CODES} == {(9,), (10,)}
+
+
+def test_counted_window_counts_a_steady_ring():
+    ref, out = edges(1.6e9 * 0.997, 6)
+    frequency, drift = model.counted_window(ref, out)
+    assert frequency == pytest.approx(1.6e9 * 0.997, rel=1e-6)
+    assert drift == pytest.approx(0, abs=1e-6)
+
+
+@pytest.mark.parametrize("late", [1.6e9 * 1.003, 1.6e9 * 0.997])
+def test_counted_window_sees_a_ring_that_moves(late):
+    ref, out = edges(1.6e9, 6)
+    kept = out[out < ref[3]]
+    out = np.concatenate([kept, kept[-1] + np.cumsum(np.full(60, 1 / late))])
+    frequency, drift = model.counted_window(ref, out)
+    print(f"drift {drift * 100:+.3f}%")
+    assert math.copysign(1, drift) == math.copysign(1, late - 1.6e9)
+    assert 0.002 < abs(drift) < 0.004
+
+
+@pytest.mark.parametrize("volts,drift,bad", [(0.905, 0.0, False), (0.895, 0.0, False), (0.915, 0.0, True),
+                                             (0.885, 0.0, True), (0.9, 0.0024, False), (0.9, -0.0026, True),
+                                             (0.9, float("nan"), True)])
+def test_unsettled_runs_started_far_off_or_moving(volts, drift, bad):
+    assert model.unsettled(model.RingRun(100e-6, volts, 1e9, drift), 0.9) == bad

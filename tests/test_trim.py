@@ -9,10 +9,11 @@ def power_law(points, scale=1e5, slope=0.9):
     return trim.Curve((x, scale * x ** slope) for x in points)
 
 
-def test_units_count_offset_and_base():
-    assert trim.units(0, 0) == 6 * 384
-    assert trim.units(15, 255) == 21 * 639
-    assert trim.units(2, 128) == 8 * 512
+def test_units_follow_the_bias_mirror():
+    # 88 fixed mirror devices of 16 a unit, so 5.5 units beside the trim's
+    assert trim.units(0, 0) == 5.5 * 384
+    assert trim.units(15, 255) == 20.5 * 639
+    assert trim.units(2, 128) == 7.5 * 512
 
 
 @pytest.mark.parametrize("trim_value,code", [(-1, 0), (16, 0), (0, 256), (0, -1)])
@@ -44,15 +45,41 @@ def test_curve_refuses_bad_points(points):
 
 
 def test_trim_puts_the_target_code_nearest_mid_range():
-    # f = 1e5 x: N = 8 needs x = 8000; trim 10 gives code 116, trim 9 gives 149.3
+    # f = 1e5 x: N = 8 needs x = 8000; trim 10 gives code 132.1, trim 11 gives 100.8 and trim 9 gives 167.7
     curve = trim.Curve([(1000, 1e8), (20000, 2e9)])
-    assert trim.target_code(curve, 10, 8) == pytest.approx(8000 / 16 - 384)
+    assert trim.target_code(curve, 10, 8) == pytest.approx(8000 / 15.5 - 384)
     assert trim.choose_trim(curve, 8) == 10
-    assert trim.nearest_code(curve, 10, 8) == 116
 
 
-def test_nearest_code_rounds_to_the_closer_frequency():
-    # f = 8e4 x and x = 8 (384 + c) at trim 2, so f = 6.4e5 (384 + c)
-    curve = trim.Curve([(1000, 8e7), (20000, 1.6e9)])
-    assert trim.nearest_code(curve, 2, 6.4e5 * 400.3 / 1e8) == 16
-    assert trim.nearest_code(curve, 2, 6.4e5 * 400.7 / 1e8) == 17
+@pytest.mark.parametrize("codes,chosen", [({3: 140, 4: 120}, 4), ({3: 120, 4: 140}, 3), ({3: 117, 4: 138}, 4),
+                                          ({3: 138, 4: 117}, 3), ({7: 99, 8: 156}, 8), ({7: 156, 8: 99}, 7)])
+def test_choose_takes_the_code_nearest_mid_range_in_either_order(codes, chosen):
+    assert trim.choose(codes) == chosen
+
+
+def test_choose_takes_the_lower_trim_on_a_tie_and_passes_over_err():
+    assert trim.choose({5: 138, 4: 118}) == 4
+    assert trim.choose({4: 118, 5: 138}) == 4
+    assert trim.choose({2: None, 3: 250}) == 3
+    assert trim.ranked({2: None, 3: 250, 1: 128}) == [1, 3, 2]
+
+
+@pytest.mark.parametrize("codes", [{}, {2: None, 3: None}, {16: 128}, {3: 256}, {-1: 100}])
+def test_choose_refuses_no_usable_trim(codes):
+    with pytest.raises(ValueError):
+        trim.choose(codes)
+
+
+@pytest.mark.parametrize("goal,code", [(1.6000e9, 40), (1.6015e9, 40), (1.6017e9, 41), (1.6030e9, 41),
+                                       (1.5990e9, 40), (1.6040e9, 41), (1.6016e9, 40)])
+def test_nearest_code_between_two(goal, code):
+    # Code 40 runs at 1.6000 GHz and code 41 at 1.6032 GHz, so 1.6016 GHz is the tie
+    assert trim.nearest_code(40, 1.6e9, 1.6032e9, goal) == code
+
+
+@pytest.mark.parametrize("low,low_hz,high_hz,goal", [(255, 1e9, 1.1e9, 1e9), (-1, 1e9, 1.1e9, 1e9),
+                                                     (40, 1.1e9, 1e9, 1e9), (40, 1e9, 1e9, 1e9),
+                                                     (40, 0.0, 1e9, 1e9), (40, 1e9, 1.1e9, float("nan"))])
+def test_nearest_code_refuses_bad_input(low, low_hz, high_hz, goal):
+    with pytest.raises(ValueError):
+        trim.nearest_code(low, low_hz, high_hz, goal)

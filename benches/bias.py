@@ -8,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from ilcm import measure, runs, spice, trim  # noqa: E402
+from ilcm import measure, model, runs, spice  # noqa: E402
 
 MULT = 16
 CODE = 128
@@ -20,17 +20,18 @@ PROBE_NS = 30
 REFERENCE_NS = 200
 REFERENCE_AVERAGE_NS = 150
 
-# The first count window opens 262 REF cycles after release, and TRIM may fall just before it. The current there
+# The first count window opens 218 REF cycles after release, and TRIM may fall just before it. The current there
 # is taken over the ring cycles of one REF period, because the DAC current swings by about 10% within a cycle.
-WINDOW_OPENS_NS = 2620
+WINDOW_OPENS_NS = 2180
 WINDOW_NS = 10
 
 # A later window opens 48 REF cycles after the code change and counts for 256
 SWITCH_FIRST_NS = 480
 SWITCH_LAST_NS = 3040
 
-# The DAC has its own supply, so the current of vcore is the DAC current. The pulse generator and the level
-# shifter also draw from vring in the IP, and they are left out.
+# The DAC has its own supply, so the current of vcore is the DAC current. The replica chain in dco_core sits on
+# vring as in the IP, held still with start low, and the level shifter, which also draws from vring there, is left
+# out. Bit 7 is on, and bit 6 reaches the DAC in both polarities through kit inverters, as in the IP.
 DECK = """
 .param ring_start={ring_start:.4f}
 vsupply vdd 0 {{vdd}}
@@ -45,10 +46,11 @@ xbias vdd 0 ibias trim0 trim1 trim2 trim3 vbp vbc ilcm_bias
 rcode6 code6src code6 1k
 vcode6 code6src 0 {code6}
 xinv6 cb6 code6 vdd 0 sg13g2_inv_1
-xinv7 cb7 high vdd 0 sg13g2_inv_1
+xinvd6 cd6 cb6 vdd 0 sg13g2_inv_1
 
 * DAC on code 128 or 192 feeding its ring
-xcore vdd_core 0 vbp vbc low high high high high high high cb6 cb7 low low vring r0 r1 r2 r3 r4 dco_core
+xcore vdd_core 0 vbp vbc high low low low low low low low cd6 high high high high high high high cb6 low
++ low vring vring low rep r0 r1 r2 r3 r4 dco_core
 
 * Start the ring on a running pattern
 .ic v(vring)={{ring_start}} v(r0)=0 v(r1)={{ring_start}} v(r2)=0 v(r3)={{ring_start}} v(r4)={{ring_start/2}}
@@ -144,12 +146,17 @@ def main():
     corner = runs.corner()
     vdd = corner["vdd"]
 
-    # Take the N = 16 trim from the production trim at this process
-    chosen, rings = runs.process_trim(MULT)
-    supplies = sorted(rings)
+    # Take the N = 16 trim from the model's production trim, and each state's ring supply from the model
+    point = model.bench_start(MULT)
+    chosen = point.trim
+    conditions = point.conditions
+    states = [(0, CODE), (chosen, CODE_SWITCHED), (TRIM_HIGH, CODE), (chosen, CODE)]
+    conditions.sweep({trim_value for trim_value, _ in states})
+    conditions.refine(lambda: [conditions.model(trim_value).operating_point(code)[0] for trim_value, code in states],
+                      "the bias bench's states", model.COARSE_SPREAD)
 
     def ring_guess(trim_value, code):
-        return float(np.interp(trim.units(trim_value, code), *zip(*supplies)))
+        return conditions.model(trim_value).volts(code)
 
     # Settle each final state from its own ring supply
     low_ring = ring_supply("supply_trim", 0, CODE, ring_guess(0, CODE), vdd)

@@ -462,7 +462,7 @@ REF_START_NS = 2
 SKIP_REFS = 1
 COUNT_REFS = 4
 DRIFT_LIMIT = 0.0025
-START_TOLERANCE = 0.01
+START_TOLERANCE = 0.03
 
 RING_FED = """
 .param current=100u ring_start=0.9 tstop={tstop}n
@@ -531,7 +531,8 @@ def unsettled(run, start):
     """A run whose mean vring lies more than START_TOLERANCE from its start, or whose count moves by DRIFT_LIMIT.
 
     vring itself settles within a few ns, but a start 0.15 V off left a tail of 0.1% over the window (tt, 55 uA),
-    because the well divider's capacitors do not follow the resistors' ratio exactly. Between the halves of the
+    because the well divider's capacitors do not follow the resistors' ratio exactly, while one 0.06 V off moved
+    the count by 0.01% (ss, 117 uA). Between the halves of the
     window a settled count still moves by up to 0.1% where the ring runs between multiples of REF, because each
     half ends on the first edge after a REF edge, at another point of the pulse generator's swing.
     """
@@ -550,12 +551,13 @@ COARSE_STEP = 0.1
 # that product, and the fed ring's slope falls from 0.87 to 0.76 over 60 to 165 uA (tt), so SPREAD keeps it near
 # 0.006% and COARSE_SPREAD, for choosing a trim, near 0.12% or about a code. Two trims' codes move apart or together
 # by that code on either side, so a near tie within TIE_CODES is judged again on close runs. The first runs start
-# from a guess of the fed ring at tt, about 1.6 GHz at 130 uA on 0.86 V, or from a prior ring's curve.
+# from a guess of the fed ring at 27 C and 1.2 V, near 1.6 GHz at 130 uA on 0.86 V at tt, or from a prior ring's
+# curve.
 GUESS_AMPS = 130e-6
 GUESS_HZ = 1.6e9
 GUESS_SLOPE = 0.8
 GUESS_SPAN = 0.1
-GUESS_VOLTS = 0.86
+GUESS_VOLTS = {"tt": 0.86, "ss": 0.92, "ff": 0.78}
 GUESS_VOLTS_SLOPE = 0.18
 SPREAD = 1e-3
 COARSE_SPREAD = 0.02
@@ -570,7 +572,8 @@ def guess(frequency):
 
 
 def guess_volts(current):
-    return GUESS_VOLTS + GUESS_VOLTS_SLOPE * math.log(current / GUESS_AMPS)
+    offset = GUESS_VOLTS.get(os.environ.get("SIGNOFF_PROCESS"), GUESS_VOLTS["tt"])
+    return offset + GUESS_VOLTS_SLOPE * math.log(current / GUESS_AMPS)
 
 
 def clusters(currents):
@@ -685,8 +688,20 @@ class Conditions:
 
     def reach(self, frequencies, starts=None):
         """Two runs or more: at starts, currents, or at the guesses for the lowest and highest frequencies, spread
-        apart around their middle where they lie close together."""
+        apart around their middle where they lie close together.
+
+        With a prior ring and one frequency, a single start is run first, and the second run aims at the frequency
+        along the prior's slope there.
+        """
         if len(self.runs) >= 2:
+            return
+        if self.prior is not None and len(frequencies) == 1 and starts is not None and len(starts) == 1:
+            self.add(starts)
+            first = self.runs[0]
+            slope = math.log(self.prior.frequency(first.current * (1 + GUESS_SPAN))
+                             / self.prior.frequency(first.current)) / math.log(1 + GUESS_SPAN)
+            step = math.log(frequencies[0] / first.frequency) / slope
+            self.add([first.current * math.exp(math.copysign(max(abs(step), BRACKET), step))])
             return
         if starts is None:
             starts = [guess(min(frequencies)), guess(max(frequencies))]

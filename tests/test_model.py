@@ -530,6 +530,16 @@ def test_bench_start_at_production_reuses_the_runs(monkeypatch):
     assert {(vdd, temp) for _, _, vdd, temp in fake.runs} == {(1.2, 27)}
 
 
+@pytest.mark.parametrize("process,volts", [("tt", 0.86), ("ss", 0.92), ("ff", 0.78), (None, 0.86)])
+def test_guess_volts_follow_the_process(monkeypatch, process, volts):
+    if process is None:
+        monkeypatch.delenv("SIGNOFF_PROCESS", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_PROCESS", process)
+    assert model.guess_volts(130e-6) == pytest.approx(volts, rel=1e-12)
+    assert model.guess_volts(130e-6 * math.e) == pytest.approx(volts + 0.18, rel=1e-12)
+
+
 def test_runs_started_far_off_run_again_from_their_own_vring(monkeypatch):
     fake = Fake(monkeypatch, offset=0.05)
     conditions = model.Conditions("fake")
@@ -585,8 +595,22 @@ def test_counted_window_sees_a_ring_that_moves(late):
     assert 0.002 < abs(drift) < 0.004
 
 
-@pytest.mark.parametrize("volts,drift,bad", [(0.905, 0.0, False), (0.895, 0.0, False), (0.915, 0.0, True),
-                                             (0.885, 0.0, True), (0.9, 0.0024, False), (0.9, -0.0026, True),
+@pytest.mark.parametrize("volts,drift,bad", [(0.925, 0.0, False), (0.875, 0.0, False), (0.935, 0.0, True),
+                                             (0.865, 0.0, True), (0.9, 0.0024, False), (0.9, -0.0026, True),
                                              (0.9, float("nan"), True)])
 def test_unsettled_runs_started_far_off_or_moving(volts, drift, bad):
     assert model.unsettled(model.RingRun(100e-6, volts, 1e9, drift), 0.9) == bad
+
+
+@pytest.mark.parametrize("scale", [0.93, 1.0, 1.08])
+def test_a_prior_ring_aims_the_second_run_at_the_target(monkeypatch, scale):
+    fake = Fake(monkeypatch, scale=scale)
+    prior = model.Ring([model.RingRun(current, 0.5 + current / 1e-3, fake_frequency(current, 1.0), 0.0)
+                        for current in (100e-6, 160e-6)])
+    conditions = model.Conditions("fake", prior=prior)
+    conditions.reach([1.6e9], [131e-6])
+    exact = 131e-6 / scale ** 1.25
+    second = fake.runs[1][1][0]
+    print(f"ring scaled by {scale}: second run at {second * 1e6:.3f} uA, target {exact * 1e6:.3f} uA")
+    assert [currents for _, currents, _, _ in fake.runs][0] == [131e-6]
+    assert second == pytest.approx(exact if scale != 1.0 else 131e-6 * math.exp(model.BRACKET), rel=1e-6)

@@ -17,7 +17,7 @@ JUDGED = 10
 def main():
     mult = round(float(os.environ["SIGNOFF_MULT"]))
     vdd = float(os.environ["SIGNOFF_VDD"])
-    chosen, _ = runs.process_trim(mult)
+    chosen, _, _, _ = runs.settings(mult)
 
     # Release RST_N between REF edges, then run the whole search and thirty locked cycles
     cycles = search.search_cycles(0) + search.SYNC_CYCLES + LOCK_CYCLES

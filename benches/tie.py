@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Locked time-interval error under 10 MHz supply ripple"""
 
+import argparse
 import os
 import sys
 from pathlib import Path
@@ -9,20 +10,22 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from ilcm import measure, runs  # noqa: E402
 
-RIPPLE_START_NS = 302
+INJECTION_CYCLE = 12
+RIPPLE_START_NS = 2 + 10 * (INJECTION_CYCLE + 18)
 RIPPLE_PERIODS = 3
-INJECTION_CYCLE = 10
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--error", type=float, help="start from the code nearest this free-running error, in %%")
+    args = parser.parse_args()
     mult = round(float(os.environ["SIGNOFF_MULT"]))
     vdd = float(os.environ["SIGNOFF_VDD"])
 
-    # The search code here comes from search.py on short transistor runs, until the model exists
-    chosen, rings = runs.process_trim(mult)
-    code, ring = runs.search_code(mult, chosen, rings=rings)
+    # Trim and search code at this corner
+    chosen, code, ring, predicted = runs.settings(mult, None if args.error is None else args.error / 100)
 
-    # Run free for ten cycles, lock, then put 10 mV peak-to-peak at 10 MHz on VDD for three periods
+    # Run free, lock, then put 10 mV peak-to-peak at 10 MHz on VDD for three periods
     rise = 2 + 10 * INJECTION_CYCLE + 5
     inj = f"pwl(0 0 {rise}n 0 {rise + 0.07}n {{vdd}})"
     supply = f"sin({{vdd}} 5m 10meg {RIPPLE_START_NS}n)"
@@ -30,8 +33,10 @@ def main():
     data, _ = runs.ip_run("tie", stop, mult, chosen, code=code, inj_in=inj, supply=supply, ring=ring)
     (ref, clkout), _ = runs.edges(data, 2, vdd)
 
-    # Report the free-running ring before injection
-    runs.free_running(ref, clkout, mult, INJECTION_CYCLE + 1)
+    # Report the free-running ring before injection beside the error predicted at its code
+    free = runs.free_running(ref, clkout, mult, INJECTION_CYCLE + 1)
+    print(f"  free-running error {free * 100:+.3f}% against {predicted * 100:+.3f}% predicted at code {code}",
+          flush=True)
     start = int((ref < RIPPLE_START_NS * 1e-9).sum())
     end = start + 10 * RIPPLE_PERIODS
     tie = measure.tie_peak_to_peak(ref[:end + 1], clkout, mult, start)

@@ -11,15 +11,16 @@ xread_p zero n0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u       $ partly on with node 
 xread_n zero n0 vss vss sg13_lv_nmos w=1u l=0.13u         $ about 2 fF on node 0
 
 * Sample on the rising switch gate
-* A true single-phase flop, so slow holds as a charge between pulses, 10 ns at most.
+* A true single-phase flop, so slow holds as a charge between pulses, 10 ns at most. Its clock devices are
+* small, because they load the switch gate and so the pulse.
 xs1_pd s1_top zero vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xs1_pc sample inj s1_top vdd sg13_lv_pmos w=0.6u l=0.13u
+xs1_pc sample inj s1_top vdd sg13_lv_pmos w=0.4u l=0.13u
 xs1_n sample zero vss vss sg13_lv_nmos w=0.4u l=0.13u
-xs2_p hold inj vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xs2_p hold inj vdd vdd sg13_lv_pmos w=0.4u l=0.13u
 xs2_nd hold sample s2_mid vss sg13_lv_nmos w=1u l=0.13u
-xs2_nc s2_mid inj vss vss sg13_lv_nmos w=1u l=0.13u
+xs2_nc s2_mid inj vss vss sg13_lv_nmos w=0.6u l=0.13u
 xs3_p slow hold vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xs3_nc slow inj s3_mid vss sg13_lv_nmos w=1u l=0.13u
+xs3_nc slow inj s3_mid vss sg13_lv_nmos w=0.6u l=0.13u
 xs3_nd s3_mid hold vss vss sg13_lv_nmos w=1u l=0.13u
 
 * Clear while injection is off

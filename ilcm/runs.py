@@ -3,32 +3,7 @@
 import os
 import re
 
-import numpy as np
-
 from . import spice, trim
-
-START_NS = 20
-WINDOW_REFS = 3
-
-# Pins of the analog top level, driven as the controller and the bench drive them
-ANALOG = """
-.param trim=15 code=128 tstop={tstop}n
-vsupply vdd 0 {{vdd}}
-iibias vdd ibias 20u
-rref refsrc ref 50
-vref refsrc 0 pulse(0 {{vdd}} 2n 70p 70p 4.93n 10n)
-ren ensrc en 1k
-ven ensrc 0 {{vdd}}
-{trim_sources}
-{code_sources}
-vinj inj_en 0 0
-rdiv divsrc div_en 1k
-vdiv divsrc 0 pwl(0 0 1n 0 1.07n {{vdd}})
-xip vdd 0 ibias ref en trim0 trim1 trim2 trim3 code0 code1 code2 code3 code4 code5 code6 code7 inj_en div_en
-+ clkout cnt_clk slow vring n0 n1 n2 n3 n4 ilcm_analog
-xload clkout 0 cap_cmim w=5.77u l=5.77u
-{ring_start}
-"""
 
 # Start the ring from a running pattern on a likely vring. From its metastable operating point it starts with a
 # kick that moves vbp by about 8 mV, which the 250 pF of DAC and reference gates take hundreds of ns to recover.
@@ -36,15 +11,6 @@ RING_LEVEL = "{min(0.9, vdd-0.25)}"
 RING_START = """.param ring_start={level}
 .ic v({prefix}vring)={{ring_start}} v({prefix}n0)=0 v({prefix}n1)={{ring_start}} v({prefix}n2)=0
 + v({prefix}n3)={{ring_start}} v({prefix}n4)={{ring_start/2}}"""
-
-
-def bit_sources(name, count, param):
-    lines = []
-    for bit in range(count):
-        level = f"{{vdd*(floor({param}/{2 ** bit})-2*floor({param}/{2 ** (bit + 1)}))}}"
-        lines.append(f"r{name}{bit} {name}{bit}src {name}{bit} 1k")
-        lines.append(f"v{name}{bit} {name}{bit}src 0 {level}")
-    return "\n".join(lines)
 
 
 def conditions(vdd=None, temp=None):
@@ -55,67 +21,6 @@ def conditions(vdd=None, temp=None):
     if temp is not None:
         lines.append(f".temp {temp}")
     return "\n".join(lines)
-
-
-def dco_frequencies(name, points, vdd=None, temp=None, rings=None):
-    """Free-running DCO frequency and mean vring, in the search's state, at each (trim, code) point.
-
-    The frequency is counted between the REF edges of the last WINDOW_REFS reference periods, from the
-    first CLKOUT edge after each, because the pulse generator swings the ring's period within a period.
-    With rings, (units, vring) pairs of earlier runs, each run starts its ring supply where they put it,
-    because a ring supply that steps at the start kicks vbp through the DAC.
-    """
-    from . import measure
-
-    header, netlist, folder = spice.context()
-    place = folder / name
-    first = START_NS // 10
-    stop = START_NS + 2 + 10 * WINDOW_REFS
-    body = [conditions(vdd, temp),
-            ANALOG.format(tstop=stop + 4, trim_sources=bit_sources("trim", 4, "trim"),
-                          code_sources=bit_sources("code", 8, "code"), ring_start=RING_START.format(prefix="", level=RING_LEVEL)),
-            ".save v(ref) v(clkout) v(vring)",
-            ".tran 10p {tstop}",
-            ".control",
-            "set wr_singlescale"]
-    for number, (trim_value, code_value) in enumerate(points):
-        body += [f"alterparam trim={trim_value}", f"alterparam code={code_value}"]
-        if rings:
-            start = np.interp(trim.units(trim_value, code_value), *zip(*sorted(rings)))
-            body += [f"alterparam ring_start={start:.4f}"]
-        body += ["reset", "run",
-                 f"wrdata {name}_{number}.dat v(ref) v(clkout)",
-                 f"meas tran vring{number} avg v(vring) from={START_NS + 2}n to={stop}n", f"print vring{number}"]
-    body += [".endc"]
-    found = spice.run(name, "\n".join(body), place, header, netlist, includes=["cells/ilcm_analog.spice"],
-                      wants=[f"vring{number}" for number in range(len(points))])
-    level = float(vdd if vdd is not None else os.environ["SIGNOFF_VDD"]) / 2
-    result, supplies = {}, {}
-    for number, point in enumerate(points):
-        time, (ref, clkout) = measure.read_wrdata(place / f"{name}_{number}.dat", 2)
-        ref_edges = measure.rising_edges(time, ref, level)
-        out_edges = measure.rising_edges(time, clkout, level)
-        result[point] = measure.counted_frequency(ref_edges, out_edges, first, first + WINDOW_REFS)
-        supplies[point] = found[f"vring{number}"]
-        print(f"  trim {point[0]} code {point[1]}: {result[point] / 1e9:.4f} GHz, vring {supplies[point]:.3f} V",
-              flush=True)
-    return result, supplies
-
-
-def trim_curve(name, vdd=None, temp=None, rings=None):
-    """Frequency against DAC units over the whole trim range, from a few runs, and the (units, vring) pairs."""
-    points = [(0, 16), (5, 128), (10, 128), (15, 239)]
-    found, supplies = dco_frequencies(name, points, vdd, temp, rings)
-    curve = trim.Curve((trim.units(*point), frequency) for point, frequency in found.items())
-    return curve, [(trim.units(*point), supply) for point, supply in supplies.items()]
-
-
-def process_trim(mult):
-    """The production trim for mult: chosen at 27 C and 1.2 V on this corner's process."""
-    curve, rings = trim_curve("trim_27c", vdd=1.2, temp=27)
-    chosen = trim.choose_trim(curve, mult)
-    print(f"  trim for N = {mult}: {chosen}", flush=True)
-    return chosen, rings
 
 
 def corner():
@@ -240,36 +145,21 @@ def free_running(ref, clkout, mult, last):
     return error
 
 
-def search_code(mult, trim_value, win=2, rings=None, error=None):
-    """The search's final code, from search.py on short runs of the DCO at this corner, and the ring supply
-    interpolated there, which a run at that code can start from. With error, a fraction, the code is instead
-    the one whose frequency on the same curve lies nearest that error against N REF (positive is fast)."""
-    from . import search
-
-    codes = [16, 90, 165, 239]
-    found, supplies = dco_frequencies("search_points", [(trim_value, code) for code in codes], rings=rings)
-    curve = trim.Curve((trim.units(trim_value, code), found[(trim_value, code)]) for code in codes)
-    result = search.search(lambda code: curve.frequency(trim.units(trim_value, code)), mult, win)
-    # Run on from the code where the controller would stop, so that a DCO out of range still gives its figures
-    if result.err:
-        print(f"  the search for N = {mult} ends on code {result.code} with ERR, and the run goes on from there",
-              flush=True)
-    errors = {value: curve.frequency(trim.units(trim_value, value)) / (mult * trim.REFERENCE_HZ) - 1
-              for value in range(256)}
-    code = result.code
-    if error is not None:
-        code = min(errors, key=lambda value: abs(errors[value] - error))
-        print(f"  code {code} runs {errors[code] * 100:+.3f}% against N REF on the short-run curve, "
-              f"beside the search's {result.code} at {errors[result.code] * 100:+.3f}%", flush=True)
-    ring = float(np.interp(code, codes, [supplies[(trim_value, code)] for code in codes]))
-    predicted = errors[code]
-    print(f"  {'search ' if error is None else ''}code for N = {mult} at trim {trim_value}: {code}, "
-          f"vring near {ring:.3f} V, predicted free-running error against N REF {predicted * 100:+.3f}%", flush=True)
-    return code, ring
-
-
 def settings(mult, error=None):
-    """Production trim, code, starting vring and the free-running error predicted at that code."""
-    chosen, rings = process_trim(mult)
-    code, ring = search_code(mult, chosen, rings=rings, error=error)
-    return chosen, code, ring, float("nan")
+    """Production trim, code, starting vring and the free-running error that the model predicts at that code.
+
+    The code is the model's search code at the corner, or with error, a fraction, the code whose model frequency
+    lies nearest that error against N REF (positive is fast). A search that ends with ERR runs on from its code,
+    so that every corner prints its figures.
+    """
+    from . import model
+
+    start = model.bench_start(mult)
+    code = start.code if error is None else start.model.code_nearest(error, mult)
+    if start.result.err:
+        print(f"  the search for N = {mult} ends on code {code} with ERR, and the run goes on from there", flush=True)
+    predicted = start.model.error(code, mult)
+    ring = start.model.volts(code)
+    print(f"  code for N = {mult} at trim {start.trim}: {code}, vring near {ring:.4f} V, predicted free-running "
+          f"error against N REF {predicted * 100:+.3f}%", flush=True)
+    return start.trim, code, ring, predicted

@@ -70,13 +70,3 @@ class Curve:
         index = min(max(sum(value <= frequency for value in fs) - 1, 0), len(fs) - 2)
         x0, f0, slope = self._segment(index)
         return x0 * (frequency / f0) ** (1 / slope)
-
-
-def target_code(curve, trim, mult):
-    """The code, as a real number, at which the DCO runs at mult times the reference."""
-    return curve.units_for(mult * REFERENCE_HZ) / (TRIM_OFFSET + trim) - BASE_UNITS
-
-
-def choose_trim(curve, mult):
-    """The TRIM whose target code lies nearest mid-range, on a curve of frequency against units."""
-    return min(range(16), key=lambda trim: abs(target_code(curve, trim, mult) - MID_CODE))

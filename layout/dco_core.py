@@ -19,8 +19,8 @@ LAYERS = {
 LABELS = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25)}
 
 # Replica stage
-REPLICA_PMOS_W = 0.85
-REPLICA_NMOS_W = 0.57
+REPLICA_PMOS_W = 0.66
+REPLICA_NMOS_W = 0.44
 REPLICA_FINGERS = 1
 
 # DAC unit

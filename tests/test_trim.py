@@ -44,13 +44,6 @@ def test_curve_refuses_bad_points(points):
         trim.Curve(points)
 
 
-def test_trim_puts_the_target_code_nearest_mid_range():
-    # f = 1e5 x: N = 8 needs x = 8000; trim 10 gives code 132.1, trim 11 gives 100.8 and trim 9 gives 167.7
-    curve = trim.Curve([(1000, 1e8), (20000, 2e9)])
-    assert trim.target_code(curve, 10, 8) == pytest.approx(8000 / 15.5 - 384)
-    assert trim.choose_trim(curve, 8) == 10
-
-
 @pytest.mark.parametrize("codes,chosen", [({3: 140, 4: 120}, 4), ({3: 120, 4: 140}, 3), ({3: 117, 4: 138}, 4),
                                           ({3: 138, 4: 117}, 3), ({7: 99, 8: 156}, 8), ({7: 156, 8: 99}, 7)])
 def test_choose_takes_the_code_nearest_mid_range_in_either_order(codes, chosen):

@@ -266,55 +266,33 @@ def renamed(lines, name, new):
     return "\n".join([re.sub(rf"(?i)^(\.subckt\s+){name}\b", rf"\g<1>{new}", head), *body, f".ends {new}"])
 
 
-# dco_core without its DAC, whose ports then carry nothing
-DAC_SIDE = re.compile(r"\b(vbp|vbc|en|code\d|cb\d)\b", re.I)
-
-
-def fed_core(netlist):
-    """dco_core from the handed netlist without its DAC, as dco_core_fed."""
-    lines = subcircuit(netlist, "dco_core")
-    kept = [lines[0]]
-    for line in lines[1:-1]:
-        words = line.split()
-        if words[0].lower() == "xdac":
-            if words[-1].lower() != "dco_dac":
-                raise ModelError("xdac of dco_core is no longer a dco_dac")
-            continue
-        if DAC_SIDE.search(" ".join(words[1:])):
-            raise ModelError(f"dco_core has an instance on the DAC's nets that the model does not know: {words[0]}")
-        kept.append(line)
-    if len(kept) != len(lines) - 2:
-        raise ModelError("dco_core has no single DAC instance to take out")
-    return renamed([*kept, lines[-1]], "dco_core", "dco_core_fed")
-
-
-# ilcm_analog without the bias, the code inverters, the DAC's enable driver and the charge return
-DROPPED = re.compile(r"x(bias|code\d|cd\d|enp|cen|tp\d|tn\d|ct\d|cc\d|cbe)$", re.I)
-BIAS_SIDE = re.compile(r"\b(vbp|vbc|cb\d|cd\d|enp|tp\d|ibias|trim\d|code\d)\b", re.I)
+# ilcm_analog with its bias held off, so that only the fed current runs the ring
+BIAS = re.compile(r"^xbias\s+vdd\s+vss\s+ibias\s+trim0\s+trim1\s+trim2\s+trim3\s+vbp\s+vbc\s+ilcm_bias$", re.I)
+BIAS_OFF = "vfed_vbp vbp vdd 0\nvfed_vbc vbc vdd 0"
 
 
 def fed_top(analog):
-    """ilcm_analog without the bias, the code inverters and the charge return, on dco_core_fed, as ilcm_fed.
+    """ilcm_analog with the bias taken out and vbp and vbc tied to VDD, as ilcm_fed.
 
-    The ring keeps its own enable inverter, so EN held high holds its enb low as in the IP.
+    Every DAC source and cascode is then off, so the DCO core, drawn or not, runs on the current fed into vring
+    and keeps the DAC's capacitance there. The code inverters, the enables and the charge return stay as they
+    are, so EN held high holds enb low as in the IP.
     """
     lines = subcircuit(analog, "ilcm_analog")
     kept = [lines[0]]
-    cores = 0
+    biases = 0
     for line in lines[1:-1]:
-        words = line.split()
-        if DROPPED.match(words[0]):
+        if line.split()[-1].lower() == "ilcm_bias":
+            if not BIAS.match(" ".join(line.split())):
+                raise ModelError(f"ilcm_analog's bias block is not wired as the model knows it: {line}")
+            kept.append(BIAS_OFF)
+            biases += 1
             continue
-        if words[0].lower() == "xcore":
-            if words[-1].lower() != "dco_core":
-                raise ModelError("xcore of ilcm_analog is no longer a dco_core")
-            line += "_fed"
-            cores += 1
-        elif BIAS_SIDE.search(" ".join(words[1:])):
-            raise ModelError(f"ilcm_analog has an instance on the bias side that the model does not know: {words[0]}")
         kept.append(line)
-    if cores != 1:
-        raise ModelError(f"ilcm_analog has {cores} DCO cores")
+    if biases != 1:
+        raise ModelError(f"ilcm_analog has {biases} bias blocks where the model takes out one")
+    if not any(line.split()[0].lower() == "xcore" and line.split()[-1].lower() == "dco_core" for line in lines[1:-1]):
+        raise ModelError("ilcm_analog has no dco_core")
     return renamed([*kept, lines[-1]], "ilcm_analog", "ilcm_fed")
 
 
@@ -491,7 +469,7 @@ def ring_runs(name, starts, vdd=None, temp=None):
     place = folder / name
     place.mkdir(parents=True, exist_ok=True)
     analog = (spice.ROOT / "cells/ilcm_analog.spice").read_text()
-    (place / "ilcm_fed.spice").write_text(fed_core(netlist.read_text()) + "\n\n" + fed_top(analog) + "\n")
+    (place / "ilcm_fed.spice").write_text(fed_top(analog) + "\n")
     first, last = SKIP_REFS, SKIP_REFS + COUNT_REFS
     window = (REF_START_NS + 10 * first, REF_START_NS + 10 * last)
     body = [runs.conditions(vdd, temp), f".include {place / 'ilcm_fed.spice'}",

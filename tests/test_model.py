@@ -327,44 +327,27 @@ def test_logical_lines_join_continuations_and_drop_comments():
         model.logical_lines("+ a b\n")
 
 
-def test_fed_ring_has_no_dac_and_no_bias():
-    core = model.fed_core(cell("dco_dac") + cell("dco_core"))
+def test_fed_ring_keeps_the_core_with_its_bias_off():
     top = model.fed_top(cell("ilcm_analog"))
-    print("dco_core_fed and ilcm_fed")
-    core_names = [line.split()[0] for line in core.splitlines()]
-    top_names = [line.split()[0] for line in top.splitlines()]
-    assert core.splitlines()[0].startswith(".subckt dco_core_fed ") and core_names[-1] == ".ends"
-    assert core_names[1:-1] == ["xring", "xninj", "xrep"]
-    assert top.splitlines()[0].startswith(".subckt ilcm_fed ") and " slow vring " in top.splitlines()[0]
-    assert "dco_core_fed" in top and "ilcm_bias" not in top and "cap_cmim" not in top
-    for kept in ("xinj", "xen", "xcore", "xpulse", "xslow", "xstop", "xrun", "xlevel", "xout", "xdiv1", "xdiv2"):
-        assert kept in top_names
-    for dropped in ("xbias", "xenp", "xcode0", "xcode7", "xcd0", "xcd7", "xcen", "xtp0", "xtn3", "xct2", "xcc4",
-                    "xcbe"):
-        assert dropped not in top_names
+    print("ilcm_fed")
+    lines = top.splitlines()
+    names = [line.split()[0] for line in lines]
+    assert lines[0].startswith(".subckt ilcm_fed ") and " slow vring " in lines[0] and names[-1] == ".ends"
+    assert "xbias" not in names and "ilcm_bias" not in top
+    assert "vfed_vbp vbp vdd 0" in lines and "vfed_vbc vbc vdd 0" in lines
+    for kept in ("xcore", "xpulse", "xslow", "xlevel", "xcode0", "xcd7", "xen", "xenp", "xcen", "xcbe"):
+        assert kept in names
 
 
-@pytest.mark.parametrize("change", [("xwire_inj inj vss", "xtrim inj vbp"),
-                                    ("xwire_slow slow vss cparasitic c=2f", "xwire_slow slow vss\n+ cd3 cparasitic"),
-                                    ("inj vring vring start rep n0 n1 n2 n3 n4 dco_core", "inj vring vring start rep "
-                                     "n0 n1 n2 n3 n4 dco_core2")])
+@pytest.mark.parametrize("change", [("xbias vdd vss ibias trim0", "xbias vdd vss ibias trim1"),
+                                    ("vbp vbc ilcm_bias", "vbp vbc ilcm_bias\nxbias3 vdd vss ibias trim0 trim1 "
+                                     "trim2 trim3 vbp vbc ilcm_bias"),
+                                    ("start rep n0 n1 n2 n3 n4 dco_core", "start rep n0 n1 n2 n3 n4 dco_core2")])
 def test_fed_top_refuses_a_changed_netlist(change):
     analog = cell("ilcm_analog")
     assert change[0] in analog
     with pytest.raises(model.ModelError):
         model.fed_top(analog.replace(*change))
-
-
-def test_fed_core_refuses_a_changed_netlist():
-    core = cell("dco_core")
-    with pytest.raises(model.ModelError):
-        model.fed_core(cell("dco_ring"))
-    with pytest.raises(model.ModelError):
-        model.fed_core(".subckt dco_core a b\nxring a b dco_ring\n.ends dco_core\n")
-    with pytest.raises(model.ModelError):
-        model.fed_core(core.replace("xninj n0 inj vss", "xninj n0 vbp vss"))
-    with pytest.raises(model.ModelError):
-        model.fed_core(core + core)
 
 
 def edges(frequency, periods, start=2.3e-9):

@@ -33,10 +33,10 @@ build/gds/dco_core.gds: layout/dco_core.py
 layout-plot:
 	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/dco_core.py build/gds/dco_core.gds --png doc/plots/dco_core_layout.png
 
-# The estimated wire loads are dropped here only, because LVS can't match an ideal element.
+# LVS compares the drawn core with its cells taken together
 build/lvs/dco_core.spice: cells/dco_core.spice cells/dco_dac.spice cells/dco_ring.spice cells/dco_replica.spice
 	mkdir -p build/lvs
-	grep -hv cparasitic $^ > $@
+	cat $^ > $@
 
 # Magic's netlist has a device for every finger, and the benches simulate this copy with the fingers merged.
 build/extracted/dco_core_merged.spice: build/gds/dco_core.gds build/lvs/dco_core.spice layout/merge_parallel.py
@@ -70,24 +70,44 @@ CROSSINGS := signoff/crossings/ilcm_crossings.toml
 CROSSING_JOBS ?= 4
 CROSSING_CORNERS := ss_cold_rc_typ ff_hot_low ss_hot_rc_bcs ss_cold_rc_bcs ff_cold_rc_wcs
 BLOCK_BENCHES := dac bias clock pulse startup
-LOCK_CASES := $(foreach sign,fast slow,$(foreach mult,8 16,lock_$(sign)@tt@$(mult)))
+PHASES := 0 0.25 0.5 0.75
+LOCK_CASES := $(foreach bench,lock_phase lock_small,$(foreach corner,tt ss_cold,$(foreach mult,8 16,\
+  $(foreach phase,$(PHASES),$(bench)@$(corner)@$(mult)@$(phase)))))
 BLOCK_CASES := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(BLOCK_BENCHES),$(bench)@$(corner)))
+PRELAYOUT_CASES := $(foreach corner,tt ss_cold,trim@$(corner) $(foreach mult,8 16,lock@$(corner)@$(mult)))
 
 # Start the lock cases first, since each takes 15 to 20 minutes
-crossings: rtl
-	status=0; $(MAKE) --no-print-directory -k -j $(CROSSING_JOBS) $(addprefix crossing/,$(LOCK_CASES) $(BLOCK_CASES)) || status=1; \
+crossings: rtl layout build/extracted/dco_core_prelayout.spice
+	status=0; $(MAKE) --no-print-directory -k -j $(CROSSING_JOBS) $(addprefix crossing/,$(LOCK_CASES) $(BLOCK_CASES)) \
+	  $(addprefix prelayout/,$(PRELAYOUT_CASES)) || status=1; \
 	for case in $(LOCK_CASES) $(BLOCK_CASES); do \
 	  echo "== $$case"; grep -v '^Not a sign-off' build/crossings/$$case.log || echo "no figures"; \
+	done; \
+	for case in $(PRELAYOUT_CASES); do \
+	  echo "== pre_layout=1 $$case"; grep -v '^Not a sign-off' build/crossings/prelayout_$$case.log || echo "no figures"; \
 	done; \
 	exit $$status
 
 crossing/%:
 	@mkdir -p build/crossings
 	@set -- $(subst @, ,$*); \
-	at=$${3:+--at mult=$$3}; \
+	at=$${3:+--at mult=$$3}; at="$$at$${4:+ --at phase=$$4}"; \
 	echo "crossing $$1 at $$2 $$at"; \
 	signoff sim $(CROSSINGS) $$1 --corner $$2 $$at --samples 0 -j 1 --out build/crossings/$* > build/crossings/$*.log 2>&1 \
 	  || { echo "crossing $* failed, see build/crossings/$*.log"; exit 1; }
+
+# The extracted core with the model's own overlap and contact capacitance put back, which Magic's setup leaves out
+build/extracted/dco_core_prelayout.spice: build/extracted/dco_core_merged.spice
+	sed 's/pre_layout=0/pre_layout=1/g' $< > $@
+
+prelayout/%:
+	@mkdir -p build/crossings
+	@set -- $(subst @, ,$*); \
+	at=$${3:+--at mult=$$3}; \
+	echo "pre_layout=1 $$1 at $$2 $$at"; \
+	signoff sim signoff/ilcm.toml $$1 -D merged=build/extracted/dco_core_prelayout.spice --corner $$2 $$at --samples 0 \
+	  -j 1 --out build/crossings/prelayout_$* > build/crossings/prelayout_$*.log 2>&1 \
+	  || { echo "pre_layout=1 crossing $* failed, see build/crossings/prelayout_$*.log"; exit 1; }
 
 clean:
 	rm -rf build

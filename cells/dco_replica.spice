@@ -3,8 +3,8 @@
 .subckt dco_replica vrep vss well start rep
 
 * four stages, near a quarter of a ring stage
-* Each stage carries the next stage's gate, its own drains and about 0.9 fF of wire, against a ring stage's
-* wire and taps, so its delay follows the ring stage's. The widths set the pulse at 0.44 to 0.45 of the DCO period
+* Each stage carries the next stage's gate, its own drains and about 0.9 fF of drawn wire, against a ring
+* stage's wire and taps, so its delay follows the ring stage's. The widths set the pulse at 0.44 to 0.45 of the DCO period
 * over the corners with the AND and driver delays on VDD. The first stage is driven from VDD by start, and the
 * level shifter loads rep.
 xp1 r1 start vrep well sg13_lv_pmos w=0.66u l=0.13u ; the ring's 3 um over 4.5
@@ -15,11 +15,5 @@ xp3 r3 r2 vrep well sg13_lv_pmos w=0.66u l=0.13u
 xn3 r3 r2 vss vss sg13_lv_nmos w=0.44u l=0.13u
 xp4 rep r3 vrep well sg13_lv_pmos w=0.66u l=0.13u
 xn4 rep r3 vss vss sg13_lv_nmos w=0.44u l=0.13u
-
-* wire loads, as drawn beside the ring
-xw1 r1 vss cparasitic c=0.9f
-xw2 r2 vss cparasitic c=0.9f
-xw3 r3 vss cparasitic c=0.9f
-xw4 rep vss cparasitic c=0.4f
 
 .ends dco_replica

@@ -36,14 +36,4 @@ xcdec vring vss cap_cmim w=18u l=18u ; 0.5 pF beside the DAC drains, a few mV of
 xnhold vring enb vss vss sg13_lv_nmos w=1u l=0.13u ; empties the decoupling in a few ns
 xnhold0 n0 enb vss vss sg13_lv_nmos w=0.3u l=0.13u ; node 0 only has to stay low while vring is empty
 
-* wire loads
-* A compact core keeps each stage within a few um of the next. Nodes 0 and 2 carry the switch and level-shifter taps.
-xw0 n0 vss cparasitic c=2.7f
-xw1 n1 vss cparasitic c=1.5f
-xw2 n2 vss cparasitic c=2f
-xw3 n3 vss cparasitic c=1.5f
-xw4 n4 vss cparasitic c=2.5f
-xwr vring vss cparasitic c=5f
-xwwell well vss cparasitic c=3f
-
 .ends dco_ring

@@ -56,12 +56,13 @@ xwc4 m4 vss cparasitic c=2f
 vdiv_en div_en_src 0 pwl(0 0 6n 0 6.07n {vdd} 36n {vdd} 36.07n 0 40n 0 40.07n {vdd})
 rdiv_en div_en_src div_en 100
 xstop stop div_en vdd vss sg13g2_inv_1
+xrun run stop vdd_divider vss sg13g2_inv_1
 
 * Blocks under test with their next stages
 xlevel vdd_level vss vring n2 clk ilcm_level
 xbuffer vdd_buffer vss clk clkout ilcm_outbuf
-xdiv1 vdd_divider vss clk stop half ilcm_div2
-xdiv2 vdd_divider vss half stop cnt_clk ilcm_div2
+xdiv1 vdd_divider vss clk stop run half ilcm_div2
+xdiv2 vdd_divider vss half stop run cnt_clk ilcm_div2
 xcounter cnt_load cnt_clk vdd vss sg13g2_inv_1
 xpad clkout vss cap_cmim w=5.77u l=5.77u
 xw_clk clk vss cparasitic c=3f

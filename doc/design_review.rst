@@ -70,7 +70,7 @@ Plan review
      - A 13-bit saturating counter's carry takes 2.05 to 2.3 ns at the slow corner against 2.0 ns.
      - medium
      - No saturation, since the count cannot pass 5120, and the carry is pipelined after the low bits.
-     - ``flow`` slack at the slow corner (not built yet, listed as open)
+     - ``flow`` slack at the slow corner (row ``flow_slack_slow``)
    * - 10, 13
      - CPU time: the chain at 15 s a cycle takes 62 minutes at W = 16, and the benches add to 332 CPU-minutes.
      - low
@@ -219,12 +219,10 @@ Where the fix is not yet in the design or the benches, the row says so, and the 
      - The loaded ring needs vring of 0.92 to 0.96 V for 1.6 GHz at tt, so at 1.2 V the DAC cascodes keep about
        19 mV and sit in triode, and at 1.08 V the trim row reads code 255 at tt.
      - high
-     - Open. A switch-free DAC unit switched at its cascode gate, a ring and replica well held at 0.7 of vring
-       and cut ring loads were built and measured (three attempts in the failure notes: at tt and 1.2 V the
-       cascodes keep 97 to 112 mV above saturation, at ss and 1.08 V no cascoded DAC fits). A version with
-       three-device gate drivers runs at the first cut's simulation cost (history at 05aa1ae). It is not taken
-       in yet, because the lock, tie, trim and chain benches have not run on it.
-     - the ``trim`` and ``lock`` rows (open)
+     - A switch-free DAC unit switched at its cascode gate, a ring and replica well held at 0.7 of vring and cut
+       ring loads, built and measured in three attempts (failure notes) and taken into the cells with
+       three-device gate drivers. At ss and 1.08 V no cascoded DAC fits, as the architecture expects.
+     - the ``trim`` and ``lock`` rows, and the project row ``dac_cascode_margin`` of the ``model`` bench
    * - 17
      - Short DCO runs estimate a cycle count from ten periods while the pulse generator swings the period within
        each reference period, so a run reads 50 cycles where 51 are counted and the search code comes out 1.1%
@@ -355,8 +353,8 @@ the ring's well.
      - Only the replica chain (``dco_replica``, inside ``dco_core``) runs on vring, from a supply pin of its own.
        The level shifter at the chain's end, the AND and the switch driver run on VDD, and the driver takes the
        switch gate to VDD.
-     - Row ``pulse_charge`` (``pulse.vring_charge_fc``, at most 30 fC), ``pulse`` bench at every corner: 21.6 fC
-       at tt (``signoff sim``, schematic), the other corners not recorded yet; ``tie``
+     - Row ``pulse_charge`` (``pulse.vring_charge_fc``, at most 30 fC), ``pulse`` bench at every corner: 15.3 to
+       16.4 fC over the four corners on the extracted core (``signoff sim``); ``tie``
    * - 33
      - The dummy loads vring in the search and not in lock. Locked, the first period after each injection is
        696 ps against 631 ps free-running, the other fifteen run 0.75% fast, and vring sits 1.6 mV higher than
@@ -377,17 +375,16 @@ the ring's well.
        pulse generator) puts the factor near 3.3 there, against the 0.75 of the TIE budget, and its answer to a
        factor of 1 or more, a detector that steps the code in both directions, is not built.
      - The lock bench at the search code and one code above, at tt and ss_cold, N = 8 and 16, printing both
-       errors and ``locked_factor`` (not built yet). Each lock run now prints its free-running error before
-       injection and ``residual_pct``.
+       errors and ``locked_factor``: 2.5 to 3.4 at tt on the schematic, 3.6 and 4.5 at the search code on the
+       extracted core (failure notes).
    * - 35
      - At 0.8 of the period and N = 16, node 0's last high phase before a pulse is 125 ps with no error and under
        20 ps at 0.4% slow, against a level-shifter delay of 122 to 238 ps at ss, so CLKOUT gets a runt or 15
        cycles.
      - high
-     - The pulse is 0.42 to 0.47 of the locked period. The replica stages are 0.85 um / 0.57 um, the ring stage
-       over 3.5, with 0.9 fF of wire on each node.
-     - Row ``lock_pulse_ratio`` (``lock.pulse_ratio``) and the shortest CLKOUT high phase printed by ``lock``,
-       neither built yet. The lock bench prints the mean pulse of its judged periods over the locked period.
+     - The pulse is 0.42 to 0.47 of the locked period. The replica stages are 0.66 um / 0.44 um, the ring stage
+       over 4.5, with about 0.9 fF of drawn wire on each node.
+     - Row ``lock_pulse_ratio`` (``lock.pulse_ratio``) and the shortest CLKOUT high phase printed by ``lock``
    * - 36, 43, 44
      - A second locked state at N = 8, with the ring 0.14% slow and the first injection half a period off (edge
        spread 18.8 ps, residual +2.4%), held up by the fight, which draws more from vring while it advances a
@@ -396,23 +393,21 @@ the ring's well.
        reach node 4 within the pulse. The errors between -0.14% and +0.23% were not tried.
      - high
      - The search ends on the fast side, on the lowest code whose count exceeds the target, and the pulse is 0.42
-       to 0.47 of the period (finding 35). The slow-side detector (``ilcm_slow``) reads node 4 through two
-       inverters on VDD and samples it in a true single-phase flop clocked by the rising switch gate, so slow is
-       high when node 4 is already low at the pulse start, as in a ring that runs slow. After 32 ignored pulses,
+       to 0.47 of the period (finding 35). The slow-side detector (``ilcm_slow``) reads node 0 through one
+       inverter on VDD and samples it in a true single-phase flop clocked by the rising switch gate, so slow is
+       high when node 0 is still high at the pulse start, as in a ring that runs slow. After 32 ignored pulses,
        eight high samples in a row step the code up by one with LOCKED low for 44 cycles, and a step asked at
        code 255 is a fault. With no fight (finding 34) nothing holds the slow state up.
-     - ``logic`` bench, slow-side detector cases (row ``logic_bench``). The four-phase lock cases of ``make
-       crossings`` at tt and ss_cold, N = 8 and 16, are not built yet. The crossings hold ``lock_fast`` and
-       ``lock_slow`` at tt, one worst phase each, with figures from the earlier cells. No bench judges the
-       detector cell's own sample yet.
+     - ``logic`` bench, slow-side detector cases (row ``logic_bench``); the four-phase lock cases
+       ``lock_phase`` and ``lock_small`` of ``make crossings`` at tt and ss_cold, N = 8 and 16 (see the Crossings
+       document for which were run); the detector's sample printed by the ``lock`` bench for its judged periods.
    * - 37
      - The generator's schematic chain reads 0.45 of the schematic ring's period and 0.63 of the extracted one's
        (ss_hot, N = 16), a ratio of 1.3 to 1.4, more than the pulse window holds.
      - high
      - The replica chain is a subcircuit of ``dco_core``, drawn beside the ring in the ring's well, so the
        extracted core carries both.
-     - ``lock_pulse_ratio`` with the extracted core in the IP (not built yet, and the IP benches still simulate
-       the schematic core)
+     - ``lock_pulse_ratio`` with the extracted core in the IP: 0.451 and 0.453 at tt, N = 8 and 16
    * - 38
      - A NOR stage 0 adds about 7.5 fF to node 4, 6 to 10% of frequency at a given vring, which takes N = 16 out
        of range at ss, -40 C and 1.08 V.
@@ -421,8 +416,7 @@ the ring's well.
        the switch gate, and it is drawn in one diffusion with stage 0's PMOS. It costs about 4.6% of frequency
        at a fixed current (1.573 against 1.648 GHz at 130 uA, tt, schematic, a current-fed core deck run by
        hand). A 6 um device in one diffusion cost 7.1%, and the same device with full junctions 9%.
-     - ``trim_code_high``; the model's cascode margin row (``dac_cascode_margin``), not in the sign-off
-       configuration yet
+     - ``trim_code_high``; the model's cascode margin row (``dac_cascode_margin``)
    * - 39
      - The first repair's TIE split (40 + 10 + 40 ps) summed to exactly 90 ps and disagreed with the Budgets
        table.
@@ -434,10 +428,9 @@ the ring's well.
      - The lock run at tt, N = 16 prints a drift of 0.166% over its ten free periods against 0.05%, because the
        trim and the search code come from short runs and vbp has not settled.
      - high
-     - The model's curve gives every trim and code, so each run starts settled. The lock and tie benches still
-       take their trim and code from the short runs, because the model is not in those benches yet.
-     - The drift and free-running error that each lock and tie run prints before injection. The model's
-       prediction beside them is not printed yet.
+     - The model's curve gives every trim and code, so each run starts settled near its own vring.
+     - The drift and free-running error that each lock and tie run prints before injection, beside the model's
+       prediction at its code.
    * - 41
      - The extracted core runs about 30% faster than its schematic. The kit's Magic setup writes pre_layout=0,
        which removes the model's own overlap and contact capacitance, while a capacitance-only extraction adds
@@ -454,8 +447,8 @@ the ring's well.
        ring.
      - medium
      - The slow-side detector (findings 36, 43 and 44), and the pulse at most 0.47 of the period.
-     - ``tie`` at the search code, and a ``tie`` run at the smallest fast error the bench accepts recorded beside
-       the row (the bench has no such run yet, and none has been made)
+     - ``tie`` at the search code, and a ``tie`` run at the smallest fast error the bench accepts (``--error
+       0.1``) recorded beside the row in the README
    * - 45
      - A result of 127 becomes 128 after the last count window, 5 ns before inj_en rises. Bits 0 to 3 have no
        charge return, so vbp moves by about 0.6 mV for 100 to 150 ns and the first 10 to 15 injections run 0.6

@@ -866,7 +866,44 @@ costs at a fixed current from a current-fed core deck at 130 uA run by hand.
 | 6 um, the same place, in one diffusion with the pull-up | 7.1% at a fixed current | no lock run recorded |
 | 3 um, the same place, in one diffusion with the pull-up | 4.6% at a fixed current (1.573 against 1.648 GHz) | kept |
 
-The 3 um stack is the one in the cells. Its middle node is a small shared diffusion, and node 4 carries no more
-load than before, because the new device takes its gate from the switch gate. With no fight the locked ring loses
-the negative feedback that the architecture relied on, so a free-running error is expected to grow in lock (design review,
-finding 34).
+The 3 um stack is the one in the cells. Its middle node is a shared diffusion with no contact, and node 4 carries
+no more load than before, because the new device takes its gate from the switch gate. With no fight the locked ring
+loses the negative feedback that the architecture relied on, and a free-running error grows in lock (design review
+of the plan, finding 34). The lock bench runs the search code and one code above it at tt and ss_cold and prints
+both errors.
+
+| Lock at tt, codes from | N | Free-running error | Locked error between injections | Factor |
+|---|---|---|---|---|
+| short runs, schematic, before the wire loads of the drawn core | 16 | +0.175% (code 118) / +0.351% (119) | +0.599% / +0.993% | 3.41 / 2.83 |
+| short runs, schematic, before the wire loads of the drawn core | 8 | +0.205% (125) / +0.419% (126) | +0.601% / +1.053% | 2.93 / 2.51 |
+| the model, extracted core | 16 | +0.155% (code 126, +0.152% predicted) | +0.705% | 4.5 |
+| the model, extracted core | 8 | +0.291% (code 159, +0.246% predicted) | +1.037% | 3.6 |
+
+Every run settled in 0 cycles with an edge spread under 0.03 ps and no period off, and the slow-side detector read
+low in every judged period. The factor is above 1 everywhere it was measured, so `lock_residual`, `tie` and
+`tie_n8` stand on the fast-side search error times three to four. Three designs of the injection have been
+recorded against those rows: the fight of the first cut with its dummy (a locked ring 0.6 to 1.5% fast), the fight
+with no dummy (lock lost at N = 8), and the stack above (a locked ring 0.6 to 1.0% fast at tt). The architecture's
+answer to a factor of 1 or more, a slow-side detector that steps the code both ways while locked, is not built, and
+it would act only with the controller in the loop, not in the lock and tie benches, which run in MANUAL mode from
+the search code.
+
+## Pulse width with the generator on VDD
+
+The generator's delay is four replica stages on vring, and its level shifter, AND and driver run on VDD, so the
+pulse is the chain's delay plus a fixed part. With replica stages at a third of a ring stage the pulse was 0.56 of
+the period. Lighter and narrower replicas brought it to 0.43 to 0.46, but every load added to the switch gate, first
+stage 0's stacked PMOS and then the detector's clock, moved it by 0.03 to 0.05, and the fixed part moved the width
+apart between N = 8 and N = 16. The replicas are 0.66 um / 0.44 um, and the AND and driver are sized so that the
+fixed part nearly cancels. A current-fed core deck with the free period measured before injection (schematic, run
+by hand) gave 0.444 / 0.454 at tt, 0.450 / 0.446 at ss_cold and 0.440 / 0.453 at ff_cold (near 0.75 / 1.5 GHz), and
+the lock bench on the extracted core at tt gave 0.451 at N = 8 and 0.453 at N = 16.
+
+## Slow-side detector on node 4
+
+The detector first sampled node 4 through two inverters, because the switch does not reach node 4 for four
+stages. On the fast side of a lock held by the pulse's end, node 0 falls only 0.04 to 0.06 of a period before the
+pulse and node 4 rises a stage before that, so at N = 8 the two inverters, about 100 ps at vring 0.73 V, still read
+node 4 low at the pulse start. The lock bench at tt, N = 8 (schematic) read the detector high in all ten judged
+periods of a lock 0.6% fast. It now reads node 0 through one inverter whose PMOS turns fully on as node 0 falls, and
+read low in every judged period of the fast locks at tt, N = 8 and 16, schematic and extracted.

@@ -25,9 +25,10 @@ REFERENCE_AVERAGE_NS = 150
 WINDOW_OPENS_NS = 2180
 WINDOW_NS = 10
 
-# A later window opens 48 REF cycles after the code change and counts for 256
-SWITCH_FIRST_NS = 480
-SWITCH_LAST_NS = 3040
+# A later window opens 48 REF cycles after the code change. The current is read there over one REF period, as where
+# the first window opens; a mean over the whole 256-cycle window would be closer to the settled current and took
+# 2,560 ns more of the ring.
+SWITCH_OPENS_NS = 480
 
 # The DAC has its own supply, so the current of vcore is the DAC current. The replica chain in dco_core sits on
 # vring as in the IP, held still with start low, and the level shifter, which also draws from vring there, is left
@@ -173,10 +174,11 @@ def main():
     print(f"  trim 15 to 0: {current * 1e6:.4f} uA {WINDOW_OPENS_NS} ns after the change against "
           f"{low_current * 1e6:.4f} uA settled", flush=True)
 
-    # Switch 64 units on from a settled start and average over the window
+    # Switch 64 units on from a settled start and read the current where the window opens
     start = ring_supply("supply_before", chosen, CODE, ring_guess(chosen, CODE), vdd)
-    first, last = CODE_CHANGE_NS + SWITCH_FIRST_NS, CODE_CHANGE_NS + SWITCH_LAST_NS
-    run = core_run("code_change", (chosen, chosen), (CODE, CODE_SWITCHED), last, start, vdd, keep_ns=first - 10)
+    first, last = CODE_CHANGE_NS + SWITCH_OPENS_NS, CODE_CHANGE_NS + SWITCH_OPENS_NS + WINDOW_NS
+    run = core_run("code_change", (chosen, chosen), (CODE, CODE_SWITCHED), last, start, vdd,
+                   keep_ns=first - WINDOW_NS)
     current, ring = averages(run, first, last)
     switch = measure.settling_error(current, switched_current)
     print(f"  code 128 to 192 at trim {chosen}: {current * 1e6:.4f} uA from {first} to {last} ns against "

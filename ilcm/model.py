@@ -777,13 +777,23 @@ def production_trims(conditions, mults, win=SEARCH_WINDOW):
 
 
 def judged_frequency(ref_edges, out_edges, count):
-    """Frequency counted between the last count + 1 reference edges, and its drift there, peak to peak a period."""
+    """Frequency counted between the last count + 1 reference edges, and its drift there: the move of the count
+    from the first half of those periods to the second, against the whole count, magnitude.
+
+    A peak-to-peak of the single periods' counts would also hold the pulse generator's swing within each reference
+    period, which moves a one-period count by up to 0.1% at N = 8 in a ring that holds still (tt, code 159), while
+    a count of several periods between edges at the same reference phase sees a real drift only.
+    """
     ref_edges = np.asarray(ref_edges, dtype=float)
-    if ref_edges.size < count + 1:
+    if ref_edges.size < count + 1 or count < 2:
         raise ModelError(f"{ref_edges.size} reference edges, where {count} periods are judged")
     last = ref_edges.size - 1
-    frequency = measure.counted_frequency(ref_edges, out_edges, last - count, last)
-    return frequency, measure.frequency_drift(ref_edges, out_edges, last - count, last)
+    first = last - count
+    middle = first + count // 2
+    frequency = measure.counted_frequency(ref_edges, out_edges, first, last)
+    early = measure.counted_frequency(ref_edges, out_edges, first, middle)
+    late = measure.counted_frequency(ref_edges, out_edges, middle, last)
+    return frequency, abs(late - early) / frequency
 
 
 def cpu_seconds():

@@ -372,6 +372,32 @@ def test_judged_frequency_sees_a_ring_that_still_moves():
     assert drift > 0.003
 
 
+@pytest.mark.parametrize("late", [1.6e9 * 1.002, 1.6e9 * 0.998])
+def test_judged_frequency_drift_is_the_move_between_halves(late):
+    # The ring steps by 0.2% at the middle of the judged periods, up or down
+    ref, out = edges(1.6e9, 14)
+    kept = out[out < ref[9]]
+    out = np.concatenate([kept, kept[-1] + np.cumsum(np.full(100, 1 / late))])
+    _, drift = model.judged_frequency(ref, out, 10)
+    assert drift == pytest.approx(0.002, rel=0.2)
+
+
+def test_judged_frequency_ignores_a_swing_within_each_period():
+    # The period swings by 3% within each reference period, as the pulse generator's draw makes it, while the
+    # mean stays 0.25% off eight times REF: the halves count the same
+    period = 1 / (0.8e9 * 1.0025)
+    times, now = [], 2.3e-9
+    while now < 2e-9 + 14 * 10e-9 + 2e-9:
+        times.append(now)
+        phase = ((now - 2e-9) % 10e-9) / 10e-9
+        now += period * (1 + 0.03 * math.sin(2 * math.pi * phase))
+    ref = np.arange(2e-9, 2e-9 + 14 * 10e-9 + 1e-12, 10e-9)
+    frequency, drift = model.judged_frequency(ref, np.array(times), 10)
+    print(f"drift of a swinging ring {drift * 100:.4f}%")
+    assert frequency == pytest.approx(0.8e9 * 1.0025, rel=2e-3)
+    assert drift < 5e-4
+
+
 def test_judged_frequency_needs_enough_periods():
     ref, out = edges(1.6e9, 8)
     with pytest.raises(ValueError):

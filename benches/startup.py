@@ -11,7 +11,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from ilcm import measure, spice  # noqa: E402
 
 ENABLE_NS = 20
-STOP_NS = 170
+# The row's 100 ns after EN, and 15 ns more for the periods after the tenth edge. A ring that has not started by
+# then reads the trace's 115 ns after EN, over the limit, as before.
+STOP_NS = 135
 EDGE = 10
 
 DECK = """

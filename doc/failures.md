@@ -907,3 +907,31 @@ pulse and node 4 rises a stage before that, so at N = 8 the two inverters, about
 node 4 low at the pulse start. The lock bench at tt, N = 8 (schematic) read the detector high in all ten judged
 periods of a lock 0.6% fast. It now reads node 0 through one inverter whose PMOS turns fully on as node 0 falls, and
 read low in every judged period of the fast locks at tt, N = 8 and 16, schematic and extracted.
+
+## CI over its time limit with the extracted core in every IP bench
+
+The clean-clone `.ci/run` of commit 2e575c0, the first with the extracted core in every IP bench, did not finish
+within CI's 120 minutes. `signoff sim` at tt of each command bench, ten at once on the eight cores, gave these
+CPU minutes a point: chain 68.3 (N = 16), bias 30.3, lock 16.2 (with its run one code above), tie 10.5, trim 7.7,
+power 6.6, startup 5.5 and model 4.9 (N = 16). The model bench at N = 8 did not finish in its 10 minutes: its
+transistor check read a drift of 0.106% over 150 ns and went on to 300 and 600 ns. A 60 ns cut of the lock deck
+with `rusage all` took 6,086 time points, all at the 10 ps maximum step, and 3.8 Newton iterations a point, with
+device load 89% of the run, as in the note on where the whole-IP transient spends its time.
+
+Cause: the extracted core's devices and capacitors, and the runs that the model adds to every point, on benches
+whose time points are pinned by the maximum step.
+
+What was tried and dropped: a maximum step of 20 ps, in copies of the lock and tie benches at tt, N = 16. It cut
+the tie run from about 470 to 210 CPU-seconds, but the free-running error at the search code read -0.384% against
++0.155% at 10 ps, and the lock residual moved from -0.705% to +0.600%. The ring's frequency depends on the step
+by more than the search resolves, so every bench keeps 10 ps, and the model's runs with them. Raising abstol to
+1e-10 A and vntol to 1e-5 V cut the Newton iterations by under 5% (22,589 and 21,945 against 23,102) and was
+dropped as well.
+
+Fix: the bias bench reads the current after 64 units switch on where the count window opens, over one REF
+period, as it already did for the first window after TRIM falls; the mean over the whole 256-cycle window took
+2,560 ns more of the ring (at tt: 0.0062% at the opening, against 0.00017% as the window's mean in the earlier
+run). The DAC bench finds its highest ring supply over ten ring periods in an 8 ns run instead of twenty in 25 ns.
+The model bench's drift is the move of the count between the two halves of its judged periods, as the model's own
+ring runs judge it, so the pulse generator's swing within each period no longer reads as drift. Its time-out is
+20 minutes.

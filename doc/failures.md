@@ -935,3 +935,19 @@ run). The DAC bench finds its highest ring supply over ten ring periods in an 8 
 The model bench's drift is the move of the count between the two halves of its judged periods, as the model's own
 ring runs judge it, so the pulse generator's swing within each period no longer reads as drift. Its time-out is
 20 minutes.
+
+## Trim bench hung on one ring run at 1.08 V and -40 C
+
+Seen: `signoff sim signoff/ilcm.toml trim --corner tt --at vdd=1.08 --at temp=-40` had not finished after its 20
+minutes, with 172 CPU-seconds used. The model's fifth batch of fed-ring runs at the row's conditions stopped on the
+run at 89.49 uA started from vring 0.8169 V: dynamic gmin, true gmin and source stepping all failed, and ngspice
+went on to its transient operating point, whose default is a 10 us transient. A ring that runs does not settle, so
+that transient steps at the ring's own time scale for 10 us. The same deck alone hung the same way; from 0.8200 V
+it converged by source stepping (vring 0.8252 V over the count window).
+
+Cause: ngspice's fallback for an operating point that stepping misses is built for circuits that come to rest.
+
+Fix: every run takes `optran 1 1 1 10p 1n 0` in its start-up lines: the first iteration, gmin and source stepping
+are tried as before, and the transient fallback runs 1 ns. Runs whose operating point converged before are
+unchanged (the trim point's codes and ring runs up to the hung run read the same), and the hung run ended with
+vring 0.8251 V, within 0.2 mV of the converged start beside it. The whole trim point then took 7.43 CPU-minutes.

@@ -153,8 +153,14 @@ def main():
     conditions = point.conditions
     states = [(0, CODE), (chosen, CODE_SWITCHED), (TRIM_HIGH, CODE), (chosen, CODE)]
     conditions.sweep({trim_value for trim_value, _ in states})
-    conditions.refine(lambda: [conditions.model(trim_value).operating_point(code)[0] for trim_value, code in states],
-                      "the bias bench's states", model.COARSE_SPREAD)
+    # The states' ring supplies only start the secant steps below, so a state whose ring runs cannot be counted
+    # starts from the curve of the runs already made. At ss and -40 C, TRIM 0 and code 128 give 46 uA and 0.61 GHz,
+    # where the model's counted ring run moved by 8% between the halves of its window and stopped the bench.
+    try:
+        conditions.refine(lambda: [conditions.model(trim_value).operating_point(code)[0]
+                                   for trim_value, code in states], "the bias bench's states", model.COARSE_SPREAD)
+    except model.ModelError as error:
+        print(f"  ring supplies start from the present curve: {error}", flush=True)
 
     def ring_guess(trim_value, code):
         return conditions.model(trim_value).volts(code)

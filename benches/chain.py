@@ -26,8 +26,12 @@ def main():
     control = "\n".join([f"meas tran locked_at when v(locked)={vdd / 2} rise=1",
                          "print locked_at"] +
                         [f"meas tran final{bit} find v(code{bit}) at={stop - 1}n\nprint final{bit}" for bit in range(8)])
+    # At N = 8 the run from reset stopped with a timestep too small on the supply's branch at 52 ns, the first
+    # counter-clock edge after the dividers start, whatever the release time; 1 TOhm from every node to ground,
+    # 1.2 pA at VDD against the microamps of the devices, lets it pass.
     data, found = runs.ip_run("chain", stop, mult, chosen, win=0, manual=0, inj_in=0, rst_n=reset,
-                              saves=("v(ref)", "v(clkout)"), control=control, minutes=110)
+                              saves=("v(ref)", "v(clkout)"), extra=".options rshunt=1e12", control=control,
+                              minutes=110)
     code = sum(1 << bit for bit in range(8) if found[f"final{bit}"] > vdd / 2)
     print(f"  final code {code}, LOCKED at {found['locked_at'] * 1e9:.1f} ns", flush=True)
 

@@ -28,24 +28,35 @@ When EN rises, the DAC's sources leave the supply and take a charge from their g
 take hundreds of nanoseconds to restore. Capacitors driven from EN, from each set trim bit and from code bits 4 to
 7 return that charge on the same edge, so the DCO reaches its settled frequency within 62 ns of EN at every corner.
 
-After EN rises and RST_N is released, the controller applies code 128 and waits 256 reference cycles, so the bias
+After EN rises and RST_N is released, the controller applies code 128 and waits 212 reference cycles, so the bias
 settles after a TRIM change. It then decides the eight bits from the most significant down. Each decision sets
 the trial bit, waits 4 cycles (44 for bits 6, 5 and 4, which switch 64 or more units), counts the DCO divided by 4
-over W reference cycles, and clears the bit if the count is above N W / 4. The search takes 2,489 reference
-cycles at W = 256. INJ_EN then rises on a falling REF edge, the dividers stop and LOCKED rises.
+over W reference cycles, and clears the bit if the count is above N W / 4. The result is the highest code whose
+count does not pass the target, and the final code is one above it: the lowest code whose count passes the
+target, so the ring always starts injection on the fast side of N REF. ERR is taken from the result before that
+step, 0 (no speed known) or 255 (no code fast enough). A step that carries out of bit 3 switches units that have
+no charge return, so the controller then waits 44 cycles before injection. The longest search takes 2,489
+reference cycles at W = 256. INJ_EN then rises on a falling REF edge, the dividers stop and LOCKED rises.
 
-The injection pulse fires on every REF rising edge. Its width is set by five replica ring stages on vring, so it
-tracks the DCO period. It was sized for 0.55 to 0.7 of the period and measures 0.44 to 0.46 in the lock runs, which
-is open. During the search it drives a dummy load on vring in place of the injection switch. The dummy draws a
-little more from vring than the switch does in lock, so the locked ring runs 0.6 to 1.5% fast at tt and is held
-back at each injection. A ring that ran slow in lock would have to be advanced, which draws more from vring and
-slows it further, so the residual is kept on the fast side.
+The injection pulse fires on every REF rising edge and turns off the lower device of stage 0's pull-up stack
+while an NMOS switch holds node 0 low, so the switch never fights the stage and draws nothing from vring. The
+pulse's width comes from four small replica stages on vring inside the DCO core, with a ring stage's ratio of load
+to drive, so it tracks the DCO period; the AND and the switch driver run on VDD and drive the switch gate to VDD,
+and the generator's own switching charge stays off vring. A ring that runs fast between injections is held back
+at each pulse. The plan expects the pulse's fight with stage 0 to pull the ring's mean speed toward N REF there;
+the lock bench measures the opposite at tt, the locked ring running 3.2 to 4.5 times as far from N REF between
+injections as it runs free (`lock_residual`, open). A slow ring would be advanced instead, which the plan avoids: a flop samples node 0 at each pulse start (the slow-side detector),
+and node 0 still high there means the pulse is advancing a slow ring. The controller ignores the samples of the
+first 32 pulses, while the lock acquires; eight high samples in a row then step the code up by one, drop LOCKED
+for a 44-cycle wait, and a step asked at code 255 ends in ERR.
 
 ## Production trim
 
-For each N, the TRIM is the one whose search code at 27 C and 1.2 V lies nearest 128. `ilcm/trim.py` finds it
-from a few transistor runs of the DCO, taking the frequency as a function of the DAC current in units of
-(6 + TRIM) (384 + code).
+For each N, the TRIM is the one whose search code on the model at 27 C and 1.2 V lies nearest 128, the lower one
+on a tie. The model (`ilcm/model.py`) takes the DCO's frequency against the current fed into vring from counted
+transistor runs of the ring with its bias held off, and the DAC's current at each code and trim from DC sweeps of
+the bias and DAC against vring, both at the process's corner, and runs the controller's search (`ilcm/search.py`,
+bit-exact with the RTL) on them.
 
 ## Performance
 

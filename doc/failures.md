@@ -951,3 +951,58 @@ Fix: every run takes `optran 1 1 1 10p 1n 0` in its start-up lines: the first it
 are tried as before, and the transient fallback runs 1 ns. Runs whose operating point converged before are
 unchanged (the trim point's codes and ring runs up to the hung run read the same), and the hung run ended with
 vring 0.8251 V, within 0.2 mV of the converged start beside it. The whole trim point then took 7.43 CPU-minutes.
+
+## Chain from reset at N = 8 stopped on a timestep too small
+
+Seen: the `.ci/run` of commit 497c424 in a clean clone failed the chain at tt, N = 8: ngspice stopped at 52 ns
+with "Timestep too small ... trouble with node vsupply#branch", at the REF edge where the first counter-clock edge
+comes after the dividers start (code 128 applied near 42 ns, div_en high). N = 16 ran on. The same deck cut to
+60 ns stopped the same way alone, with RST_N released at 21.3 instead of 21 ns, and without the transient
+operating-point line, so neither the release time nor that line causes it.
+
+Cause: not found to the device. The matrix goes singular on the supply's branch at that edge, which points at a
+node held only through capacitance or a device that is off at that instant.
+
+Fix: the chain's deck gives every node 1 TOhm to ground (`.options rshunt=1e12`), 1.2 pA at VDD against the
+microamps of the devices; the 60 ns deck then ran to its end. The lock, tie and power benches, which start with
+the code already set, do not stop there and keep their decks as they were.
+
+## DAC bench at ss and ff, -40 C: a short ring run and a code sweep that jumped
+
+Seen: in the `.ci/run` of commit 497c424, the DAC bench's nominal run and all its 30 samples failed at ss_cold and
+ss_hot: the 8 ns ring run ended before the twentieth crossing that closes the average of vring ("out of
+interval"). The ss_cold and ff_cold runs also took 145 and 128 s a sample against 8 s at tt, because nearly every
+point of the code sweep took gmin stepping, and with the ring run long enough (16 ns), the sweep at ss_cold,
+TRIM 15 read -2.0 uA at codes 18, 56 and 82 (a second solution, with vbp at 1.07 V and the bias off), a step of
+-6,833%.
+
+Cause: the ring at ss is slower than at tt, where the 8 ns run was tried. In the sweep, the core's ring sat at
+its DC point, and each code step flips the code inverters and gate drivers between one Newton solve and the next;
+at -40 C Newton then fell back on gmin stepping, which now and then settled on the bias's off state. A fresh
+operating point at TRIM 15 did the same in 16 of 30 samples at ss_cold (vbp 1.07, 0.81 or 0.69 V against 0.58 V).
+
+What was tried and dropped: code bits that move over the middle half of a quarter-code step. At ss_cold, TRIM 15
+it read no second solution, but at TRIM 0 it took gmin stepping at most points, at tt too, and a run took 181 s.
+
+Fix: the ring run is 16 ns. Before the code sweep the core's enable falls, so its ring stops (it shares only gates
+with the DAC under test). The bias is found at TRIM 0 and followed to TRIM 15 by a DC sweep of the trim switches'
+gate drive in steps of 0.05, each from the one before, as the bias moves when TRIM changes in the IP, and vbp and
+vbc are then held there through 1 kS during the code sweep; the DAC draws no DC current from either, so a held bias
+reads the same currents. Runs took 15 to 18 s at every corner, and at ss_cold all 30 samples read vbp at TRIM 15
+from 0.5825 to 0.5859 V, with steps from 0.1268 to 0.3186% (`signoff sim signoff/ilcm.toml dac --corner ss_cold
+--samples 30`). The step from code 127 to 128 at tt reads 0.99985 LSB against 1.0411 in the old sweep, whose
+solve at that step, where every bit flips, took gmin stepping.
+
+## Bias bench at ss and -40 C stopped in the model's refinement
+
+Seen: in the `.ci/run` of commit 497c424 the bias bench at ss_cold stopped with "the ring at 45.968 uA has not
+settled: count moved by +8.0220%": the model's refinement around the bench's states asked for a counted ring run
+at TRIM 0 and code 128, which at ss, 1.08 V and -40 C is 46 uA and 0.61 GHz, below the range the IP is trimmed
+for, and the run's count moved by 8% between the halves of its window twice.
+
+Cause: the bench asked the model for a frequency that it only uses as the start of its own secant steps on vring.
+
+Fix: where that refinement fails, the states' ring supplies start from the curve of the runs already made, and the
+bench says so; the secant steps settle each state as before. At ss_cold the bench then read a settle error of
+0.000057% and a switch error of 0.0035% (`signoff sim signoff/ilcm.toml bias --corner ss_cold`, 11.2 CPU-minutes).
+The other corners, where the refinement succeeds, run as before.

@@ -60,28 +60,28 @@ bit-exact with the RTL) on them.
 
 ## Performance
 
-The figures are on the schematic. The lock and tie figures come from the `.ci/run` of commit 2f6c1ed
-in a clean clone, the DAC figure from the `make check` run of commit 87ea0af, and the start-up figure from
-`signoff sim signoff/ilcm.toml startup --corner tt`. The README holds the full table with every corner.
+The figures come from the `.ci/run` of commit 16a5dec in a clean clone, on the extracted DCO core and the
+schematics of the other cells, and the DAC figures from `signoff sim` runs of its bench with 30 mismatch samples
+at each corner on the same cells. The README holds the full table with every corner.
 
-| Figure | Limit | Typical (tt, 1.2 V, 27 C) |
-|---|---|---|
-| Output frequency | 0.8 to 1.6 GHz | N of 8 and 16 reached, TRIM 1 and 10 |
-| Reference periods with N cycles, last ten of a lock run | all | all, at N = 8 and 16 |
-| Locked edge spread | at most 10 ps | 0.038 ps at N = 8, 0.044 ps at N = 16 |
-| Time-interval error, 10 mV ripple | at most 90 ps | 139.0 ps at N = 16 (not met) |
-| Largest DAC step, 30 mismatch samples | at most 0.4% | 0.29% worst over the corners |
-| Supply power at 1.6 GHz, locked | at most 1.2 mW | 0.888 mW |
-| Start-up from EN, tenth settled edge | at most 100 ns | 29.1 ns at the lowest current, 8.2 ns at the highest |
+| Figure | Limit | Typical (tt, 1.2 V, 27 C) | Worst corner |
+|---|---|---|---|
+| Output frequency | 0.8 to 1.6 GHz | N of 8 and 16 locked, TRIM 0 and 8 | N = 16 locked at ss, 1.08 V, -40 and 105 C |
+| Reference periods with N cycles, last ten of a lock run | all | all, at N = 8 and 16 | all |
+| Locked edge spread | at most 10 ps | 0.018 ps at N = 8, 0.005 ps at N = 16 | 0.33 ps (ss_hot, N = 16) |
+| Search from RST_N release, W = 256 | at most 2,500 cycles, 0.4% | 2,447 cycles, 0.152% at N = 16 | 0.246% (tt, N = 8) |
+| Time-interval error, 10 mV 10 MHz ripple, N = 16 | at most 90 ps | 96.1 ps (not met) | 217.3 ps at ss_cold (not met) |
+| Locked ring between injections against N REF | within 0.5% | -0.705% at N = 16, -1.037% at N = 8 (not met) | -1.038% (ss_cold, N = 8) |
+| Largest DAC step, 30 mismatch samples | at most 0.4% | 0.303% | 0.319% (ss_cold) |
+| Supply power at 1.6 GHz, locked | at most 1.2 mW | 0.728 mW | |
+| Start-up from EN, tenth settled edge | at most 100 ns | 32.3 ns at the lowest current, 22.3 ns at the highest | 47.9 ns (ss_cold) |
 
-At ss and 1.08 V the DCO tops out near 1.5 GHz, so the highest N whose search code stays inside the DAC's range is
-13 there (`trim` bench). At N = 16 the search ends on code 255 and the ring locks to 14 times REF. The start-up
-takes longest at ss, 1.08 V and -40 C at the lowest current (62.0 ns) and at ff, 1.32 V and -40 C at the highest
-(52.3 ns).
+At ss and 1.08 V the N = 16 code needs vring near 0.95 to 0.97 V, which leaves the DAC's cascodes 82 to 134 mV
+into triode, so supply ripple reaches vring there and the time-interval error doubles.
 
 ![DCO frequency against code](plots/dco_curve.png)
 
-The plot is made by `doc/plots/dco_curve.py` from the lock bench's short runs at tt.
+The plot is made by `doc/plots/dco_curve.py` from the short transistor runs that the lock bench printed at tt before the model took their place, on the first cut's cells and schematic. It is not yet redrawn from the model's curve on the present cells.
 
 ## Layout of the DCO core
 

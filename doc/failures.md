@@ -1006,3 +1006,11 @@ Fix: where that refinement fails, the states' ring supplies start from the curve
 bench says so; the secant steps settle each state as before. At ss_cold the bench then read a settle error of
 0.000057% and a switch error of 0.0035% (`signoff sim signoff/ilcm.toml bias --corner ss_cold`, 11.2 CPU-minutes).
 The other corners, where the refinement succeeds, run as before.
+
+## CI time after the bench repairs
+
+The clean-clone `.ci/run` of commit 497c424 took 67 minutes with the chain at N = 8 stopping early, and the DAC
+bench's 124 runs spent about 155 worker-minutes, most of them in gmin stepping at ss_cold and ff_cold. With the
+repairs above (the bounded transient operating point, the held bias and stopped core in the DAC sweep, the chain's
+node shunts), the clean-clone `.ci/run` of commit 16a5dec ran every point to its end in 48 minutes (2,897 s), the
+chains at 40 and 42 minutes of wall time the longest path. No row's measurement was shortened for it.

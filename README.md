@@ -96,8 +96,9 @@ DAC's cascode margin, takes about 2 CPU-minutes and prints its progress as it ru
 make rtl layout && signoff sim signoff/ilcm.toml model --corner tt --at mult=16
 ```
 
-The lock from the model's search code at the same point takes about 5 CPU-minutes more (`lock` in place of
-`model`). The main job, the typical chain from reset (REF in, locked CLKOUT out, controller in the loop), takes
+The lock from the model's search code at the same point (`lock` in place of `model`) takes about 8 CPU-minutes
+at tt, where it locks twice, at the search code and one code above it, for the locked error factor, and about 5
+at ss_hot, where it locks once. The main job, the typical chain from reset (REF in, locked CLKOUT out, controller in the loop), takes
 about 37 CPU-minutes a point on a lightly loaded machine (N = 8 here, run beside the clean-clone CI):
 
 ```

@@ -198,6 +198,12 @@ Findings met in design
      - medium
      - A reference period with no output edge counts as not settled, so the start is timed on the running ring.
      - ``test_start_time_passes_a_lone_edge_and_a_gap``; ``startup`` bench
+   * - D7
+     - The datasheet promised a settled DCO 62 ns after EN. ``startup`` times the tenth edge within 3% of a
+       moving period.
+     - low
+     - The datasheet claims a start within 48 ns, with a 212-cycle wait in MANUAL mode.
+     - ``startup`` bench
 
 Review of the first cut
 -----------------------

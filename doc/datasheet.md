@@ -26,7 +26,9 @@ that feeds the ring's supply, and pulse injection on every reference rising edge
 
 When EN rises, the DAC's sources leave the supply and take a charge from their gate bias, vbp, that the bias would
 take hundreds of nanoseconds to restore. Capacitors driven from EN, from each set trim bit and from code bits 4 to
-7 return that charge on the same edge, so the DCO reaches its settled frequency within 62 ns of EN at every corner.
+7 return that charge on the same edge, so the DCO starts within 48 ns of EN at every corner (the start-up row under
+Performance). Its frequency has not settled by then, so in MANUAL mode wait as the controller does (212 reference
+cycles) before counting CLKOUT or raising INJ_IN.
 
 After EN rises and RST_N is released, the controller applies code 128 and waits 212 reference cycles, so the bias
 settles after a TRIM change. It then decides the eight bits from the most significant down. Each decision sets
@@ -74,7 +76,7 @@ at each corner on the same cells. The README holds the full table with every cor
 | Locked ring between injections against N REF | within 0.5% | -0.705% at N = 16, -1.037% at N = 8 (not met) | -1.038% (ss_cold, N = 8) |
 | Largest DAC step, 30 mismatch samples | at most 0.4% | 0.303% | 0.319% (ss_cold) |
 | Supply power at 1.6 GHz, locked | at most 1.2 mW | 0.728 mW | |
-| Start-up from EN, tenth settled edge | at most 100 ns | 32.3 ns at the lowest current, 22.3 ns at the highest | 47.9 ns (ss_cold) |
+| Start-up from EN, tenth edge within 3% of the period 100 ns later | at most 100 ns | 32.3 ns at the lowest current, 22.3 ns at the highest | 47.9 ns (ss_cold) |
 
 At ss and 1.08 V the N = 16 code needs vring near 0.95 to 0.97 V, which leaves the DAC's cascodes 82 to 134 mV
 into triode, so supply ripple reaches vring there and the time-interval error doubles.

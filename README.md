@@ -115,7 +115,9 @@ make check
 `signoff/`, runs the Python tests and prints `signoff/pending`. The `.ci/run` of commit 497c424 in a clean clone
 took 67 minutes on this 8-core machine, with the chain at N = 8 stopping early and the DAC bench's sweeps in gmin
 stepping at -40 C; the `.ci/run` of commit 16a5dec took 48 minutes (2,897 s) and ended `SIGNOFF OPEN`, every row
-that failed standing in `signoff/pending`.
+that failed standing in `signoff/pending`. On a host whose cores run at 2.0 GHz, the `.ci/run` of commit 556100a
+took 1 hour 47 minutes (6,441 s), with every point about twice as long, so the configuration doubles every time-out
+(`patience = 2`).
 
 The crossings of process, supply, temperature and passives run outside CI (`make rtl layout && make crossings`).
 Their conditions are in the Crossings document; they have not been run on the present cells.

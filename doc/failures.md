@@ -1014,3 +1014,19 @@ bench's 124 runs spent about 155 worker-minutes, most of them in gmin stepping a
 repairs above (the bounded transient operating point, the held bias and stopped core in the DAC sweep, the chain's
 node shunts), the clean-clone `.ci/run` of commit 16a5dec ran every point to its end in 48 minutes (2,897 s), the
 chains at 40 and 42 minutes of wall time the longest path. No row's measurement was shortened for it.
+
+## Trim and flow benches over their time-outs on a slower host
+
+Seen: the clean-clone `.ci/run` of commit 556100a, on a host whose eight cores run at 2.0 GHz, took 1 hour 47
+minutes (6,441 s) and ended `SIGNOFF FAIL` for ilcm. The trim bench at tt, 1.08 V and -40 C had not finished after
+its 20 minutes, and the flow had not finished after its 8. Every point ran about twice as long as in the run of
+16a5dec. The trim points took 16.4 to 19.9 minutes against a longest of 9.6, the bias points 23 to 24 against 11.3,
+and the chains 86 and 97 against 42. The trim log showed the bench still stepping through its ring runs. The
+detailed router reached one violation at its third iteration and was still clearing it at the sixteenth when it was
+stopped. Run alone afterwards (`signoff sim signoff/ilcm.toml flow --corner tt`), the flow took the same path and
+cleared it at the nineteenth iteration, in 333 s of routing and 6.6 minutes in all, with no violation left.
+
+Cause: the time-outs were set with about twice the longest wall time seen on a faster host. Neither bench had hung.
+
+Fix: `patience = 2` in `signoff/ilcm.toml` doubles every bench's time-out. No row's measurement and no limit
+changed.

@@ -117,7 +117,8 @@ took 67 minutes on this 8-core machine, with the chain at N = 8 stopping early a
 stepping at -40 C; the `.ci/run` of commit 16a5dec took 48 minutes (2,897 s) and ended `SIGNOFF OPEN`, every row
 that failed standing in `signoff/pending`. On a host whose cores run at 2.0 GHz, the `.ci/run` of commit 556100a
 took 1 hour 47 minutes (6,441 s), with every point about twice as long, so the configuration doubles every time-out
-(`patience = 2`).
+(`patience = 2`). With it, the `.ci/run` of commit 39bffaf on that host exited 0 in 1 hour 45 minutes (6,273 s),
+`SIGNOFF OPEN` as before.
 
 The crossings of process, supply, temperature and passives run outside CI (`make rtl layout && make crossings`).
 Their conditions are in the Crossings document; they have not been run on the present cells.

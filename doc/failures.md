@@ -1029,4 +1029,6 @@ cleared it at the nineteenth iteration, in 333 s of routing and 6.6 minutes in a
 Cause: the time-outs were set with about twice the longest wall time seen on a faster host. Neither bench had hung.
 
 Fix: `patience = 2` in `signoff/ilcm.toml` doubles every bench's time-out. No row's measurement and no limit
-changed.
+changed. The clean-clone `.ci/run` of commit 39bffaf on the same host then exited 0 in 1 hour 45 minutes (6,273
+s), with `SIGNOFF OPEN` for ilcm, the same five rows failing and standing in `signoff/pending`. Its trim points
+took 18.5 to 21.0 minutes and the flow 10.2.
